@@ -1,0 +1,3 @@
+"""huamix measurement package."""
+
+__version__ = "0.1.0"

@@ -1,0 +1,195 @@
+"""Post-processing command tests"""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from huamix import post
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+
+
+def write_table(path, columns):
+    names = list(columns)
+    data = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
+    np.savetxt(path, data, fmt="%.10e", header=" ".join(names), comments="")
+
+
+def uneven_grid(stop, mean_step, seed=1):
+    generator = np.random.default_rng(seed)
+    steps = mean_step * generator.uniform(0.5, 1.5, int(1.2 * stop / mean_step) + 10)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(t[t < stop], stop)
+
+
+def figures(capsys, argv):
+    status = post.main(argv)
+    captured = capsys.readouterr()
+    values = {}
+    for line in captured.out.splitlines():
+        name, value = line.split(" = ")
+        assert "e" not in value.lower()
+        values[name] = float(value)
+    return status, values, captured.err
+
+
+# Check gain and power
+
+def gain_record(path, amplitude_if, amplitude_rf):
+    t = uneven_grid(150e-9, 4e-12)
+    write_table(path / "gain.txt", {
+        "time": t,
+        "vif": amplitude_if * np.cos(2 * np.pi * 1e7 * t + 1.0) + 0.3,
+        "vrf": amplitude_rf * np.sin(2 * np.pi * 2.45e9 * t),
+        "ivdd": 5e-3 + 1e-3 * np.cos(2 * np.pi * 1e7 * t) + np.where(t < 45e-9, 0.1, 0.0),
+        "vsup": np.full_like(t, 1.2),
+    })
+
+
+@pytest.mark.parametrize("amplitude_if, amplitude_rf", [(0.025, 0.01), (0.01, 0.025)])
+def test_gain(tmp_path, capsys, amplitude_if, amplitude_rf):
+    gain_record(tmp_path, amplitude_if, amplitude_rf)
+    status, values, _ = figures(capsys, ["gain", "--dir", str(tmp_path)])
+    assert status == 0
+    assert values["gain_db"] == pytest.approx(20 * math.log10(amplitude_if / amplitude_rf), abs=0.01)
+    assert values["power_mw"] == pytest.approx(6.0, abs=0.01)
+
+
+def test_gain_missing_column(tmp_path, capsys):
+    t = np.linspace(0.0, 150e-9, 3001)
+    write_table(tmp_path / "gain.txt", {"time": t, "vif": t, "vrf": t, "ivdd": t})
+    status, values, error = figures(capsys, ["gain", "--dir", str(tmp_path)])
+    assert status == 1 and not values
+    assert "no column 'vsup'" in error and len(error.splitlines()) == 1
+
+
+# Check compression from stepped levels
+
+LEVELS = [-30, -18, -15, -12, -9, -6, -3]
+DROPS = [0.0, 0.05, 0.15, 0.4, 1.6, 3.0, 5.0]
+
+
+def p1db_record(path, drops):
+    # Put time points on the segment edges, as source breakpoints do in ngspice
+    edges = 10e-9 + 110e-9 * np.arange(8)
+    t = np.union1d(uneven_grid(edges[-1], 0.5e-9), edges)
+    vif = np.zeros_like(t)
+    for index, (level, drop) in enumerate(zip(LEVELS, drops)):
+        begin = 10e-9 + index * 110e-9
+        inside = (t > begin) & (t <= begin + 110e-9)
+        amplitude = 10 ** ((level + 4.0 - drop) / 20)
+        settling = np.where(t < begin + 9e-9, 0.3, 0.0)
+        vif[inside] = (amplitude * np.cos(2 * np.pi * 1e7 * t) + settling)[inside]
+    write_table(path / "p1db.txt", {"time": t, "vif": vif})
+
+
+def test_p1db(tmp_path, capsys):
+    p1db_record(tmp_path, DROPS)
+    status, values, error = figures(capsys, ["p1db", "--dir", str(tmp_path)])
+    assert status == 0
+    assert values["p1db_dbm"] == pytest.approx(-10.5, abs=0.02)
+    assert values["ifgain_rel_db"] == pytest.approx(4.0, abs=0.01)
+    assert "-30 dBm" in error
+
+
+def test_p1db_never_compresses(tmp_path, capsys):
+    p1db_record(tmp_path, [0.0] * 7)
+    status, values, error = figures(capsys, ["p1db", "--dir", str(tmp_path)])
+    assert status == 1 and not values
+    assert "never falls" in error
+
+
+def test_p1db_short_record(tmp_path, capsys):
+    t = np.linspace(0.0, 300e-9, 601)
+    write_table(tmp_path / "p1db.txt", {"time": t, "vif": np.cos(2 * np.pi * 1e7 * t)})
+    status, values, error = figures(capsys, ["p1db", "--dir", str(tmp_path)])
+    assert status == 1 and not values
+    assert "does not cover" in error
+
+
+# Check trim DAC figures
+
+def test_trim_dac(capsys):
+    status, values, _ = figures(capsys, ["trim_dac", "--dir", str(CASES)])
+    assert status == 0
+    assert values == pytest.approx({"range_mv": 30.6, "step_max_mv": 1.4, "step_min_mv": 0.6})
+
+
+def test_trim_dac_missing_code(tmp_path, capsys):
+    lines = (CASES / "trim_dac.txt").read_text().splitlines()
+    (tmp_path / "trim_dac.txt").write_text("\n".join(lines[:20] + lines[21:]) + "\n")
+    status, values, error = figures(capsys, ["trim_dac", "--dir", str(tmp_path)])
+    assert status == 1 and not values
+    assert "missing codes: [44]" in error
+
+
+# Check bias settling
+
+def startup_record(path, final, tau_ramp, tau_enable, operating=None, tail=0.0):
+    t = np.linspace(0.0, 25e-6, 25001)
+    ivdd = np.where(t < 10e-6, final * t / 10e-6, final * (1 + 0.2 * np.exp(-(t - 10e-6) / tau_ramp)))
+    ivdd = np.where((t > 14.1e-6) & (t < 17e-6), 1e-6, ivdd)
+    rise = final * (1 - 0.5 * np.exp(-(t - 17e-6) / tau_enable)) + tail * (t - 17e-6) / 8e-6
+    ivdd = np.where(t >= 17e-6, rise, ivdd)
+    write_table(path / "startup.txt", {"time": t, "ivdd": ivdd})
+    (path / "startup_op.txt").write_text(f"ivdd_op\n{final if operating is None else operating:.6e}\n")
+
+
+@pytest.mark.parametrize("tau_ramp, tau_enable", [(0.3e-6, 0.5e-6), (1e-6, 0.2e-6)])
+def test_startup_reports_worse_settling(tmp_path, capsys, tau_ramp, tau_enable):
+    startup_record(tmp_path, 2e-3, tau_ramp, tau_enable)
+    status, values, _ = figures(capsys, ["startup", "--dir", str(tmp_path)])
+    ramp = tau_ramp * math.log(20) * 1e6
+    enable = tau_enable * math.log(50) * 1e6
+    assert status == 0
+    assert values["settle_ramp_us"] == pytest.approx(ramp, abs=0.005)
+    assert values["settle_en_us"] == pytest.approx(enable, abs=0.005)
+    assert values["settle_us"] == pytest.approx(max(ramp, enable), abs=0.005)
+
+
+@pytest.mark.parametrize("operating, tail, message", [
+    (1e-6, 0.0, "below the floor"),
+    (None, 1e-4, "not settled"),
+])
+def test_startup_failures_print_nothing(tmp_path, capsys, operating, tail, message):
+    startup_record(tmp_path, 2e-3, 0.3e-6, 0.5e-6, operating=operating, tail=tail)
+    status, values, error = figures(capsys, ["startup", "--dir", str(tmp_path)])
+    assert status == 1
+    assert "settle_us" not in values
+    assert message in error
+
+
+def test_startup_missing_operating_point(tmp_path, capsys):
+    startup_record(tmp_path, 2e-3, 0.3e-6, 0.5e-6)
+    (tmp_path / "startup_op.txt").unlink()
+    status, values, error = figures(capsys, ["startup", "--dir", str(tmp_path)])
+    assert status == 1 and not values
+    assert "startup_op.txt" in error
+
+
+# Check the command line as the benches call it
+
+def test_module_uses_signoff_dir(tmp_path):
+    (tmp_path / "trim_dac.txt").write_text((CASES / "trim_dac.txt").read_text())
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), PYTHONPATH=str(ROOT))
+    result = subprocess.run([sys.executable, "-m", "huamix.post", "trim_dac"],
+                            cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert "range_mv = 30.6" in result.stdout
+
+
+def test_module_garbled_table(tmp_path):
+    (tmp_path / "gain.txt").write_text("time vif vrf ivdd vsup\n0 1 2 3\n")
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    result = subprocess.run([sys.executable, "-m", "huamix.post", "gain", "--dir", str(tmp_path)],
+                            cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert "gain.txt:2" in result.stderr
