@@ -1,0 +1,82 @@
+huamix conversion gain at -30 dBm
+
+.include cells/huamix.spice
+.include cells/huamix_core.spice
+.include cells/huamix_bias.spice
+.include cells/huamix_trim.spice
+
+.param flo=2.44e9 frf=2.45e9 tlo={1/flo} tedge=60p
+.param vrf={sqrt(8*100*1e-3*10**(-30/10))}
+
+* supply and static controls, code 32
+vdd vdd 0 dc {vdd}
+ven en_src 0 dc {vdd}
+ren en_src en 1k
+vt5 t5_src 0 dc {vdd}
+rt5 t5_src trim5 1k
+rt4 trim4 0 1k
+rt3 trim3 0 1k
+rt2 trim2 0 1k
+rt1 trim1 0 1k
+rt0 trim0 0 1k
+
+* RF source, 100 ohm differential, AC-coupled
+vsp sp 0 dc 0 sin(0 {vrf/2} {frf})
+vsn sn 0 dc 0 sin(0 {-vrf/2} {frf})
+rsp sp sp1 50
+rsn sn sn1 50
+csp sp1 rfp 100p
+csn sn1 rfn 100p
+
+* LO trapezoid, 1 Vpp differential from 50 ohm a side
+vlp lp 0 pulse(-0.25 0.25 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+vln ln 0 pulse(0.25 -0.25 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+rlp lp lop 50
+rln ln lon 50
+
+xdut rfp rfn lop lon ifp ifn en trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 huamix
+
+* next stage
+cifp ifp 0 1p
+cifn ifn 0 1p
+
+* switch threshold replica, 100 nA per square, source at the x-node level
+ivth vdd gth 23u
+vxr xr 0 dc 0.4
+xvth gth gth xr 0 sg13_lv_nmos w=30u l=0.13u ng=10
+
+.option method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+
+* bias the threshold replica at the quad's source level
+op
+let vx0 = v(xdut.xcore.xp)
+alter vxr dc = $&vx0
+op
+let vth_sw = v(gth) - v(xr)
+set vth_sw = "$&vth_sw"
+
+save v(vdd) v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xquad.gp) v(xdut.xcore.xquad.gn)
+tran 5p 120n 0 5p
+
+* export the record for the tone fit
+let vif = v(ifp) - v(ifn)
+let vrf = v(rfp) - v(rfn)
+let ivdd = -i(vdd)
+let vsup = v(vdd)
+wrdata gain.txt vif vrf ivdd vsup
+
+* headroom figures over the Fourier window
+meas tran xp_min min v(xdut.xcore.xp) from=20n to=120n
+meas tran xn_min min v(xdut.xcore.xn) from=20n to=120n
+meas tran ifp_min min v(ifp) from=20n to=120n
+meas tran ifn_min min v(ifn) from=20n to=120n
+meas tran gp_max max v(xdut.xcore.xquad.gp) from=20n to=120n
+meas tran gn_max max v(xdut.xcore.xquad.gn) from=20n to=120n
+let xnode_min_v = min(xp_min, xn_min)
+let onswitch_margin_v = min(ifp_min, ifn_min) - max(gp_max, gn_max) + $vth_sw
+print xnode_min_v onswitch_margin_v
+.endc
+.end

@@ -1,0 +1,151 @@
+* huamix bias block
+
+.subckt huamix_bias en vbn vbp vcm vlo vdd vss
+
+* Invert and buffer enable
+xdisable_n disable en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static logic, minimum length
+xdisable_p disable en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice the NMOS width to balance
+xenable_n enable disable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static logic, minimum length
+xenable_p enable disable vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice the NMOS width to balance
+
+* Mirror into the reference device
+xref_source refmid pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; PMOS unit, saturated at 0.2 V drop
+xref_cascode nref pcas refmid vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; same unit as the source to match
+xref nref nref vss vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; RF pair unit, sets the gm density
+
+* Mirror the multiplier side
+xmul_source mulmid pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; PMOS unit, pairs with xref_source
+xmul_cascode pgate pcas mulmid vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; same unit as the source to match
+
+* Bias the PMOS cascodes from the branch current
+* The chain drops about 0.2 V so the PMOS sources sit just above
+* saturation. Deriving pcas from the loop current avoids a second
+* stable point with starved cascodes.
+xrcas1 pgate rcas1 vss rsil w=1u l=44u               ; 13 units, 0.2 V at Iref
+xrcas2 rcas1 rcas2 vss rsil w=1u l=44u               ; cascode drop unit
+xrcas3 rcas2 rcas3 vss rsil w=1u l=44u               ; cascode drop unit
+xrcas4 rcas3 rcas4 vss rsil w=1u l=44u               ; cascode drop unit
+xrcas5 rcas4 rcas5 vss rsil w=1u l=44u               ; cascode drop unit
+xrcas6 rcas5 rcas6 vss rsil w=1u l=44u               ; cascode drop unit
+xrcas7 rcas6 rcas7 vss rsil w=1u l=44u               ; cascode drop unit
+xrcas8 rcas7 rcas8 vss rsil w=1u l=44u               ; cascode drop unit
+xrcas9 rcas8 rcas9 vss rsil w=1u l=44u               ; cascode drop unit
+xrcas10 rcas9 rcas10 vss rsil w=1u l=44u             ; cascode drop unit
+xrcas11 rcas10 rcas11 vss rsil w=1u l=44u            ; cascode drop unit
+xrcas12 rcas11 rcas12 vss rsil w=1u l=44u            ; cascode drop unit
+xrcas13 rcas12 pcas vss rsil w=1u l=44u              ; cascode drop unit
+
+* Cascode and degenerate the K=8 device
+xmul_ncas1 pcas vcm muldrain vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; 4 pair units lift muldrain above 0.2 V
+xmul_ncas2 pcas vcm muldrain vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; NMOS cascode unit
+xmul_ncas3 pcas vcm muldrain vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; NMOS cascode unit
+xmul_ncas4 pcas vcm muldrain vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; NMOS cascode unit
+xmul1 muldrain nref rbtop vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; K=8 pair units
+xmul2 muldrain nref rbtop vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; multiplier unit
+xmul3 muldrain nref rbtop vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; multiplier unit
+xmul4 muldrain nref rbtop vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; multiplier unit
+xmul5 muldrain nref rbtop vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; multiplier unit
+xmul6 muldrain nref rbtop vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; multiplier unit
+xmul7 muldrain nref rbtop vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; multiplier unit
+xmul8 muldrain nref rbtop vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; multiplier unit
+xrb1 rbtop rb1 vss rsil w=1u l=44u                   ; 6 load units give Iref near 47 uA
+xrb2 rb1 rb2 vss rsil w=1u l=44u                     ; RB unit
+xrb3 rb2 rb3 vss rsil w=1u l=44u                     ; RB unit
+xrb4 rb3 rb4 vss rsil w=1u l=44u                     ; RB unit
+xrb5 rb4 rb5 vss rsil w=1u l=44u                     ; RB unit
+xrb6 rb5 vss vss rsil w=1u l=44u                     ; RB unit
+
+* Feed the replicas
+xvbn_source vbnmid pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; PMOS unit, Iref
+xvbn_cascode vbn pcas vbnmid vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; same unit as the source to match
+xvcm_source vcmmid pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; PMOS unit, Iref
+xvcm_cascode vcm pcas vcmmid vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; same unit as the source to match
+xvlo_source vlo pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; PMOS unit, no cascode (headroom)
+
+* Derive vbn from a tail unit
+* The cascode holds the tail unit drain at the pair source voltage,
+* so a mixer tail unit at 0.2 V drain copies Iref closely.
+xtail_cascode vbn vcm tailmid vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; pair unit, same VGS as the RF pair
+xtail tailmid vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ; one mixer tail unit
+
+* Derive vcm from a pair unit
+xvcm_replica vcm vcm cmsource vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; RF pair unit at Iref
+xrcm1 cmsource rcm1 vss rsil w=1u l=44u              ; 14 units put the tail drain near 0.2 V
+xrcm2 rcm1 rcm2 vss rsil w=1u l=44u                  ; vcm lift unit
+xrcm3 rcm2 rcm3 vss rsil w=1u l=44u                  ; vcm lift unit
+xrcm4 rcm3 rcm4 vss rsil w=1u l=44u                  ; vcm lift unit
+xrcm5 rcm4 rcm5 vss rsil w=1u l=44u                  ; vcm lift unit
+xrcm6 rcm5 rcm6 vss rsil w=1u l=44u                  ; vcm lift unit
+xrcm7 rcm6 rcm7 vss rsil w=1u l=44u                  ; vcm lift unit
+xrcm8 rcm7 rcm8 vss rsil w=1u l=44u                  ; vcm lift unit
+xrcm9 rcm8 rcm9 vss rsil w=1u l=44u                  ; vcm lift unit
+xrcm10 rcm9 rcm10 vss rsil w=1u l=44u                ; vcm lift unit
+xrcm11 rcm10 rcm11 vss rsil w=1u l=44u               ; vcm lift unit
+xrcm12 rcm11 rcm12 vss rsil w=1u l=44u               ; vcm lift unit
+xrcm13 rcm12 rcm13 vss rsil w=1u l=44u               ; vcm lift unit
+xrcm14 rcm13 vss vss rsil w=1u l=44u                 ; vcm lift unit
+
+* Derive vlo from a 1/5 switch replica
+xvlo_replica vlo vlo losource vss sg13_lv_nmos w=6u l=0.13u ng=2 ; 1/5 quad switch, same density
+xrlo1 losource rlo1 vss rsil w=1u l=44u              ; 25 units put the x node near 0.38 V
+xrlo2 rlo1 rlo2 vss rsil w=1u l=44u                  ; x node lift unit
+xrlo3 rlo2 rlo3 vss rsil w=1u l=44u                  ; x node lift unit
+xrlo4 rlo3 rlo4 vss rsil w=1u l=44u                  ; x node lift unit
+xrlo5 rlo4 rlo5 vss rsil w=1u l=44u                  ; x node lift unit
+xrlo6 rlo5 rlo6 vss rsil w=1u l=44u                  ; x node lift unit
+xrlo7 rlo6 rlo7 vss rsil w=1u l=44u                  ; x node lift unit
+xrlo8 rlo7 rlo8 vss rsil w=1u l=44u                  ; x node lift unit
+xrlo9 rlo8 rlo9 vss rsil w=1u l=44u                  ; x node lift unit
+xrlo10 rlo9 rlo10 vss rsil w=1u l=44u                ; x node lift unit
+xrlo11 rlo10 rlo11 vss rsil w=1u l=44u               ; x node lift unit
+xrlo12 rlo11 rlo12 vss rsil w=1u l=44u               ; x node lift unit
+xrlo13 rlo12 rlo13 vss rsil w=1u l=44u               ; x node lift unit
+xrlo14 rlo13 rlo14 vss rsil w=1u l=44u               ; x node lift unit
+xrlo15 rlo14 rlo15 vss rsil w=1u l=44u               ; x node lift unit
+xrlo16 rlo15 rlo16 vss rsil w=1u l=44u               ; x node lift unit
+xrlo17 rlo16 rlo17 vss rsil w=1u l=44u               ; x node lift unit
+xrlo18 rlo17 rlo18 vss rsil w=1u l=44u               ; x node lift unit
+xrlo19 rlo18 rlo19 vss rsil w=1u l=44u               ; x node lift unit
+xrlo20 rlo19 rlo20 vss rsil w=1u l=44u               ; x node lift unit
+xrlo21 rlo20 rlo21 vss rsil w=1u l=44u               ; x node lift unit
+xrlo22 rlo21 rlo22 vss rsil w=1u l=44u               ; x node lift unit
+xrlo23 rlo22 rlo23 vss rsil w=1u l=44u               ; x node lift unit
+xrlo24 rlo23 rlo24 vss rsil w=1u l=44u               ; x node lift unit
+xrlo25 rlo24 vss vss rsil w=1u l=44u                 ; x node lift unit
+
+* Bias the trim DAC sources
+xdac_sink dacmid vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ; one tail finger, Iref/4
+xdac_cascode vbp vcm dacmid vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; pair unit, fixes the sink drain
+xdac1 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; 9 DAC units share Iref/4, Iu near 1.4 uA
+xdac2 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
+xdac3 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
+xdac4 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
+xdac5 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
+xdac6 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
+xdac7 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
+xdac8 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
+xdac9 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
+
+* Start the loop from zero current
+* The injector is released once nref rises, so it leaks only a few nA
+* in operation.
+xstart_load start disable vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1 ; long, about 0.5 uA pull-up
+xstart_sense start nref vss vss sg13_lv_nmos w=1u l=0.3u ng=1 ; sinks many times the pull-up
+xstart_inject pgate start vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ; weak pull on pgate
+
+* Hold everything off while en is low
+xoff_start start disable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; small switch, nA leakage
+xoff_nref nref disable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; small switch, nA leakage
+xoff_vbn vbn disable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; small switch, nA leakage
+xoff_vcm vcm disable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; small switch, nA leakage
+xoff_vlo vlo disable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; small switch, nA leakage
+xoff_pgate pgate enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; small switch, nA leakage
+xoff_vbp vbp enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; small switch, nA leakage
+
+* Decouple the outputs
+xcap_vbn vbn vss cap_cmim w=36u l=36u                ; about 2 pF, settles in 0.3 us
+xcap_vcm vcm vss cap_cmim w=36u l=36u                ; about 2 pF, settles in 0.3 us
+xcap_vlo vlo vss cap_cmim w=36u l=36u                ; about 2 pF, settles in 0.3 us
+xcap_vbp vdd vbp cap_cmim w=26u l=26u                ; about 1 pF to vdd, tracks the supply
+
+.ends huamix_bias

@@ -1,0 +1,21 @@
+* LO switching quad
+
+.subckt lo_quad lop lon vlo xp xn ifp ifn vss
+* LO coupling, 0.5 pF against about 60 fF of switch gate
+xcp lop gp cap_cmim w=18u l=18u
+xcn lon gn cap_cmim w=18u l=18u
+
+* gate bias from vlo, 2 kohm puts the high-pass corner near 160 MHz
+xrp vlo gp vss rppd w=1u l=7.5u
+xrn vlo gn vss rppd w=1u l=7.5u
+
+* switches at minimum length for speed, 30 um for low on-resistance at 0.25 mA
+xm1 ifp gp xp vss sg13_lv_nmos w=30u l=0.13u ng=10
+xm2 ifn gn xp vss sg13_lv_nmos w=30u l=0.13u ng=10
+xm3 ifp gn xn vss sg13_lv_nmos w=30u l=0.13u ng=10
+xm4 ifn gp xn vss sg13_lv_nmos w=30u l=0.13u ng=10
+
+* gate wiring
+xcgp gp vss cparasitic c=10f
+xcgn gn vss cparasitic c=10f
+.ends lo_quad
