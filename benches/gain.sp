@@ -11,34 +11,22 @@ huamix conversion gain at -30 dBm
 * supply and static controls, code 32
 vdd vdd 0 dc {vdd}
 ven en_src 0 dc {vdd}
-ren en_src en 1k
-vt5 t5_src 0 dc {vdd}
-rt5 t5_src trim5 1k
-rt4 trim4 0 1k
-rt3 trim3 0 1k
-rt2 trim2 0 1k
-rt1 trim1 0 1k
-rt0 trim0 0 1k
+vtrim5 trim5_src 0 dc {vdd}
+vtrim4 trim4_src 0 dc 0
+vtrim3 trim3_src 0 dc 0
+vtrim2 trim2_src 0 dc 0
+vtrim1 trim1_src 0 dc 0
+vtrim0 trim0_src 0 dc 0
 
-* RF source, 100 ohm differential, AC-coupled
+* RF tone at -30 dBm available
 vsp sp 0 dc 0 sin(0 {vrf/2} {frf})
 vsn sn 0 dc 0 sin(0 {-vrf/2} {frf})
-rsp sp sp1 50
-rsn sn sn1 50
-csp sp1 rfp 100p
-csn sn1 rfn 100p
 
-* LO trapezoid, 1 Vpp differential from 50 ohm a side
+* LO trapezoid, 1 Vpp differential
 vlp lp 0 pulse(-0.25 0.25 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
 vln ln 0 pulse(0.25 -0.25 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-rlp lp lop 50
-rln ln lon 50
 
-xdut rfp rfn lop lon ifp ifn en trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 huamix
-
-* next stage
-cifp ifp 0 1p
-cifn ifn 0 1p
+.include benches/fixture.inc
 
 * switch threshold replica, 100 nA per square, source at the x-node level
 ivth vdd gth 23u
