@@ -1,10 +1,10 @@
 * huamix bench fixture
 
-* RF source impedance, AC-coupled
+* RF source impedance, AC-coupled above 320 MHz
 rsp sp sp1 50
 rsn sn sn1 50
-csp sp1 rfp 100p
-csn sn1 rfn 100p
+csp sp1 rfp 5p
+csn sn1 rfn 5p
 
 * LO source impedance
 rlp lp lop 50
