@@ -1,0 +1,51 @@
+huamix input 1 dB compression, stepped RF level
+
+.include cells/huamix.spice
+.include cells/huamix_core.spice
+.include cells/huamix_bias.spice
+.include cells/huamix_trim.spice
+
+.param flo=2.44e9 frf=2.45e9 tlo={1/flo} tedge=60p
+.param tseg=110n tramp=1n
+
+* EMF peak of each available power level into 100 ohm
+.param a0={sqrt(8*100*1e-3*10**(-30/10))}
+.param a1={sqrt(8*100*1e-3*10**(-15/10))}
+.param a2={sqrt(8*100*1e-3*10**(-12/10))}
+.param a3={sqrt(8*100*1e-3*10**(-9/10))}
+.param a4={sqrt(8*100*1e-3*10**(-6/10))}
+
+* supply and static controls, code 32
+vdd vdd 0 dc {vdd}
+ven en_src 0 dc {vdd}
+vtrim5 trim5_src 0 dc {vdd}
+vtrim4 trim4_src 0 dc 0
+vtrim3 trim3_src 0 dc 0
+vtrim2 trim2_src 0 dc 0
+vtrim1 trim1_src 0 dc 0
+vtrim0 trim0_src 0 dc 0
+
+* RF tone stepped every 110 ns from 10 ns on
+bsp sp 0 v = 0.5 * sin(2*pi*frf*time) * pwl(time,
++ 0, a0, {10n+tseg}, a0, {10n+tseg+tramp}, a1,
++ {10n+2*tseg}, a1, {10n+2*tseg+tramp}, a2,
++ {10n+3*tseg}, a2, {10n+3*tseg+tramp}, a3,
++ {10n+4*tseg}, a3, {10n+4*tseg+tramp}, a4, 1, a4)
+bsn sn 0 v = -v(sp)
+
+* LO trapezoid, 1 Vpp differential
+vlp lp 0 pulse(-0.25 0.25 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+vln ln 0 pulse(0.25 -0.25 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+
+.include benches/fixture.inc
+
+.option method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ifp) v(ifn)
+tran 5p 560n 0 5p
+let vif = v(ifp) - v(ifn)
+wrdata p1db.txt vif
+.endc
+.end
