@@ -5,7 +5,7 @@ huamix conversion gain at -30 dBm
 .include cells/huamix_bias.spice
 .include cells/huamix_trim.spice
 
-.param flo=2.44e9 frf=2.45e9 tlo={1/flo} tedge=60p
+.param frf=2.45e9
 .param vrf={sqrt(8*100*1e-3*10**(-30/10))}
 
 * supply and static controls, code 32
@@ -22,9 +22,7 @@ vtrim0 trim0_src 0 dc 0
 vsp sp 0 dc 0 sin(0 {vrf/2} {frf})
 vsn sn 0 dc 0 sin(0 {-vrf/2} {frf})
 
-* LO trapezoid, 1 Vpp differential
-vlp lp 0 pulse(-0.25 0.25 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-vln ln 0 pulse(0.25 -0.25 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+.include benches/lo_trapezoid.inc
 
 .include benches/fixture.inc
 

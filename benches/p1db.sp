@@ -5,7 +5,7 @@ huamix input 1 dB compression, stepped RF level
 .include cells/huamix_bias.spice
 .include cells/huamix_trim.spice
 
-.param flo=2.44e9 frf=2.45e9 tlo={1/flo} tedge=60p
+.param frf=2.45e9
 .param tseg=110n tramp=1n
 
 * EMF peak of each available power level into 100 ohm
@@ -26,16 +26,14 @@ vtrim1 trim1_src 0 dc 0
 vtrim0 trim0_src 0 dc 0
 
 * RF tone stepped every 110 ns from 10 ns on
-bsp sp 0 v = 0.5 * sin(2*pi*frf*time) * pwl(time,
-+ 0, a0, {10n+tseg}, a0, {10n+tseg+tramp}, a1,
-+ {10n+2*tseg}, a1, {10n+2*tseg+tramp}, a2,
-+ {10n+3*tseg}, a2, {10n+3*tseg+tramp}, a3,
-+ {10n+4*tseg}, a3, {10n+4*tseg+tramp}, a4, 1, a4)
-bsn sn 0 v = -v(sp)
+vamp amp 0 pwl(0 {a0} {10n+tseg} {a0} {10n+tseg+tramp} {a1}
++ {10n+2*tseg} {a1} {10n+2*tseg+tramp} {a2}
++ {10n+3*tseg} {a2} {10n+3*tseg+tramp} {a3}
++ {10n+4*tseg} {a3} {10n+4*tseg+tramp} {a4})
+bsp sp 0 v = 0.5 * v(amp) * sin(2 * pi * frf * time)
+bsn sn 0 v = -0.5 * v(amp) * sin(2 * pi * frf * time)
 
-* LO trapezoid, 1 Vpp differential
-vlp lp 0 pulse(-0.25 0.25 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-vln ln 0 pulse(0.25 -0.25 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+.include benches/lo_trapezoid.inc
 
 .include benches/fixture.inc
 

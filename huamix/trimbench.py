@@ -14,6 +14,7 @@ from .trim import sar_trim
 
 TRIM_BITS = 6
 TRIM_SOURCES = [f"vtrim{bit}" for bit in range(TRIM_BITS)]
+SUPPLY_SOURCES = ["vdd", "ven"]
 ENDS = [(1.08, -20.0), (1.08, 85.0), (1.32, -20.0), (1.32, 85.0)]
 NOMINAL = (1.2, 27.0)
 MIDDLE_CODE = 1 << (TRIM_BITS - 1)
@@ -60,6 +61,8 @@ def deck_body(deck_path):
             continue
         elif re.match(r"\.end\b", keyword):
             break
+        elif keyword.startswith(".include"):
+            body.append(f".include {Path(line.split(None, 1)[1].strip()).resolve()}")
         else:
             body.append(line)
     if in_control:
@@ -67,7 +70,7 @@ def deck_body(deck_path):
 
     # Check the sources the bench alters
     names = {line.split()[0].lower() for line in body if line.split()}
-    missing = [name for name in ["vdd"] + TRIM_SOURCES if name not in names]
+    missing = [name for name in SUPPLY_SOURCES + TRIM_SOURCES if name not in names]
     if missing:
         raise BenchError(f"{deck_path}: deck lacks sources {', '.join(missing)}")
     return body
@@ -99,7 +102,8 @@ class TrimBench:
 
     def set_corner(self, supply, temperature):
         self.supply = supply
-        self.session.command(f"alter vdd dc={supply!r}")
+        for source in SUPPLY_SOURCES:
+            self.session.command(f"alter {source} dc={supply!r}")
         self.session.command(f"option temp={temperature!r}")
         if self.code is not None:
             self.set_code(self.code)
@@ -159,8 +163,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m huamix.trimbench")
     parser.add_argument("--deck", required=True)
     parser.add_argument("--f-lo", type=float, default=2.44e9)
-    parser.add_argument("--tstop", type=float, default=12e-9)
-    parser.add_argument("--settle", type=float, default=6e-9)
+    parser.add_argument("--tstop", type=float, default=10e-9)
+    parser.add_argument("--settle", type=float, default=4e-9)
     options = parser.parse_args(argv)
 
     try:

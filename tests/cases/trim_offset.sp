@@ -3,6 +3,8 @@
 
 * Supply and trim code
 Vdd vdd 0 dc {vdd}
+Ven en 0 dc {vdd}
+Ren en 0 1meg
 Vtrim0 t0 0 dc 0
 Vtrim1 t1 0 dc 0
 Vtrim2 t2 0 dc 0

@@ -1,0 +1,23 @@
+huamix offset trim, one session a sample
+
+.include cells/huamix.spice
+
+* supply and controls, altered by the trim search
+vdd vdd 0 dc {vdd}
+ven en_src 0 dc {vdd}
+vtrim5 trim5_src 0 dc {vdd}
+vtrim4 trim4_src 0 dc 0
+vtrim3 trim3_src 0 dc 0
+vtrim2 trim2_src 0 dc 0
+vtrim1 trim1_src 0 dc 0
+vtrim0 trim0_src 0 dc 0
+
+* RF source silent, LO switching
+vsp sp 0 dc 0
+vsn sn 0 dc 0
+.include benches/lo_trapezoid.inc
+
+.include benches/fixture.inc
+
+.option method=gear reltol=1e-4
+.end
