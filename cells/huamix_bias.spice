@@ -114,15 +114,33 @@ xrlo24 rlo23 rlo24 vss rsil w=1u l=44u               ; x node lift unit
 xrlo25 rlo24 vss vss rsil w=1u l=44u                 ; x node lift unit
 
 * Bias the trim DAC sources
-xdac_sink dacmid vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ; one tail finger, Iref/4
-xdac_cascode vbp vcm dacmid vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; pair unit, fixes the sink drain
-xdac1 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; 7 DAC units share Iref/4, Iu*RL near 0.85 mV in place
+xdac_sink dacmid vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ; whole tail unit, its mismatch scales every DAC unit
+xdac_cascode vbp vcm dacmid vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; pair unit at Iref, fixes the sink drain
+xdac1 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; 25 DAC units share Iref, Iu*RL near 0.9 mV in place
 xdac2 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
 xdac3 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
 xdac4 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
 xdac5 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
 xdac6 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
 xdac7 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
+xdac8 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
+xdac9 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
+xdac10 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
+xdac11 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
+xdac12 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
+xdac13 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
+xdac14 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
+xdac15 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
+xdac16 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
+xdac17 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
+xdac18 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
+xdac19 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
+xdac20 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
+xdac21 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
+xdac22 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
+xdac23 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
+xdac24 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
+xdac25 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
 
 * Start the loop from zero current
 * The injector is released once nref rises, so it leaks only a few nA

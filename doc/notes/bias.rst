@@ -7,7 +7,7 @@ Design
 The cell ``cells/huamix_bias.spice`` contains a constant-gm beta multiplier
 and the replicas that turn its current into the four mixer bias voltages.
 The reference device ``xref`` is one RF pair unit (``sg13_lv_nmos``
-w=7.8u l=0.3u ng=2), diode-connected. The multiplier device is eight
+w=10.9u l=0.45u ng=2), diode-connected. The multiplier device is eight
 repeated pair units (K=8) whose common source sits on RB, which is six
 ``rsil`` w=1u l=44u segments in series, the same segment as the mixer
 load. The loop sets the gm of the reference to about 2(1-1/sqrt K)/RB.
@@ -53,9 +53,11 @@ You will find each output made from a replica of the device it biases:
   quad switch density. Its source is lifted by 25 segments to the x node
   target of 0.38 V. The replica VGS is 0.55 V with that source voltage,
   so ``vlo`` is 0.93 V at tt, not the 0.75 to 0.8 V first estimated.
-* ``vbp`` is nine diode-connected DAC units sharing Iref/4. The current is
-  taken from one tail finger (w=4u l=0.5u ng=1) on ``vbn``, with a pair unit
-  cascode on ``vcm``.
+* ``vbp`` is 25 diode-connected DAC units sharing Iref, which puts Iu·RL
+  at 0.91 mV in the mixer with the quad held static. The current is taken
+  from one whole tail unit on ``vbn``, with a pair unit cascode on ``vcm``.
+  A whole unit is used because the sink's own mismatch scales every DAC
+  unit.
 
 The x node and the tail drain are both Iref times an ``rsil`` resistance, so
 they scale together over corners (x node 0.29 V at slow, 0.50 V at fast).
@@ -78,8 +80,12 @@ injector, because with it removed the loop stays at 3 nA after ``en`` rises
 Results
 -------
 
-Every figure below comes from a schematic simulation of the cell in scratch
-testbenches outside the repository. The operating points are from
+Every figure in the table comes from a schematic simulation of the cell in
+scratch testbenches outside the repository, made with the first pair unit
+(w=7.8u l=0.3u) and nine ``vbp`` diodes on a single-finger sink. The unit
+was then changed to w=10.9u l=0.45u for the gain of the core, and the
+``vbp`` reference to 25 diodes on a whole tail unit, and the table has not been run again since. The figures of the cell in the
+whole mixer are in the README, from the sign-off benches. The operating points are from
 ``op/final_<corner>_<vdd>.sp``, the off state from ``off_<corner>.sp``, and
 the start-up from ``tran/ramp_<corner>.sp`` and ``tran/enable_<corner>.sp``.
 The testbench loads ``vbn`` with 20 tail units (drains at 0.2 V) plus

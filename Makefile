@@ -1,0 +1,39 @@
+# huamix build and test
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SETUP := build/setup.done
+
+.PHONY: setup sim test pytest netlists signoff clean
+
+# Install the Python packages the measurements import
+$(SETUP): pyproject.toml
+	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH" >&2; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is not on PATH" >&2; exit 1; }
+	PIP_NO_CACHE_DIR=1 $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	@mkdir -p build && touch $@
+
+setup: $(SETUP)
+
+# Check the generated trim netlist against its generator
+netlists: $(SETUP)
+	@mkdir -p build/netlists
+	$(PYTHON) tools/gen_trim.py build/netlists/huamix_trim.spice
+	cmp build/netlists/huamix_trim.spice cells/huamix_trim.spice
+
+sim: $(SETUP)
+	signoff sim signoff/huamix.toml gain --corner tt
+
+pytest: $(SETUP)
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(SETUP) netlists
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: pytest signoff
+
+clean:
+	rm -rf build
