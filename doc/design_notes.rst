@@ -78,6 +78,16 @@ trim --corner tt``). The trim_step row is therefore judged at a point that
 reads the step low. This is open: the trim_dac bench must be checked
 against a switching LO before the corners are closed.
 
+On-switch out of saturation at 85 C and 1.08 V
+-----------------------------------------------
+
+The CI run shows an on-switch margin of -0.11 V at fast, 85 C, 1.08 V and
+-0.04 V at tt, 85 C, 1.08 V. At those points the IF common mode is low,
+because V_RL is near its largest, while vlo is high. The switch leaves
+saturation only near the LO peak and the gain holds at 7.07 dB, so no row
+fails. This is open: a lower x-node lift in the vlo replica at hot would
+recover the margin at the cost of the slow, cold x node (0.35 V now).
+
 Bench language traps
 --------------------
 

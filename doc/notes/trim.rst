@@ -84,7 +84,10 @@ Measured figures
 ----------------
 
 Every figure below is from a schematic simulation of
-``cells/huamix_trim.spice`` in ngspice. The code-sweep testbench loads
+``cells/huamix_trim.spice`` alone in ngspice, in a block testbench that is
+not kept in the repository. The figures of the DAC inside the mixer come
+from the trim_dac bench and are given in the README. The code-sweep
+testbench loads
 ``ifp`` and ``ifn`` each with 620 ohm to ``vdd``, an ideal 0.5 mA sink that
 stands for the quad, and 1 pF. ``vbp`` is made by four diode-connected units
 fed by an ideal 5.48 uA sink. One ngspice run per row steps the trim sources

@@ -34,27 +34,42 @@ resistance.
 
 ## Results
 
-Every figure below is from a schematic simulation (no layout exists yet)
-and names the run that made it. The sign-off run of CI gives the same
-benches at every corner; its table is written to
-`build/signoff/huamix/spec/table.md`.
+Every figure below is from a schematic simulation (no layout exists yet).
+All of them come from one run of `.ci/run` on a clean clone, which called
+`signoff run signoff/huamix.toml` over the three corners (tt; slow: ss,
+-20 C, 1.08 V, resistors and capacitors wcs; fast: ff, 85 C, 1.32 V, bcs).
+That run ended `SIGNOFF OPEN`, with only the model row open, and took
+1237 s on 8 cores. Its tables are written to
+`build/signoff/huamix/spec/table.md` and `values.csv`.
 
-| Figure | Limit | Value | Run |
+| Figure | Limit | Worst value | Where |
 |---|---|---|---|
-| Conversion gain, tt 27 C 1.2 V | at least 6 dB | 7.21 dB | schematic, `signoff sim signoff/huamix.toml gain --corner tt` |
-| Conversion gain, lowest of slow at its supply and temperature ends | at least 6 dB | 6.59 dB | schematic, `signoff sim ... gain --corner slow` |
-| Conversion gain, highest of fast at its ends | spread at most 3 dB | 7.67 dB | schematic, `signoff sim ... gain --corner fast` |
-| Power, tt | at most 3.2 mW | 1.50 mW | schematic, `signoff sim ... gain --corner tt` |
-| Input P1dB, tt / slow | at least -15 dBm | -10.2 / -12.1 dBm | schematic, `signoff sim ... p1db --corner tt` and `--corner slow` |
-| Trim range, smallest of 8 seeds at slow | at least 40 mV | 41.0 mV | schematic, `signoff sim ... trim_dac --corner slow` |
-| Trim step, largest of 8 seeds at fast | at most 3 mV | 2.81 mV | schematic, `signoff sim ... trim_dac --corner fast` |
-| Offset before trim, 8 seeds at tt | within 40 mV | -0.55 to 3.63 mV | schematic, `signoff sim ... trim --corner tt` |
-| Offset after trim, worst end, 8 seeds at tt | within 8 mV | -1.43 mV | schematic, `signoff sim ... trim --corner tt` |
-| Start-up settling, worse of ramp and en, tt | at most 2 us | 0.84 us | schematic, `signoff sim ... startup --corner tt` |
-| DSB noise figure estimate, tt | at most 14 dB (stretch) | 13.7 dB | schematic, `.noise` estimate, `signoff sim ... noise --corner tt` |
+| Conversion gain, tt alone | at least 6 dB | 7.19 dB | tt |
+| Conversion gain, every corner at the supply and temperature ends | at least 6 dB | 6.59 dB | slow, -20 C, 1.08 V |
+| Conversion gain spread | at most 3 dB | 1.09 dB | 6.59 to 7.67 dB |
+| Power with the LO switching | at most 3.2 mW | 1.55 mW | tt |
+| Input P1dB, available power | at least -15 dBm | -12.1 dBm | slow |
+| Offset before trim, 8 seeds a corner | within 40 mV | 4.14 mV | fast, seed 2 |
+| Offset after trim, worst supply and temperature end | within 8 mV | -1.26 mV | slow, seed 2 |
+| Trim range | at least 40 mV | 41.0 mV | slow, seed 3 |
+| Trim step, largest | at most 3 mV | 2.81 mV | fast, seed 1 |
+| Trim step, smallest | at least 0 mV | 0.89 mV | slow, seed 6 |
+| Bias start-up, worse of supply ramp and en | at most 2 us | 1.08 us | slow, 85 C |
+| Supply current at 1.08 V and 1.32 V against 1.2 V (own rows) | within 2% | -1.71% | fast, 85 C |
+| DSB noise figure, `.noise` estimate with the quad held (stretch) | at most 14 dB | 13.97 dB | fast |
+| Model gain agreement and IIP3 | at most 1 dB, at least -5 dBm | not measured | model not built |
 
-The model bench (model agreement and IIP3) is not built yet and is listed in
-`signoff/pending`.
+The gain bench also prints the lowest x-node voltage and the on-switch
+margin (drain voltage less gate peak plus the threshold of a replica). Over
+the 13 gain runs the lowest x node is 0.35 V (slow, -20 C, 1.08 V). The
+on-switch margin is -0.11 V at fast, 85 C, 1.08 V and -0.04 V at tt, 85 C,
+1.08 V, so the on switch leaves saturation at the LO peak there while the
+gain still holds at 7.07 dB.
+
+The plots in `doc/plots/` are made from the same run by
+`tools/plot_results.py` (needs matplotlib): the trim DAC transfer at tt over
+8 seeds, the supply current through the ramp and the en pulse at every
+start-up run, and the gain compression against the RF level at each corner.
 
 ## Tools
 
@@ -67,7 +82,7 @@ of `SIGNOFF OPEN` means that every failure is on the pending list.
 ## Use
 
 `make sim` installs the Python packages and runs the typical gain bench,
-printing its figures. `make test` runs the pytest cases and then
+printing its figures (about 2 minutes). `make test` runs the pytest cases and then
 `signoff run` on each configuration in `signoff/`. `.ci/run` does the same
 on a fresh machine and prints `signoff/pending` and its own duration.
 
