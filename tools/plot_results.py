@@ -25,17 +25,24 @@ def folders(spec, bench, pattern):
     return found
 
 
+def finish(figure, axes, path, xlabel, ylabel, title, legend=True):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(f"{title}\n{SOURCE}", fontsize=8)
+    if legend:
+        axes.legend(fontsize=6)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
 def trim_dac(spec, output):
     figure, axes = plt.subplots(figsize=(5, 3.2))
     for folder in folders(spec, "trim_dac", "tt_sample_*"):
         table = read_table(folder / "trim_dac.txt")
         axes.plot(table["code"], 1e3 * table["vdiff"], lw=0.8)
-    axes.set_xlabel("trim code")
-    axes.set_ylabel("ifp - ifn (mV)")
-    axes.set_title(f"Trim DAC, tt, 8 seeds\n{SOURCE}", fontsize=8)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output / "trim_dac.png", dpi=90)
+    finish(figure, axes, output / "trim_dac.png", "trim code", "ifp - ifn (mV)",
+           "Trim DAC, tt, 8 seeds", legend=False)
 
 
 def startup(spec, output):
@@ -43,13 +50,8 @@ def startup(spec, output):
     for folder in folders(spec, "startup", "*_temp_*"):
         table = read_table(folder / "startup.txt")
         axes.plot(1e6 * table["time"], 1e3 * table["ivdd"], lw=0.8, label=folder.name)
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("supply current (mA)")
-    axes.set_title(f"Supply ramp to 10 us, en low 14 to 17 us\n{SOURCE}", fontsize=8)
-    axes.legend(fontsize=6)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output / "startup.png", dpi=90)
+    finish(figure, axes, output / "startup.png", "time (us)", "supply current (mA)",
+           "Supply ramp to 10 us, en low 14 to 17 us")
 
 
 def p1db(spec, output):
@@ -63,13 +65,8 @@ def p1db(spec, output):
             gains.append(20 * math.log10(amplitude) - level)
         axes.plot(LEVELS, [gain - gains[0] for gain in gains], marker="o", label=folder.name)
     axes.axhline(-1.0, color="grey", lw=0.8, ls="--")
-    axes.set_xlabel("available RF power (dBm)")
-    axes.set_ylabel("gain change (dB)")
-    axes.set_title(f"Compression against -30 dBm\n{SOURCE}", fontsize=8)
-    axes.legend(fontsize=6)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output / "p1db.png", dpi=90)
+    finish(figure, axes, output / "p1db.png", "available RF power (dBm)", "gain change (dB)",
+           "Compression against -30 dBm")
 
 
 def main():
