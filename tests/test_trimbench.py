@@ -127,3 +127,14 @@ def test_repeat_drift_fails():
     bench = FakeBench(zip(trimbench.ENDS, (0.1, 0.1, 0.1, 0.1)), drift=0.05)
     with pytest.raises(trimbench.BenchError, match="moved by"):
         trimbench.run(bench, 1.08, -20.0)
+
+
+def test_deck_body_resolves_includes(tmp_path, monkeypatch):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(DECK.read_text().replace(
+        "Vdd vdd 0 dc {vdd}\n", "Vdd vdd 0 dc {vdd}\n.include parts/extra.inc\n", 1))
+    monkeypatch.chdir(tmp_path)
+    body = trimbench.deck_body(deck)
+    includes = [line for line in body if line.startswith(".include")]
+    print(f"includes: {includes}")
+    assert includes == [f".include {tmp_path / 'parts' / 'extra.inc'}"]
