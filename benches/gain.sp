@@ -8,15 +8,7 @@ huamix conversion gain at -30 dBm
 .param frf=2.45e9
 .param vrf={sqrt(8*100*1e-3*10**(-30/10))}
 
-* supply and static controls, code 32
-vdd vdd 0 dc {vdd}
-ven en_src 0 dc {vdd}
-vtrim5 trim5_src 0 dc {vdd}
-vtrim4 trim4_src 0 dc 0
-vtrim3 trim3_src 0 dc 0
-vtrim2 trim2_src 0 dc 0
-vtrim1 trim1_src 0 dc 0
-vtrim0 trim0_src 0 dc 0
+.include benches/controls.inc
 
 * RF tone at -30 dBm available
 vsp sp 0 dc 0 sin(0 {vrf/2} {frf})

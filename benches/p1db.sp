@@ -15,15 +15,7 @@ huamix input 1 dB compression, stepped RF level
 .param a3={sqrt(8*100*1e-3*10**(-9/10))}
 .param a4={sqrt(8*100*1e-3*10**(-6/10))}
 
-* supply and static controls, code 32
-vdd vdd 0 dc {vdd}
-ven en_src 0 dc {vdd}
-vtrim5 trim5_src 0 dc {vdd}
-vtrim4 trim4_src 0 dc 0
-vtrim3 trim3_src 0 dc 0
-vtrim2 trim2_src 0 dc 0
-vtrim1 trim1_src 0 dc 0
-vtrim0 trim0_src 0 dc 0
+.include benches/controls.inc
 
 * RF tone stepped every 110 ns from 10 ns on
 vamp amp 0 pwl(0 {a0} {10n+tseg} {a0} {10n+tseg+tramp} {a1}

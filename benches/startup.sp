@@ -33,7 +33,6 @@ op
 let ivdd_op = -i(vdd)
 let supply = v(vdd)
 set supply = "$&supply"
-set reference = "$&ivdd_op"
 echo "ivdd_op" > startup_op.txt
 echo "$&ivdd_op" >> startup_op.txt
 

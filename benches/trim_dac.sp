@@ -5,15 +5,8 @@ huamix trim DAC transfer over all 64 codes
 .include cells/huamix_bias.spice
 .include cells/huamix_trim.spice
 
-* supply and controls, code set from the loop below
-vdd vdd 0 dc {vdd}
-ven en_src 0 dc {vdd}
-vtrim5 trim5_src 0 dc 0
-vtrim4 trim4_src 0 dc 0
-vtrim3 trim3_src 0 dc 0
-vtrim2 trim2_src 0 dc 0
-vtrim1 trim1_src 0 dc 0
-vtrim0 trim0_src 0 dc 0
+* code 32 until the loop below sets each code
+.include benches/controls.inc
 
 * RF and LO held static
 vsp sp 0 dc 0

@@ -74,7 +74,7 @@ def units():
     lines = [
         "",
         "* Unit current sources in the 8 x 8 array, row by row",
-        "* Each unit copies a 1.37 uA diode of the same size in the bias block.",
+        "* Each unit copies the diode-connected units of the same size in the bias block.",
         "* L=1u keeps the output conductance near 0.02 %/mV, so the unit current",
         "* moves by about 3 % between a 0.23 V and a 0.35 V load drop.",
         "* Site (5,2) holds a dummy with every pin at vdd.",
@@ -85,9 +85,9 @@ def units():
             bit = bit_at(row, column)
             site = f"r{row}c{column}"
             if bit is None:
-                lines.append(f"xdummy_{site} vdd vdd vdd vdd sg13_lv_pmos {UNIT}")
+                lines.append(f"xdummy_{site} vdd vdd vdd vdd sg13_lv_pmos {UNIT} ; fills the array")
             else:
-                lines.append(f"xbit{bit}_{site} tail{bit} vbp vdd vdd sg13_lv_pmos {UNIT}")
+                lines.append(f"xbit{bit}_{site} tail{bit} vbp vdd vdd sg13_lv_pmos {UNIT} ; 3 um2 for 1.6 % sigma")
     return lines
 
 
@@ -103,8 +103,8 @@ def switches():
         size = switch_size(bit)
         count = 2**bit
         lines.append(f"* bit {bit}, {count} unit{'s' if count > 1 else ''}")
-        lines.append(f"xsteer_ifp{bit} ifp gate_ifp{bit} tail{bit} vdd sg13_lv_pmos {size}")
-        lines.append(f"xsteer_ifn{bit} ifn gate_ifn{bit} tail{bit} vdd sg13_lv_pmos {size}")
+        lines.append(f"xsteer_ifp{bit} ifp gate_ifp{bit} tail{bit} vdd sg13_lv_pmos {size} ; 1 um a unit")
+        lines.append(f"xsteer_ifn{bit} ifn gate_ifn{bit} tail{bit} vdd sg13_lv_pmos {size} ; 1 um a unit")
     return lines
 
 
@@ -116,10 +116,10 @@ def drivers():
     ]
     for bit in range(BITS):
         lines.append(f"* bit {bit}")
-        lines.append(f"xinv_p{bit} gate_ifp{bit} trim{bit} vdd vdd sg13_lv_pmos {INVERTER_PMOS}")
-        lines.append(f"xinv_n{bit} gate_ifp{bit} trim{bit} vss vss sg13_lv_nmos {INVERTER_NMOS}")
-        lines.append(f"xbuf_p{bit} gate_ifn{bit} gate_ifp{bit} vdd vdd sg13_lv_pmos {INVERTER_PMOS}")
-        lines.append(f"xbuf_n{bit} gate_ifn{bit} gate_ifp{bit} vss vss sg13_lv_nmos {INVERTER_NMOS}")
+        lines.append(f"xinv_p{bit} gate_ifp{bit} trim{bit} vdd vdd sg13_lv_pmos {INVERTER_PMOS} ; static, small")
+        lines.append(f"xinv_n{bit} gate_ifp{bit} trim{bit} vss vss sg13_lv_nmos {INVERTER_NMOS} ; static, small")
+        lines.append(f"xbuf_p{bit} gate_ifn{bit} gate_ifp{bit} vdd vdd sg13_lv_pmos {INVERTER_PMOS} ; static, small")
+        lines.append(f"xbuf_n{bit} gate_ifn{bit} gate_ifp{bit} vss vss sg13_lv_nmos {INVERTER_NMOS} ; static, small")
     return lines
 
 
