@@ -39,7 +39,8 @@ All of them come from one run of `.ci/run` on a clean clone, which called
 `signoff run signoff/huamix.toml` over the three corners (tt; slow: ss,
 -20 C, 1.08 V, resistors and capacitors wcs; fast: ff, 85 C, 1.32 V, bcs).
 That run ended `SIGNOFF OPEN`, with only the model row open, and took
-1228 s on 8 cores (a run of the commit before it, with the same figures,
+1228 s on 8 cores (an earlier run, before the device comments and shared bench
+controls were added, gave the same figures and
 took 1237 s). Its tables are written to
 `build/signoff/huamix/spec/table.md` and `values.csv`.
 
