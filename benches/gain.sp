@@ -1,6 +1,5 @@
 huamix conversion gain at -30 dBm
 
-.include cells/huamix.spice
 .include cells/huamix_core.spice
 .include cells/huamix_bias.spice
 .include cells/huamix_trim.spice
@@ -30,13 +29,13 @@ set wr_vecnames
 
 * bias the threshold replica at the quad's source level
 op
-let vx0 = v(xdut.xcore.xp)
+let vx0 = v(xcore.xp)
 alter vxr dc = $&vx0
 op
 let vth_sw = v(gth) - v(xr)
 set vth_sw = "$&vth_sw"
 
-save v(vdd) v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xquad.gp) v(xdut.xcore.xquad.gn)
+save v(vdd) v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) v(xcore.xp) v(xcore.xn) v(xcore.xquad.gp) v(xcore.xquad.gn)
 tran 5p 120n 0 5p
 
 * export the record for the tone fit
@@ -47,12 +46,12 @@ let vsup = v(vdd)
 wrdata gain.txt vif vrf ivdd vsup
 
 * headroom figures over the Fourier window
-meas tran xp_min min v(xdut.xcore.xp) from=20n to=120n
-meas tran xn_min min v(xdut.xcore.xn) from=20n to=120n
+meas tran xp_min min v(xcore.xp) from=20n to=120n
+meas tran xn_min min v(xcore.xn) from=20n to=120n
 meas tran ifp_min min v(ifp) from=20n to=120n
 meas tran ifn_min min v(ifn) from=20n to=120n
-meas tran gp_max max v(xdut.xcore.xquad.gp) from=20n to=120n
-meas tran gn_max max v(xdut.xcore.xquad.gn) from=20n to=120n
+meas tran gp_max max v(xcore.xquad.gp) from=20n to=120n
+meas tran gn_max max v(xcore.xquad.gn) from=20n to=120n
 let xnode_min_v = min(xp_min, xn_min)
 let onswitch_margin_v = min(ifp_min, ifn_min) - max(gp_max, gn_max) + $vth_sw
 print xnode_min_v onswitch_margin_v

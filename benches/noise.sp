@@ -1,6 +1,5 @@
 huamix DSB noise figure estimate with the quad held
 
-.include cells/huamix.spice
 .include cells/huamix_core.spice
 .include cells/huamix_bias.spice
 .include cells/huamix_trim.spice
@@ -20,15 +19,15 @@ cnp sp1 rfp 1n
 cnn sn1 rfn 1n
 
 * hold the quad gates at the LO peak levels from 50 ohm
-rhp xdut.xcore.xquad.gp ghp 50
-rhn xdut.xcore.xquad.gn ghn 50
+rhp xcore.xquad.gp ghp 50
+rhn xcore.xquad.gn ghn 50
 vhp ghp 0 dc 0.9
 vhn ghn 0 dc 0.9
 
 .control
 * find vlo with the gates near their bias
 op
-let vlo = v(xdut.vlo)
+let vlo = v(vlo)
 let high = vlo + 0.23
 let low = vlo - 0.23
 set high = "$&high"

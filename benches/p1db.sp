@@ -1,6 +1,5 @@
 huamix input 1 dB compression, stepped RF level
 
-.include cells/huamix.spice
 .include cells/huamix_core.spice
 .include cells/huamix_bias.spice
 .include cells/huamix_trim.spice

@@ -1,6 +1,5 @@
 huamix bias start-up after the supply ramp and after enable
 
-.include cells/huamix.spice
 .include cells/huamix_core.spice
 .include cells/huamix_bias.spice
 .include cells/huamix_trim.spice

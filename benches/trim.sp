@@ -1,7 +1,5 @@
 huamix offset trim, one session a sample
 
-.include cells/huamix.spice
-
 * supply and controls, altered by the trim search
 vdd vdd 0 dc {vdd}
 ven en_src 0 dc {vdd}

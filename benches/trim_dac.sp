@@ -1,6 +1,5 @@
 huamix trim DAC transfer over all 64 codes
 
-.include cells/huamix.spice
 .include cells/huamix_core.spice
 .include cells/huamix_bias.spice
 .include cells/huamix_trim.spice
