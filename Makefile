@@ -4,7 +4,10 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP := build/setup.done
 
-.PHONY: setup sim test pytest netlists signoff clean
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+LAYOUT_ENV := PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache
+
+.PHONY: setup sim test pytest netlists gds layout-plot signoff clean
 
 # Install the Python packages the measurements import
 $(SETUP): pyproject.toml
@@ -21,13 +24,22 @@ netlists: $(SETUP)
 	$(PYTHON) tools/gen_trim.py build/netlists/huamix_trim.spice
 	cmp build/netlists/huamix_trim.spice cells/huamix_trim.spice
 
+# Draw the core from the kit's PCells, always afresh so a patched script is rebuilt
+gds:
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "PYTHON_EXE must name a Python with the klayout module" >&2; exit 1; }
+	@mkdir -p build/gds
+	$(LAYOUT_ENV) $(KLAYOUT_PYTHON) layout/huamix_core.py build/gds/huamix_core.gds
+
+layout-plot: gds
+	$(LAYOUT_ENV) $(KLAYOUT_PYTHON) layout/plot_layout.py build/gds/huamix_core.gds doc/plots/layout.png
+
 sim: $(SETUP)
 	signoff sim signoff/huamix.toml gain --corner tt
 
 pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(SETUP) netlists
+signoff: $(SETUP) netlists gds
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -1,0 +1,349 @@
+# huamix core layout
+
+import os
+import sys
+
+KLAYOUT_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
+sys.path[:0] = [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api/source/python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/huamix_core.gds"
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "tm1": (126, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+CUTS = ["via1", "via2", "via3", "via4"]
+CUT = 0.19
+CUT_PITCH = 0.48  # 0.29 um space keeps any array size legal
+SIDES = (-1, 1)
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("huamix_core")
+
+
+# Drawing primitives
+
+def layer(name):
+    return layout.layer(*LAYERS[name])
+
+
+def rect(name, x1, y1, x2, y2):
+    top.shapes(layer(name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def label(name, text, x1, y1, x2, y2):
+    pin = layout.layer(LAYERS[name][0], 2)
+    box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    top.shapes(pin).insert(box)
+    top.shapes(pin).insert(db.DText(text, db.DTrans(box.center().x, box.center().y)))
+
+
+def cuts(name, x1, y1, x2, y2, inset=0.06, size=CUT, pitch=CUT_PITCH):
+    x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
+    columns = max(1, int((x2 - x1 - 2 * inset - size) / pitch + 1e-6) + 1)
+    rows = max(1, int((y2 - y1 - 2 * inset - size) / pitch + 1e-6) + 1)
+    x0 = (x1 + x2 - (columns - 1) * pitch - size) / 2
+    y0 = (y1 + y2 - (rows - 1) * pitch - size) / 2
+    for i in range(columns):
+        for j in range(rows):
+            rect(name, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+
+
+def stack(bottom, upper, x1, y1, x2, y2):
+    low, high = METALS.index(bottom), METALS.index(upper)
+    for level in range(low, high + 1):
+        rect(METALS[level], x1, y1, x2, y2)
+    for level in range(low, high):
+        cuts(CUTS[level], x1, y1, x2, y2)
+
+
+def pcell(name, **params):
+    return layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+
+
+def shapes(cell, name):
+    return sorted((shape.dbox for shape in cell.shapes(layer(name)).each()), key=lambda box: (box.left, box.bottom))
+
+
+# Devices
+
+class Mos:
+    def __init__(self, cell, x, y):
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+        active = max(shapes(cell, "activ"), key=lambda box: box.area())
+        self.y = y
+        self.top = y + active.height()
+        self.left, self.right = x + active.left, x + active.right
+        self.strips = [x + box.center().x for box in shapes(cell, "m1")]
+        self.fingers = [(x + box.left, x + box.right) for box in shapes(cell, "poly")]
+
+    def selected(self, which):
+        return {"source": self.strips[0::2], "drain": self.strips[1::2], "all": self.strips}[which]
+
+    def to_bus(self, which, y1, y2):
+        for xc in self.selected(which):
+            rect("m1", xc - 0.115, self.y, xc + 0.115, self.top)
+            rect("m2", xc - 0.115, self.y, xc + 0.115, self.top)
+            cuts("via1", xc - 0.115, self.y + 0.04, xc + 0.115, self.top - 0.04, inset=0.02)
+            cuts("via2", xc - 0.115, y1, xc + 0.115, y2, inset=0.02)
+        strips = self.selected(which)
+        rect("m3", strips[0] - 0.115, y1, strips[-1] + 0.115, y2)
+
+    def down(self, which, y):
+        for xc in self.selected(which):
+            rect("m1", xc - 0.08, y, xc + 0.08, self.y)
+
+    def gate(self, side, left=0.0, right=0.0):
+        if side == "top":
+            poly, metal = (self.top + 0.15, self.top + 0.60), (self.top + 0.30, self.top + 0.56)
+        else:
+            poly, metal = (self.y - 0.60, self.y - 0.15), (self.y - 0.56, self.y - 0.30)
+        first, last = self.fingers[0][0] - 0.1, self.fingers[-1][1] + 0.1
+        rect("poly", first, poly[0], last, poly[1])
+        for a, b in self.fingers:
+            center = (a + b) / 2
+            rect("cont", center - 0.08, metal[0] + 0.05, center + 0.08, metal[1] - 0.05)
+        rect("m1", first - left, metal[0], last + right, metal[1])
+        return metal
+
+
+# Each pair places a left copy ending at -inner and a right copy starting at +inner
+def mos_pair(inner, y, w, l, ng):
+    cell = pcell("nmos", w=f"{w}u", l=f"{l}u", ng=ng)
+    width = max(box.right for box in shapes(cell, "activ"))
+    return [Mos(cell, -inner - width if s < 0 else inner, y) for s in SIDES]
+
+
+def resistor_pair(kind, inner, y, w, l):
+    cell = pcell(kind, w=f"{w}u", l=f"{l}u")
+    width = max(box.right for box in shapes(cell, "poly"))
+    found = []
+    for s in SIDES:
+        x = -inner - width if s < 0 else inner
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+        metal = sorted(shapes(cell, "m1"), key=lambda box: box.bottom)
+        found.append([box.moved(db.DVector(x, y)) for box in (metal[0], metal[-1])])
+    return found
+
+
+def tie_row(x1, x2, y):
+    cell = pcell("ptap1", w=f"{x2 - x1:.2f}u", l="0.78u")
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x1, y)))
+    rect("m1", x1 + 0.21, y + 0.09, x2 - 0.21, y + 0.69)
+    return y + 0.09, y + 0.69
+
+
+# Substrate ties and the vss frame
+EDGE = 42.6
+tail_tie = tie_row(-EDGE + 0.3, EDGE - 0.3, -1.4)
+pair_tie = tie_row(-EDGE + 0.3, EDGE - 0.3, 5.2)
+quad_tie = tie_row(-7.0, 7.0, 18.4)
+for s in SIDES:
+    rect("m1", s * (EDGE - 0.9), tail_tie[0], s * (EDGE - 0.3), quad_tie[1])
+rect("m1", -EDGE + 0.3, quad_tie[0], EDGE - 0.3, quad_tie[1])
+label("m1", "vss", -2.0, tail_tie[0], 2.0, tail_tie[1])
+
+# Tail row, two halves of ten units with a dummy unit at each end
+TAIL_BUS = (1.0, 3.0)
+tail = mos_pair(0.4, 0.0, 160, 0.5, 40)
+for half in tail:
+    half.down("source", tail_tie[1] - 0.1)
+    half.to_bus("drain", *TAIL_BUS)
+vbn_bar = tail[0].gate("top", right=0.8)
+tail[1].gate("top", left=0.8)
+label("m1", "vbn", -0.3, vbn_bar[0], 0.3, vbn_bar[1])
+for dummy in mos_pair(36.7, 0.0, 16, 0.5, 4):
+    dummy.down("all", tail_tie[1] - 0.1)
+    outer = dummy.left < 0
+    dummy.gate("top", left=1.9 if outer else 0.0, right=0.0 if outer else 1.9)
+
+# Pair row: A B B A with a dummy unit at each end, A on rfp and xp
+PAIR_Y = 6.6
+PAIR_SOURCE = (PAIR_Y + 0.4, PAIR_Y + 1.8)
+PAIR_DRAIN = (PAIR_Y + 3.1, PAIR_Y + 4.7)
+inner_b = mos_pair(0.4, PAIR_Y, 54.5, 0.45, 10)
+outer_a = mos_pair(9.8, PAIR_Y, 54.5, 0.45, 10)
+for half in inner_b + outer_a:
+    half.to_bus("source", *PAIR_SOURCE)
+    half.to_bus("drain", *PAIR_DRAIN)
+rect("m3", outer_a[0].left + 0.05, PAIR_SOURCE[0], outer_a[1].right - 0.05, PAIR_SOURCE[1])
+rfn_bar = inner_b[0].gate("top", right=0.8)
+inner_b[1].gate("top", left=0.8)
+rfp_bars = [half.gate("top") for half in outer_a]
+for dummy in mos_pair(19.2, PAIR_Y, 10.9, 0.45, 2):
+    dummy.down("all", pair_tie[1] - 0.1)
+    outer = dummy.left < 0
+    bar = dummy.gate("top", left=1.0 if outer else 0.0, right=0.0 if outer else 1.0)
+    edge = dummy.left - 0.8 if outer else dummy.right + 0.5
+    rect("m1", edge, pair_tie[0], edge + 0.3, bar[1])
+
+# Tail node risers from the tail drains to the pair sources
+for s in SIDES:
+    for x in (2.5, 9.4, 16.0):
+        stack("m3", "m4", s * x - 0.3, TAIL_BUS[0], s * x + 0.3, TAIL_BUS[1])
+        stack("m3", "m4", s * x - 0.3, PAIR_SOURCE[0], s * x + 0.3, PAIR_SOURCE[1])
+        rect("m4", s * x - 0.3, TAIL_BUS[0], s * x + 0.3, PAIR_SOURCE[1])
+
+# RF termination, 50 ohm halves with the centre tap on vcm
+TERM_Y = 8.5
+RF_TAP = 28.5
+RFP_LINE = (13.2, 13.7)
+RFN_LINE = (12.2, 12.76)
+term = resistor_pair("rppd", 23.5, TERM_Y, 10, 1.65)
+for s, (bottom, upper) in zip(SIDES, term):
+    x = s * RF_TAP
+    stack("m1", "m5", x - 0.5, bottom.bottom, x + 0.5, bottom.top)
+    if s < 0:
+        stack("m1", "m2", x - 0.5, upper.bottom, x + 0.5, upper.top)
+        rect("m2", x - 0.3, upper.bottom, x + 0.3, RFP_LINE[1])
+        label("m2", "rfp", x - 0.3, upper.top + 0.5, x + 0.3, upper.top + 1.5)
+    else:
+        stack("m1", "m3", x - 0.5, upper.bottom, x + 0.5, upper.top)
+        rect("m3", x - 0.3, upper.bottom, x + 0.3, RFN_LINE[1])
+        label("m3", "rfn", x - 0.3, upper.top + 0.5, x + 0.3, upper.top + 1.5)
+vcm_line = (term[0][0].bottom, term[0][0].top)
+rect("m5", -RF_TAP - 0.5, vcm_line[0], RF_TAP + 0.5, vcm_line[1])
+label("m5", "vcm", -0.5, vcm_line[0], 0.5, vcm_line[1])
+
+# RF gate lines, rfp on Metal2 above rfn on Metal3
+rect("m2", -RF_TAP - 0.3, RFP_LINE[0], outer_a[1].right - 4.0, RFP_LINE[1])
+for half, bar in zip(outer_a, rfp_bars):
+    x = (half.left + half.right) / 2 + (2.0 if half.left < 0 else -2.0)
+    stack("m1", "m2", x - 0.4, bar[0], x + 0.4, bar[1])
+    rect("m2", x - 0.4, bar[0], x + 0.4, RFP_LINE[1])
+stack("m1", "m3", -0.4, rfn_bar[0], 0.4, rfn_bar[1])
+rect("m3", -0.4, RFN_LINE[0], RF_TAP + 0.3, RFN_LINE[1])
+rect("m3", -0.4, rfn_bar[0], 0.4, RFN_LINE[1])
+
+# x nodes: pair drains up to two Metal5 buses of equal length
+XP_BUS = (14.0, 14.8)
+XN_BUS = (15.4, 16.2)
+X_SPAN = 14.4
+for half, bus in [(h, XP_BUS) for h in outer_a] + [(h, XN_BUS) for h in inner_b]:
+    x = (half.left + half.right) / 2
+    stack("m3", "m4", x - 0.3, PAIR_DRAIN[0], x + 0.3, PAIR_DRAIN[1])
+    rect("m4", x - 0.3, PAIR_DRAIN[0], x + 0.3, bus[1])
+    stack("m4", "m5", x - 0.3, bus[0], x + 0.3, bus[1])
+for bus in (XP_BUS, XN_BUS):
+    rect("m5", -X_SPAN, bus[0], X_SPAN, bus[1])
+
+# Quad: TL and BR on ifp, BL and TR on ifn; gp on the top row, gn on the bottom row
+QUAD_Y = 20.0
+QUAD_ROW = 4.8
+SOURCE_BUS = (0.25, 1.15)
+DRAIN_BUS = (1.85, 2.75)
+bottom_row = mos_pair(0.5, QUAD_Y, 30, 0.13, 10)
+top_row = mos_pair(0.5, QUAD_Y + QUAD_ROW, 30, 0.13, 10)
+for device in bottom_row + top_row:
+    device.to_bus("source", device.y + SOURCE_BUS[0], device.y + SOURCE_BUS[1])
+    device.to_bus("drain", device.y + DRAIN_BUS[0], device.y + DRAIN_BUS[1])
+gn_bar = bottom_row[0].gate("top", right=1.0)
+bottom_row[1].gate("top", left=1.0)
+gp_bar = top_row[0].gate("bottom", right=1.0)
+top_row[1].gate("bottom", left=1.0)
+
+# x-node risers into the quad columns
+X_RISER = 1.5
+for s, bus in zip(SIDES, (XP_BUS, XN_BUS)):
+    x = s * X_RISER
+    stack("m4", "m5", x - 0.3, bus[0], x + 0.3, bus[1])
+    rect("m4", x - 0.3, bus[0], x + 0.3, top_row[0].y + SOURCE_BUS[1])
+    for row in (bottom_row, top_row):
+        y = row[0].y
+        stack("m3", "m4", x - 0.3, y + SOURCE_BUS[0], x + 0.3, y + SOURCE_BUS[1])
+
+# IF lines: risers at 3.0 um run on to the loads, risers at 4.9 um join through Metal5
+IF_NEAR, IF_FAR = 3.0, 4.9
+IFP_LINE = (28.6, 29.2)
+IFN_LINE = (29.8, 30.4)
+LOAD_Y = 32.0
+for s in SIDES:
+    near, far = s * IF_NEAR, s * IF_FAR
+    row_y = top_row[0].y
+    stack("m3", "m4", near - 0.3, row_y + DRAIN_BUS[0], near + 0.3, row_y + DRAIN_BUS[1])
+    rect("m4", near - 0.3, row_y + DRAIN_BUS[0], near + 0.3, LOAD_Y - 0.07)
+    line = IFP_LINE if s < 0 else IFN_LINE
+    stack("m4", "m5", near - 0.3, line[0], near + 0.3, line[1])
+    row_y = bottom_row[0].y
+    other = IFN_LINE if s < 0 else IFP_LINE
+    stack("m3", "m4", far - 0.3, row_y + DRAIN_BUS[0], far + 0.3, row_y + DRAIN_BUS[1])
+    rect("m4", far - 0.3, row_y + DRAIN_BUS[0], far + 0.3, other[1])
+    stack("m4", "m5", far - 0.3, other[0], far + 0.3, other[1])
+rect("m5", -IF_NEAR - 0.3, IFP_LINE[0], IF_FAR + 0.3, IFP_LINE[1])
+rect("m5", -IF_FAR - 0.3, IFN_LINE[0], IF_NEAR + 0.3, IFN_LINE[1])
+
+# Loads: D P2 N1 P1 N2 D, current downwards in every segment
+SEGMENT_PITCH = 2.0
+load_cell = pcell("rsil", w="1u", l="44u")
+load_metal = sorted(shapes(load_cell, "m1"), key=lambda box: box.bottom)
+segments = {}
+for index, name in enumerate(["dummy_left", "p2", "n1", "p1", "n2", "dummy_right"]):
+    x = (index - 2.5) * SEGMENT_PITCH - 0.5
+    top.insert(db.DCellInstArray(load_cell.cell_index(), db.DTrans(x, LOAD_Y)))
+    segments[name] = [box.moved(db.DVector(x, LOAD_Y)) for box in (load_metal[0], load_metal[-1])]
+
+VDD_BAR = (LOAD_Y + 44.9, LOAD_Y + 45.5)
+rect("m1", -6.5, VDD_BAR[0], 6.5, VDD_BAR[1])
+label("m1", "vdd", -0.5, VDD_BAR[0], 0.5, VDD_BAR[1])
+for name in ("dummy_left", "n1", "p1", "dummy_right"):
+    upper = segments[name][1]
+    rect("m1", upper.left, upper.bottom, upper.right, VDD_BAR[1])
+for name, s in (("dummy_left", -1), ("dummy_right", 1)):
+    lower = segments[name][0]
+    rect("m1", s * 6.2, lower.bottom, s * 6.5, VDD_BAR[1])
+    rect("m1", lower.center().x, lower.bottom, s * 6.2, lower.top)
+
+# Load outputs and the two mid nodes, mirrored on Metal3 (ifp) and Metal2 (ifn)
+for name, s in (("p2", -1), ("n2", 1)):
+    lower = segments[name][0]
+    stack("m1", "m4", lower.left, lower.bottom, lower.right, lower.top)
+    label("m4", "ifp" if s < 0 else "ifn", s * IF_NEAR - 0.3, LOAD_Y - 2.0, s * IF_NEAR + 0.3, LOAD_Y - 1.0)
+MID_Y = LOAD_Y - 1.0
+for start, end, metal in (("p1", "p2", "m3"), ("n1", "n2", "m2")):
+    lower, upper = segments[start][0], segments[end][1]
+    s = 1 if upper.left > 0 else -1
+    run = s * SEGMENT_PITCH
+    stack("m1", metal, lower.left, lower.bottom, lower.right, lower.top)
+    stack("m1", metal, upper.left, upper.bottom, upper.right, upper.top)
+    rect(metal, lower.left + 0.2, MID_Y - 0.2, lower.right - 0.2, lower.top)
+    rect(metal, (lower.left + lower.right) / 2, MID_Y - 0.2, run, MID_Y + 0.2)
+    rect(metal, run - 0.2, MID_Y - 0.2, run + 0.2, upper.top)
+    rect(metal, run, upper.bottom, (upper.left + upper.right) / 2, upper.top)
+
+# LO coupling capacitors, gate resistors and the gate feeds
+CAP_INNER = 12.0
+CAP_Y = 17.6
+GATE_FEED = gp_bar
+cap_cell = pcell("cmim", w="18u", l="18u")
+for s in SIDES:
+    x, y = (-CAP_INNER - 18.0 if s < 0 else CAP_INNER), CAP_Y
+    top.insert(db.DCellInstArray(cap_cell.cell_index(), db.DTrans(x, y)))
+    plate_edge = s * (CAP_INNER - 0.6)
+    feed = s * 10.0
+    rect("m5", plate_edge, GATE_FEED[0] - 0.3, feed, GATE_FEED[1] + 0.3)
+    stack("m1", "m5", feed - 0.4, GATE_FEED[0] - 0.3, feed + 0.4, GATE_FEED[1] + 0.3)
+    pin_x = s * (CAP_INNER + 18.0 + 6.0)
+    rect("tm1", s * (CAP_INNER + 17.0), y + 7.0, pin_x, y + 11.0)
+    label("tm1", "lop" if s < 0 else "lon", pin_x - s * 2.0, y + 7.0, pin_x, y + 11.0)
+
+GATE_RES_Y = GATE_FEED[0] - 7.63
+gate_res = resistor_pair("rppd", 8.0, GATE_RES_Y, 1, 7.5)
+VLO_LINE = (16.1, 16.6)
+for s, (lower, upper) in zip(SIDES, gate_res):
+    stack("m1", "m2", lower.left, lower.bottom, lower.right, lower.top)
+    rect("m1", s * 10.0, GATE_FEED[0], s * 6.4, GATE_FEED[1])
+rect("m2", -9.0, min(VLO_LINE[0], gate_res[0][0].bottom), 9.0, max(VLO_LINE[1], gate_res[0][0].top))
+label("m2", "vlo", -0.5, VLO_LINE[0], 0.5, VLO_LINE[1])
+rect("m1", -6.4, GATE_FEED[0], -5.4, GATE_FEED[1])
+rect("m1", 6.1, gn_bar[0], 6.4, GATE_FEED[1])
+rect("m1", 5.0, gn_bar[0], 6.4, gn_bar[1])
+
+os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
+layout.write(OUTPUT)
+print(f"wrote {OUTPUT}, cell {top.name}, {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
