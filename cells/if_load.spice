@@ -7,8 +7,4 @@ xrp1 vdd ifp_mid vss rsil w=1u l=44u ; RL unit segment
 xrp2 ifp_mid ifp vss rsil w=1u l=44u ; RL unit segment
 xrn1 vdd ifn_mid vss rsil w=1u l=44u ; RL unit segment
 xrn2 ifn_mid ifn vss rsil w=1u l=44u ; RL unit segment
-
-* output routing to the pins
-xcwp ifp vss cparasitic c=30f ; estimated pin route
-xcwn ifn vss cparasitic c=30f ; estimated pin route
 .ends if_load

@@ -14,8 +14,4 @@ xm1 ifp gp xp vss sg13_lv_nmos w=30u l=0.13u ng=10 ; 5 replicas of the vlo devic
 xm2 ifn gn xp vss sg13_lv_nmos w=30u l=0.13u ng=10 ; 5 replicas of the vlo device
 xm3 ifp gn xn vss sg13_lv_nmos w=30u l=0.13u ng=10 ; 5 replicas of the vlo device
 xm4 ifn gp xn vss sg13_lv_nmos w=30u l=0.13u ng=10 ; 5 replicas of the vlo device
-
-* gate wiring
-xcgp gp vss cparasitic c=10f ; estimated gate route
-xcgn gn vss cparasitic c=10f ; estimated gate route
 .ends lo_quad

@@ -46,9 +46,4 @@ xt16 tail vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ; tail unit, copies vbn at 
 xt17 tail vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ; tail unit, copies vbn at 50 uA
 xt18 tail vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ; tail unit, copies vbn at 50 uA
 xt19 tail vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ; tail unit, copies vbn at 50 uA
-
-* x-node wiring to the quad
-xcxp xp vss cparasitic c=20f ; estimated x-node route
-xcxn xn vss cparasitic c=20f ; estimated x-node route
-xctl tail vss cparasitic c=15f ; estimated tail route
 .ends rf_gm
