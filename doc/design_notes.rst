@@ -88,6 +88,27 @@ saturation only near the LO peak and the gain holds at 7.07 dB, so no row
 fails. This is open: a lower x-node lift in the vlo replica at hot would
 recover the margin at the cost of the slow, cold x node (0.35 V now).
 
+Quad gate contacts off the poly bar
+-----------------------------------
+
+The first drawn core failed DRC with eight Cnt.g errors and two each of
+Cnt.h, M1.c and M1.c1 (``signoff run signoff/huamix_core.toml --only
+drc,lvs,pex``, extracted layout). The gate bar that joins the fingers of a
+multi-finger switch ended flush with the outer fingers, and a 0.16 um
+contact centred on a 0.13 um finger overhangs it by 15 nm. The poly and
+Metal1 bars now run 0.1 um past the outer fingers of every device, and the
+core is clean.
+
+Wire loads refused by LVS
+-------------------------
+
+The same first run failed LVS, because rf_gm, lo_quad and if_load still
+held their cparasitic wire loads, which are ideal elements that no layout
+can draw. They were removed, since the extraction now supplies the wiring
+capacitance, and the core then matched its schematic (extracted layout).
+Any schematic simulation of huamix.toml that still uses the schematic core
+runs without those loads.
+
 Bench language traps
 --------------------
 

@@ -77,9 +77,11 @@ start-up run, and the gain compression against the RF level at each corner.
 
 The project needs `signoff`, the project's sign-off command, with ngspice
 (with its shared library and OSDI support), the IHP SG13G2 kit under
-`$PDK_ROOT/ihp-sg13g2`, Python 3.11 with numpy and scipy, and pytest. Only a
-`signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line
-of `SIGNOFF OPEN` means that every failure is on the pending list.
+`$PDK_ROOT/ihp-sg13g2`, Python 3.11 with numpy and scipy, and pytest. The
+core's layout is drawn by the Python that `$PYTHON_EXE` names, which must
+hold the klayout module. Only a `signoff run` whose last line is
+`SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every
+failure is on the pending list.
 
 ## Use
 
@@ -91,6 +93,7 @@ on a fresh machine and prints `signoff/pending` and its own duration.
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, the trim DAC typed out by `tools/gen_trim.py` |
+| layout/ | KLayout Python that draws the core from the kit's PCells (`make gds`), and its plot (`make layout-plot`) |
 | benches/ | ngspice decks: gain, p1db, trim_dac, startup, noise, and the trim circuit |
 | huamix/ | tone and offset measurement, P1dB, settling, the SAR trim, the trim bench driver |
 | tests/ | pytest cases, inputs in `tests/cases/`, planted faults in `tests/faults/` |
