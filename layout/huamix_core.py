@@ -86,11 +86,13 @@ class Mos:
     def selected(self, which):
         return {"source": self.strips[0::2], "drain": self.strips[1::2], "all": self.strips}[which]
 
+    # Metal2 stays near its own bus, so source and drain strips do not face each other
     def to_bus(self, which, y1, y2):
+        low, high = max(self.y, y1 - 0.3), min(self.top, y2 + 0.3)
         for xc in self.selected(which):
-            rect("m1", xc - 0.115, self.y, xc + 0.115, self.top)
-            rect("m2", xc - 0.115, self.y, xc + 0.115, self.top)
-            cuts("via1", xc - 0.115, self.y + 0.04, xc + 0.115, self.top - 0.04, inset=0.02)
+            rect("m1", xc - 0.115, low, xc + 0.115, high)
+            rect("m2", xc - 0.115, low, xc + 0.115, high)
+            cuts("via1", xc - 0.115, low + 0.04, xc + 0.115, high - 0.04, inset=0.02)
             cuts("via2", xc - 0.115, y1, xc + 0.115, y2, inset=0.02)
         strips = self.selected(which)
         rect("m3", strips[0] - 0.115, y1, strips[-1] + 0.115, y2)
