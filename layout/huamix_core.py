@@ -27,7 +27,7 @@ layout.dbu = 0.001
 top = layout.create_cell("huamix_core")
 
 
-# Drawing primitives
+# Draw shapes, labels and via stacks
 
 def layer(name):
     return layout.layer(*LAYERS[name])
@@ -71,7 +71,7 @@ def shapes(cell, name):
     return sorted((shape.dbox for shape in cell.shapes(layer(name)).each()), key=lambda box: (box.left, box.bottom))
 
 
-# Devices
+# Place and wire the kit's devices
 
 class Mos:
     def __init__(self, cell, x, y):
@@ -86,7 +86,7 @@ class Mos:
     def selected(self, which):
         return {"source": self.strips[0::2], "drain": self.strips[1::2], "all": self.strips}[which]
 
-    # Metal2 stays near its own bus, so source and drain strips do not face each other
+    # Keep Metal2 near its own bus, so that source and drain strips never face each other
     def to_bus(self, which, y1, y2):
         low, high = max(self.y, y1 - 0.3), min(self.top, y2 + 0.3)
         for xc in self.selected(which):
@@ -115,7 +115,7 @@ class Mos:
         return metal
 
 
-# Each pair places a left copy ending at -inner and a right copy starting at +inner
+# Place a left copy ending at -inner and a right copy starting at +inner
 def mos_pair(inner, y, w, l, ng):
     cell = pcell("nmos", w=f"{w}u", l=f"{l}u", ng=ng)
     width = max(box.right for box in shapes(cell, "activ"))
@@ -141,7 +141,7 @@ def tie_row(x1, x2, y):
     return y + 0.09, y + 0.69
 
 
-# Substrate ties and the vss frame
+# Lay the substrate ties and the vss frame
 EDGE = 42.6
 tail_tie = tie_row(-EDGE + 0.3, EDGE - 0.3, -1.4)
 pair_tie = tie_row(-EDGE + 0.3, EDGE - 0.3, 5.2)
@@ -151,7 +151,7 @@ for s in SIDES:
 rect("m1", -EDGE + 0.3, quad_tie[0], EDGE - 0.3, quad_tie[1])
 label("m1", "vss", -2.0, tail_tie[0], 2.0, tail_tie[1])
 
-# Tail row, two halves of ten units with a dummy unit at each end
+# Place the tail row, two halves of ten units and a dummy unit at each end
 TAIL_BUS = (1.0, 3.0)
 tail = mos_pair(0.4, 0.0, 160, 0.5, 40)
 for half in tail:
@@ -165,7 +165,7 @@ for dummy in mos_pair(36.7, 0.0, 16, 0.5, 4):
     outer = dummy.left < 0
     dummy.gate("top", left=1.9 if outer else 0.0, right=0.0 if outer else 1.9)
 
-# Pair row: A B B A with a dummy unit at each end, A on rfp and xp
+# Place the pair row A B B A between two dummy units, A on rfp and xp
 PAIR_Y = 6.6
 PAIR_SOURCE = (PAIR_Y + 0.4, PAIR_Y + 1.8)
 PAIR_DRAIN = (PAIR_Y + 3.1, PAIR_Y + 4.7)
@@ -185,14 +185,14 @@ for dummy in mos_pair(19.2, PAIR_Y, 10.9, 0.45, 2):
     edge = dummy.left - 0.8 if outer else dummy.right + 0.5
     rect("m1", edge, pair_tie[0], edge + 0.3, bar[1])
 
-# Tail node risers from the tail drains to the pair sources
+# Join the tail drains to the pair sources
 for s in SIDES:
     for x in (2.5, 9.4, 16.0):
         stack("m3", "m4", s * x - 0.3, TAIL_BUS[0], s * x + 0.3, TAIL_BUS[1])
         stack("m3", "m4", s * x - 0.3, PAIR_SOURCE[0], s * x + 0.3, PAIR_SOURCE[1])
         rect("m4", s * x - 0.3, TAIL_BUS[0], s * x + 0.3, PAIR_SOURCE[1])
 
-# RF termination, 50 ohm halves with the centre tap on vcm
+# Place the RF termination halves with the centre tap on vcm
 TERM_Y = 8.5
 RF_TAP = 28.5
 RFP_LINE = (13.2, 13.7)
@@ -213,7 +213,7 @@ vcm_line = (term[0][0].bottom, term[0][0].top)
 rect("m5", -RF_TAP - 0.5, vcm_line[0], RF_TAP + 0.5, vcm_line[1])
 label("m5", "vcm", -0.5, vcm_line[0], 0.5, vcm_line[1])
 
-# RF gate lines, rfp on Metal2 above rfn on Metal3
+# Route rfp on Metal2 and rfn on Metal3 to the pair gates
 rect("m2", -RF_TAP - 0.3, RFP_LINE[0], outer_a[1].right - 4.0, RFP_LINE[1])
 for half, bar in zip(outer_a, rfp_bars):
     x = (half.left + half.right) / 2 + (2.0 if half.left < 0 else -2.0)
@@ -223,7 +223,7 @@ stack("m1", "m3", -0.4, rfn_bar[0], 0.4, rfn_bar[1])
 rect("m3", -0.4, RFN_LINE[0], RF_TAP + 0.3, RFN_LINE[1])
 rect("m3", -0.4, rfn_bar[0], 0.4, RFN_LINE[1])
 
-# x nodes: pair drains up to two Metal5 buses of equal length
+# Lift the pair drains to two Metal5 x buses of equal length
 XP_BUS = (14.0, 14.8)
 XN_BUS = (15.4, 16.2)
 X_SPAN = 14.4
@@ -235,7 +235,7 @@ for half, bus in [(h, XP_BUS) for h in outer_a] + [(h, XN_BUS) for h in inner_b]
 for bus in (XP_BUS, XN_BUS):
     rect("m5", -X_SPAN, bus[0], X_SPAN, bus[1])
 
-# Quad: TL and BR on ifp, BL and TR on ifn; gp on the top row, gn on the bottom row
+# Place the quad with ifp on one diagonal and ifn on the other, gp on the top row and gn on the bottom row
 QUAD_Y = 20.0
 QUAD_ROW = 4.8
 SOURCE_BUS = (0.25, 1.15)
@@ -250,7 +250,7 @@ bottom_row[1].gate("top", left=1.0)
 gp_bar = top_row[0].gate("bottom", right=1.0)
 top_row[1].gate("bottom", left=1.0)
 
-# x-node risers into the quad columns
+# Drop the x buses into the quad columns, xp on the left and xn on the right
 X_RISER = 1.5
 for s, bus in zip(SIDES, (XP_BUS, XN_BUS)):
     x = s * X_RISER
@@ -260,7 +260,7 @@ for s, bus in zip(SIDES, (XP_BUS, XN_BUS)):
         y = row[0].y
         stack("m3", "m4", x - 0.3, y + SOURCE_BUS[0], x + 0.3, y + SOURCE_BUS[1])
 
-# IF lines: risers at 3.0 um run on to the loads, risers at 4.9 um join through Metal5
+# Run the near IF risers on to the loads and join the far ones through Metal5
 IF_NEAR, IF_FAR = 3.0, 4.9
 IFP_LINE = (28.6, 29.2)
 IFN_LINE = (29.8, 30.4)
@@ -280,7 +280,7 @@ for s in SIDES:
 rect("m5", -IF_NEAR - 0.3, IFP_LINE[0], IF_FAR + 0.3, IFP_LINE[1])
 rect("m5", -IF_FAR - 0.3, IFN_LINE[0], IF_NEAR + 0.3, IFN_LINE[1])
 
-# Loads: D P2 N1 P1 N2 D, current downwards in every segment
+# Place the loads D P2 N1 P1 N2 D, with current downwards in every segment
 SEGMENT_PITCH = 2.0
 load_cell = pcell("rsil", w="1u", l="44u")
 load_metal = sorted(shapes(load_cell, "m1"), key=lambda box: box.bottom)
@@ -290,9 +290,12 @@ for index, name in enumerate(["dummy_left", "p2", "n1", "p1", "n2", "dummy_right
     top.insert(db.DCellInstArray(load_cell.cell_index(), db.DTrans(x, LOAD_Y)))
     segments[name] = [box.moved(db.DVector(x, LOAD_Y)) for box in (load_metal[0], load_metal[-1])]
 
+# Draw the vdd bar above the loads
 VDD_BAR = (LOAD_Y + 44.9, LOAD_Y + 45.5)
 rect("m1", -6.5, VDD_BAR[0], 6.5, VDD_BAR[1])
 label("m1", "vdd", -0.5, VDD_BAR[0], 0.5, VDD_BAR[1])
+
+# Tie P1, N1 and both ends of each dummy to vdd
 for name in ("dummy_left", "n1", "p1", "dummy_right"):
     upper = segments[name][1]
     rect("m1", upper.left, upper.bottom, upper.right, VDD_BAR[1])
@@ -301,7 +304,7 @@ for name, s in (("dummy_left", -1), ("dummy_right", 1)):
     rect("m1", s * 6.2, lower.bottom, s * 6.5, VDD_BAR[1])
     rect("m1", lower.center().x, lower.bottom, s * 6.2, lower.top)
 
-# Load outputs and the two mid nodes, mirrored on Metal3 (ifp) and Metal2 (ifn)
+# Take the outputs down and join each mid node, ifp on Metal3 and ifn on Metal2
 for name, s in (("p2", -1), ("n2", 1)):
     lower = segments[name][0]
     stack("m1", "m4", lower.left, lower.bottom, lower.right, lower.top)
@@ -318,7 +321,7 @@ for start, end, metal in (("p1", "p2", "m3"), ("n1", "n2", "m2")):
     rect(metal, run - 0.2, MID_Y - 0.2, run + 0.2, upper.top)
     rect(metal, run, upper.bottom, (upper.left + upper.right) / 2, upper.top)
 
-# LO coupling capacitors, gate resistors and the gate feeds
+# Place the LO capacitors and gate resistors and feed the gate bars
 CAP_INNER = 12.0
 CAP_Y = 17.6
 GATE_FEED = gp_bar
@@ -342,10 +345,13 @@ for s, (lower, upper) in zip(SIDES, gate_res):
     rect("m1", s * 10.0, GATE_FEED[0], s * 6.4, GATE_FEED[1])
 rect("m2", -9.0, min(VLO_LINE[0], gate_res[0][0].bottom), 9.0, max(VLO_LINE[1], gate_res[0][0].top))
 label("m2", "vlo", -0.5, VLO_LINE[0], 0.5, VLO_LINE[1])
+
+# Feed gp straight into the top bar and gn down a short jog into the bottom bar
 rect("m1", -6.4, GATE_FEED[0], -5.4, GATE_FEED[1])
 rect("m1", 6.1, gn_bar[0], 6.4, GATE_FEED[1])
 rect("m1", 5.0, gn_bar[0], 6.4, gn_bar[1])
 
+# Write the GDS
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 layout.write(OUTPUT)
 print(f"wrote {OUTPUT}, cell {top.name}, {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
