@@ -34,6 +34,7 @@ set high = "$&high"
 set low = "$&low"
 set nf_worst = -1
 set nf_low_worst = -1
+set hold_least = 10
 
 * each switching state in turn
 foreach state 1 2
@@ -44,6 +45,12 @@ foreach state 1 2
     alter vhp dc = $low
     alter vhn dc = $high
   end
+
+  * confirm the holders reach the quad gates
+  op
+  let split = abs(v(xcore.xquad.gp) - v(xcore.xquad.gn))
+  let least = min(split, $hold_least)
+  set hold_least = "$&least"
   alter rsp noisy = 1
   alter rsn noisy = 1
   noise v(ifp,ifn) vsp lin 1 10meg 10meg
@@ -66,6 +73,7 @@ end
 
 let nf_dsb_db = $nf_worst
 let nf_dsb_low_db = $nf_low_worst
-print nf_dsb_db nf_dsb_low_db
+let gate_hold_v = $hold_least
+print nf_dsb_db nf_dsb_low_db gate_hold_v
 .endc
 .end
