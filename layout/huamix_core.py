@@ -71,6 +71,24 @@ def shapes(cell, name):
     return sorted((shape.dbox for shape in cell.shapes(layer(name)).each()), key=lambda box: (box.left, box.bottom))
 
 
+# Cross two mirrored lines at the centre line
+# The first steps from the low track on the left to the high track on the right on its own metal,
+# the second from the high track on the left to the low track on the right over a bridge on another metal.
+def crossing(metal, bridge, low, high, low_end, high_end):
+    rect(metal, -low_end, low[0], 0.3, low[1])
+    rect(metal, -0.3, low[0], 0.3, high[1])
+    rect(metal, -0.3, high[0], high_end, high[1])
+    rect(metal, -high_end, high[0], -0.8, high[1])
+    rect(metal, 0.8, low[0], low_end, low[1])
+    pair = sorted((metal, bridge), key=METALS.index)
+    stack(*pair, -1.3, high[0], -0.8, high[1])
+    stack(*pair, 0.8, low[0], 1.3, low[1])
+    middle = (low[1] + high[0]) / 2
+    rect(bridge, -1.3, middle - 0.2, -0.8, high[1])
+    rect(bridge, -1.3, middle - 0.2, 1.3, middle + 0.2)
+    rect(bridge, 0.8, low[0], 1.3, middle + 0.2)
+
+
 # Place and wire the kit's devices
 
 class Mos:
@@ -97,7 +115,7 @@ class Mos:
         strips = self.selected(which)
         rect("m3", strips[0] - 0.115, y1, strips[-1] + 0.115, y2)
 
-    def down(self, which, y):
+    def strap(self, which, y):
         for xc in self.selected(which):
             rect("m1", xc - 0.08, y, xc + 0.08, self.y)
 
@@ -155,13 +173,13 @@ label("m1", "vss", -2.0, tail_tie[0], 2.0, tail_tie[1])
 TAIL_BUS = (1.0, 3.0)
 tail = mos_pair(0.4, 0.0, 160, 0.5, 40)
 for half in tail:
-    half.down("source", tail_tie[1] - 0.1)
+    half.strap("source", tail_tie[1] - 0.1)
     half.to_bus("drain", *TAIL_BUS)
 vbn_bar = tail[0].gate("top", right=0.8)
 tail[1].gate("top", left=0.8)
 label("m1", "vbn", -0.3, vbn_bar[0], 0.3, vbn_bar[1])
 for dummy in mos_pair(36.7, 0.0, 16, 0.5, 4):
-    dummy.down("all", tail_tie[1] - 0.1)
+    dummy.strap("all", tail_tie[1] - 0.1)
     outer = dummy.left < 0
     dummy.gate("top", left=1.9 if outer else 0.0, right=0.0 if outer else 1.9)
 
@@ -179,7 +197,7 @@ rfn_bar = inner_b[0].gate("top", right=0.8)
 inner_b[1].gate("top", left=0.8)
 rfp_bars = [half.gate("top") for half in outer_a]
 for dummy in mos_pair(19.2, PAIR_Y, 10.9, 0.45, 2):
-    dummy.down("all", pair_tie[1] - 0.1)
+    dummy.strap("all", pair_tie[1] - 0.1)
     outer = dummy.left < 0
     bar = dummy.gate("top", left=1.0 if outer else 0.0, right=0.0 if outer else 1.0)
     edge = dummy.left - 0.8 if outer else dummy.right + 0.5
@@ -195,47 +213,41 @@ for s in SIDES:
 # Place the RF termination halves with the centre tap on vcm
 TERM_Y = 8.5
 RF_TAP = 28.5
-RFP_LINE = (13.2, 13.7)
-RFN_LINE = (12.2, 12.76)
 term = resistor_pair("rppd", 23.5, TERM_Y, 10, 1.65)
-for s, (bottom, upper) in zip(SIDES, term):
+for s, (bottom, upper), name in zip(SIDES, term, ("rfp", "rfn")):
     x = s * RF_TAP
     stack("m1", "m5", x - 0.5, bottom.bottom, x + 0.5, bottom.top)
-    if s < 0:
-        stack("m1", "m2", x - 0.5, upper.bottom, x + 0.5, upper.top)
-        rect("m2", x - 0.3, upper.bottom, x + 0.3, RFP_LINE[1])
-        label("m2", "rfp", x - 0.3, upper.top + 0.5, x + 0.3, upper.top + 1.5)
-    else:
-        stack("m1", "m3", x - 0.5, upper.bottom, x + 0.5, upper.top)
-        rect("m3", x - 0.3, upper.bottom, x + 0.3, RFN_LINE[1])
-        label("m3", "rfn", x - 0.3, upper.top + 0.5, x + 0.3, upper.top + 1.5)
+    stack("m1", "m2", x - 0.5, upper.bottom, x + 0.5, upper.top)
+    rect("m2", x - 0.3, upper.bottom, x + 0.3, 13.2)
+    label("m2", name, x - 0.3, upper.top + 0.5, x + 0.3, upper.top + 1.5)
 vcm_line = (term[0][0].bottom, term[0][0].top)
 rect("m5", -RF_TAP - 0.5, vcm_line[0], RF_TAP + 0.5, vcm_line[1])
 label("m5", "vcm", -0.5, vcm_line[0], 0.5, vcm_line[1])
 
-# Route rfp on Metal2 and rfn on Metal3 to the pair gates
-rect("m2", -RF_TAP - 0.3, RFP_LINE[0], outer_a[1].right - 4.0, RFP_LINE[1])
-for half, bar in zip(outer_a, rfp_bars):
-    x = (half.left + half.right) / 2 + (2.0 if half.left < 0 else -2.0)
-    stack("m1", "m2", x - 0.4, bar[0], x + 0.4, bar[1])
-    rect("m2", x - 0.4, bar[0], x + 0.4, RFP_LINE[1])
-stack("m1", "m3", -0.4, rfn_bar[0], 0.4, rfn_bar[1])
-rect("m3", -0.4, RFN_LINE[0], RF_TAP + 0.3, RFN_LINE[1])
-rect("m3", -0.4, rfn_bar[0], 0.4, RFN_LINE[1])
+# Run rfp and rfn on Metal2 as mirror images, each on the near track on its own side
+# The far tracks both end above the A taps, so rfn carries a short stub past its B tap to keep the lengths equal.
+RF_NEAR = (12.8, 13.2)
+RF_FAR = (13.8, 14.2)
+A_TAP, B_TAP = 11.0, 8.0
+crossing("m2", "m3", RF_NEAR, RF_FAR, RF_TAP + 0.3, A_TAP + 0.4)
+for x, bar, track in ((-A_TAP, rfp_bars[0], RF_NEAR), (A_TAP, rfp_bars[1], RF_FAR),
+                      (B_TAP, rfn_bar, RF_NEAR), (-B_TAP, rfn_bar, RF_FAR)):
+    rect("m1", x - 0.4, bar[0], x + 0.4, track[1])
+    stack("m1", "m2", x - 0.4, track[0], x + 0.4, track[1])
 
-# Lift the pair drains to two Metal5 x buses of equal length
-XP_BUS = (14.0, 14.8)
-XN_BUS = (15.4, 16.2)
+# Lift the pair drains to two Metal5 x buses that swap tracks at the centre
+X_LOW = (14.0, 14.6)
+X_HIGH = (15.6, 16.2)
 X_SPAN = 14.4
-for half, bus in [(h, XP_BUS) for h in outer_a] + [(h, XN_BUS) for h in inner_b]:
+for half, track in zip(outer_a + inner_b, (X_HIGH, X_LOW, X_LOW, X_HIGH)):
     x = (half.left + half.right) / 2
     stack("m3", "m4", x - 0.3, PAIR_DRAIN[0], x + 0.3, PAIR_DRAIN[1])
-    rect("m4", x - 0.3, PAIR_DRAIN[0], x + 0.3, bus[1])
-    stack("m4", "m5", x - 0.3, bus[0], x + 0.3, bus[1])
-for bus in (XP_BUS, XN_BUS):
-    rect("m5", -X_SPAN, bus[0], X_SPAN, bus[1])
+    rect("m4", x - 0.3, PAIR_DRAIN[0], x + 0.3, track[1])
+    stack("m4", "m5", x - 0.3, track[0], x + 0.3, track[1])
+crossing("m5", "m4", X_LOW, X_HIGH, X_SPAN, X_SPAN)
 
 # Place the quad with ifp on one diagonal and ifn on the other, gp on the top row and gn on the bottom row
+# Each output then has one switch in each column and each row, so a linear gradient cancels in its offset.
 QUAD_Y = 20.0
 QUAD_ROW = 4.8
 SOURCE_BUS = (0.25, 1.15)
@@ -250,35 +262,44 @@ bottom_row[1].gate("top", left=1.0)
 gp_bar = top_row[0].gate("bottom", right=1.0)
 top_row[1].gate("bottom", left=1.0)
 
+# Place a dummy switch at each end of both rows, gate, source and drain on vss
+for row, side in ((bottom_row, "bottom"), (top_row, "top")):
+    for dummy in mos_pair(6.15, row[0].y, 6, 0.13, 2):
+        bar = dummy.gate(side, left=0.4, right=0.4)
+        dummy.strap("all", quad_tie[1] - 0.1 if side == "bottom" else bar[1])
+        # Take the top dummies down to the quad tie on Metal2, across the LO feeds
+        if side == "top":
+            x = dummy.strips[1]
+            stack("m1", "m2", x - 0.18, quad_tie[0], x + 0.18, quad_tie[1])
+            stack("m1", "m2", x - 0.18, bar[0], x + 0.18, bar[1])
+            rect("m2", x - 0.18, quad_tie[0], x + 0.18, bar[1])
+
 # Drop the x buses into the quad columns, xp on the left and xn on the right
-X_RISER = 1.5
-for s, bus in zip(SIDES, (XP_BUS, XN_BUS)):
+X_RISER = 2.0
+for s in SIDES:
     x = s * X_RISER
-    stack("m4", "m5", x - 0.3, bus[0], x + 0.3, bus[1])
-    rect("m4", x - 0.3, bus[0], x + 0.3, top_row[0].y + SOURCE_BUS[1])
+    stack("m4", "m5", x - 0.3, X_HIGH[0], x + 0.3, X_HIGH[1])
+    rect("m4", x - 0.3, X_HIGH[0], x + 0.3, top_row[0].y + SOURCE_BUS[1])
     for row in (bottom_row, top_row):
         y = row[0].y
         stack("m3", "m4", x - 0.3, y + SOURCE_BUS[0], x + 0.3, y + SOURCE_BUS[1])
 
-# Run the near IF risers on to the loads and join the far ones through Metal5
-IF_NEAR, IF_FAR = 3.0, 4.9
-IFP_LINE = (28.6, 29.2)
-IFN_LINE = (29.8, 30.4)
+# Run the near IF risers on to the loads and the far ones to the low track, crossing ifp and ifn at the centre
+IF_NEAR, IF_FAR = 3.0, 4.2
+IF_LOW = (28.4, 28.8)
+IF_HIGH = (29.9, 30.3)
 LOAD_Y = 32.0
 for s in SIDES:
     near, far = s * IF_NEAR, s * IF_FAR
     row_y = top_row[0].y
-    stack("m3", "m4", near - 0.3, row_y + DRAIN_BUS[0], near + 0.3, row_y + DRAIN_BUS[1])
-    rect("m4", near - 0.3, row_y + DRAIN_BUS[0], near + 0.3, LOAD_Y - 0.07)
-    line = IFP_LINE if s < 0 else IFN_LINE
-    stack("m4", "m5", near - 0.3, line[0], near + 0.3, line[1])
+    stack("m3", "m4", near - 0.2, row_y + DRAIN_BUS[0], near + 0.2, row_y + DRAIN_BUS[1])
+    rect("m4", near - 0.2, row_y + DRAIN_BUS[0], near + 0.2, LOAD_Y - 0.07)
+    stack("m4", "m5", near - 0.2, IF_HIGH[0], near + 0.2, IF_HIGH[1])
     row_y = bottom_row[0].y
-    other = IFN_LINE if s < 0 else IFP_LINE
-    stack("m3", "m4", far - 0.3, row_y + DRAIN_BUS[0], far + 0.3, row_y + DRAIN_BUS[1])
-    rect("m4", far - 0.3, row_y + DRAIN_BUS[0], far + 0.3, other[1])
-    stack("m4", "m5", far - 0.3, other[0], far + 0.3, other[1])
-rect("m5", -IF_NEAR - 0.3, IFP_LINE[0], IF_FAR + 0.3, IFP_LINE[1])
-rect("m5", -IF_FAR - 0.3, IFN_LINE[0], IF_NEAR + 0.3, IFN_LINE[1])
+    stack("m3", "m4", far - 0.2, row_y + DRAIN_BUS[0], far + 0.2, row_y + DRAIN_BUS[1])
+    rect("m4", far - 0.2, row_y + DRAIN_BUS[0], far + 0.2, IF_LOW[1])
+    stack("m4", "m5", far - 0.2, IF_LOW[0], far + 0.2, IF_LOW[1])
+crossing("m5", "m4", IF_LOW, IF_HIGH, IF_FAR + 0.2, IF_NEAR + 0.2)
 
 # Place the loads D P2 N1 P1 N2 D, with current downwards in every segment
 SEGMENT_PITCH = 2.0
@@ -308,7 +329,7 @@ for name, s in (("dummy_left", -1), ("dummy_right", 1)):
 for name, s in (("p2", -1), ("n2", 1)):
     lower = segments[name][0]
     stack("m1", "m4", lower.left, lower.bottom, lower.right, lower.top)
-    label("m4", "ifp" if s < 0 else "ifn", s * IF_NEAR - 0.3, LOAD_Y - 2.0, s * IF_NEAR + 0.3, LOAD_Y - 1.0)
+    label("m4", "ifp" if s < 0 else "ifn", s * IF_NEAR - 0.2, LOAD_Y - 1.5, s * IF_NEAR + 0.2, LOAD_Y - 0.5)
 MID_Y = LOAD_Y - 1.0
 for start, end, metal in (("p1", "p2", "m3"), ("n1", "n2", "m2")):
     lower, upper = segments[start][0], segments[end][1]
@@ -324,7 +345,8 @@ for start, end, metal in (("p1", "p2", "m3"), ("n1", "n2", "m2")):
 # Place the LO capacitors and gate resistors and feed the gate bars
 CAP_INNER = 12.0
 CAP_Y = 17.6
-GATE_FEED = gp_bar
+GATE_MID = (gn_bar[1] + gp_bar[0]) / 2
+GATE_FEED = (GATE_MID - 0.15, GATE_MID + 0.15)
 cap_cell = pcell("cmim", w="18u", l="18u")
 for s in SIDES:
     x, y = (-CAP_INNER - 18.0 if s < 0 else CAP_INNER), CAP_Y
@@ -346,10 +368,10 @@ for s, (lower, upper) in zip(SIDES, gate_res):
 rect("m2", -9.0, min(VLO_LINE[0], gate_res[0][0].bottom), 9.0, max(VLO_LINE[1], gate_res[0][0].top))
 label("m2", "vlo", -0.5, VLO_LINE[0], 0.5, VLO_LINE[1])
 
-# Feed gp straight into the top bar and gn down a short jog into the bottom bar
-rect("m1", -6.4, GATE_FEED[0], -5.4, GATE_FEED[1])
-rect("m1", 6.1, gn_bar[0], 6.4, GATE_FEED[1])
-rect("m1", 5.0, gn_bar[0], 6.4, gn_bar[1])
+# Feed gp up and gn down equal jogs from the centre line between the bars
+for s, bar in zip(SIDES, (gp_bar, gn_bar)):
+    rect("m1", s * 6.1, min(GATE_FEED[0], bar[0]), s * 6.4, max(GATE_FEED[1], bar[1]))
+    rect("m1", s * 5.4, bar[0], s * 6.4, bar[1])
 
 # Write the GDS
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
