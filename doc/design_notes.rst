@@ -116,7 +116,7 @@ The end dummies first added to the quad failed DRC with eight M1.b errors
 and failed LVS with four unmatched source and drain nets (``signoff run
 signoff/huamix_core.toml --only lock,drc,lvs,pex``, extracted layout). The
 dummies' gate bars ended at their outer fingers, so the outer source and
-drain strips, strapped up to the bar height, stood 0.1 um beside the bar
+drain strips, strapped up to the bar height, stood just short of the bar
 ends instead of joining them. The dummy gate bars now run 0.4 um past the
 outer fingers and cover every strip, and the core is clean and matches.
 
