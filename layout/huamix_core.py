@@ -285,7 +285,7 @@ for s in SIDES:
         stack("m3", "m4", x - 0.3, y + SOURCE_BUS[0], x + 0.3, y + SOURCE_BUS[1])
 
 # Run the near IF risers on to the loads and the far ones to the low track, crossing ifp and ifn at the centre
-IF_NEAR, IF_FAR = 3.0, 4.2
+IF_NEAR, IF_FAR = 3.0, 4.9
 IF_LOW = (28.4, 28.8)
 IF_HIGH = (29.9, 30.3)
 LOAD_Y = 32.0
