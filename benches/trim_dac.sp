@@ -1,32 +1,91 @@
-huamix trim DAC transfer over all 64 codes
+huamix trim DAC transfer in use, quad held and LO switching
 
 .include cells/huamix_core.spice
 .include cells/huamix_bias.spice
 .include cells/huamix_trim.spice
 
-* code 32 until the loop below sets each code
+* code 32 until the control block sets each code
 .include benches/controls.inc
 
-* RF and LO held static
+* RF silent, LO switching once the holders below are released
 vsp sp 0 dc 0
 vsn sn 0 dc 0
-vlp lp 0 dc 0
-vln ln 0 dc 0
+.include benches/lo_trapezoid.inc
 
 .include benches/fixture.inc
 
+* hold the quad gates at the LO peak levels from 50 ohm
+rhp xcore.xquad.gp ghp 50
+rhn xcore.xquad.gn ghn 50
+vhp ghp 0 dc 0.9
+vhn ghn 0 dc 0.9
+
+.option method=gear
 .control
+set wr_singlescale
+set wr_vecnames
+
+* find vlo and the supply with the gates near their bias
 op
 let supply = v(vdd)
+let high = v(vlo) + 0.23
+let low = v(vlo) - 0.23
 set supply = "$&supply"
-echo "code vdiff" > trim_dac.txt
+set high = "$&high"
+set low = "$&low"
+destroy all
+echo "state code vdiff" > trim_dac.txt
 
-* step the code and solve each operating point
+* every code as an operating point in each switching state
 * The loop vectors live in the const plot because every op opens a new plot.
 setplot const
 let code = 0
-while code < 64
-  let rest = code
+let state = 1
+while state < 3
+  if state = 1
+    alter vhp dc = $high
+    alter vhn dc = $low
+  else
+    alter vhp dc = $low
+    alter vhn dc = $high
+  end
+  let code = 0
+  while code < 64
+    let rest = code
+    let l0 = $supply * (rest - 2 * floor(rest / 2))
+    let rest = floor(rest / 2)
+    let l1 = $supply * (rest - 2 * floor(rest / 2))
+    let rest = floor(rest / 2)
+    let l2 = $supply * (rest - 2 * floor(rest / 2))
+    let rest = floor(rest / 2)
+    let l3 = $supply * (rest - 2 * floor(rest / 2))
+    let rest = floor(rest / 2)
+    let l4 = $supply * (rest - 2 * floor(rest / 2))
+    let rest = floor(rest / 2)
+    let l5 = $supply * (rest - 2 * floor(rest / 2))
+    alter vtrim0 dc = $&l0
+    alter vtrim1 dc = $&l1
+    alter vtrim2 dc = $&l2
+    alter vtrim3 dc = $&l3
+    alter vtrim4 dc = $&l4
+    alter vtrim5 dc = $&l5
+    op
+    let vdiff = v(ifp) - v(ifn)
+    echo "$&state $&code $&vdiff" >> trim_dac.txt
+    destroy
+    setplot const
+    let code = code + 1
+  end
+  let state = state + 1
+end
+
+* release the gates to the LO and run the codes of the scale
+* A 1 Tohm holder leaves the 2 kohm bias resistors in charge of the gates.
+alter rhp = 1e12
+alter rhn = 1e12
+save v(ifp) v(ifn)
+foreach code 0 31 32 63
+  let rest = $code
   let l0 = $supply * (rest - 2 * floor(rest / 2))
   let rest = floor(rest / 2)
   let l1 = $supply * (rest - 2 * floor(rest / 2))
@@ -44,12 +103,11 @@ while code < 64
   alter vtrim3 dc = $&l3
   alter vtrim4 dc = $&l4
   alter vtrim5 dc = $&l5
-  op
+  tran 5p 10n 0 5p
   let vdiff = v(ifp) - v(ifn)
-  echo "$&code $&vdiff" >> trim_dac.txt
+  wrdata trim_dac_lo{$code}.txt vdiff
   destroy
   setplot const
-  let code = code + 1
 end
 .endc
 .end

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .measure import mean_offset, p1db, settle_time, tone
-from .trim import dac_figures
+from .trim import dac_in_use
 from .waveform import TableError, column, read_table
 
 
@@ -65,10 +65,18 @@ def p1db_figures(directory, options):
 
 
 def trim_dac(directory, options):
-    codes, vdiff = _table(directory, "trim_dac.txt", ["code", "vdiff"])
-    figures = dac_figures(codes, vdiff)
-    print(f"trim_dac: {codes.size} codes read", file=sys.stderr)
-    return [(name, figures[name]) for name in ("range_mv", "step_max_mv", "step_min_mv")]
+    states, codes, vdiff = _table(directory, "trim_dac.txt", ["state", "code", "vdiff"])
+    switching = {}
+    for code in _int_list(options.switching_codes):
+        name = f"trim_dac_lo{code}.txt"
+        t, v = _table(directory, name, ["time", "vdiff"])
+        if t[-1] < options.tstop * (1.0 - 1e-6):
+            raise TableError(f"{directory / name}: ends at {t[-1]:.4g} s, before {options.tstop:.4g} s")
+        switching[code] = mean_offset(t, v, options.f_lo, options.settle, t[-1])
+        print(f"trim_dac: code {code} switching {switching[code] * 1e3:+.4f} mV", file=sys.stderr)
+    figures = dac_in_use(states, codes, vdiff, switching)
+    print(f"trim_dac: {codes.size} held readings, scale {figures['scale']:.4f}", file=sys.stderr)
+    return list(figures.items())
 
 
 def startup(directory, options):
@@ -87,6 +95,16 @@ def startup(directory, options):
     return [("settle_ramp_us", after_ramp * 1e6),
             ("settle_en_us", after_enable * 1e6),
             ("settle_us", max(after_ramp, after_enable) * 1e6)]
+
+
+def _int_list(text):
+    try:
+        values = [int(item) for item in text.split(",") if item.strip()]
+    except ValueError:
+        raise ValueError(f"bad code list '{text}'") from None
+    if not values:
+        raise ValueError("empty code list")
+    return values
 
 
 def _float_list(text):
@@ -121,7 +139,11 @@ def build_parser():
     sub.add_argument("--f-if", type=float, default=1e7)
     sub.set_defaults(handler=p1db_figures)
 
-    sub = kinds.add_parser("trim_dac", parents=[common], help="trim DAC range and steps")
+    sub = kinds.add_parser("trim_dac", parents=[common], help="trim DAC range and steps in use")
+    sub.add_argument("--switching-codes", default="0,31,32,63")
+    sub.add_argument("--f-lo", type=float, default=2.44e9)
+    sub.add_argument("--settle", type=float, default=4e-9)
+    sub.add_argument("--tstop", type=float, default=10e-9)
     sub.set_defaults(handler=trim_dac)
 
     sub = kinds.add_parser("startup", parents=[common], help="bias settling")

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -113,20 +114,66 @@ def test_p1db_short_record(tmp_path, capsys):
     assert "does not cover" in error
 
 
-# Check trim DAC figures
+# Check trim DAC figures in use
 
-def test_trim_dac(capsys):
-    status, values, _ = figures(capsys, ["trim_dac", "--dir", str(CASES)])
+def dac_record(path, step_mv=2.0, scale=0.9, carry_mv=0.0, stop=10e-9, drop=None):
+    """Held readings of 2 mV steps with one wide step at 10 to 11, and four switching runs."""
+    held = step_mv * (np.arange(64) - 31.5)
+    held[11:] += 0.6
+    rows = ["state code vdiff"]
+    for state, offset in ((1, 0.2), (2, -0.2)):
+        rows += [f"{state} {code} {(held[code] + offset) * 1e-3:.9e}" for code in range(64) if code != drop]
+    (path / "trim_dac.txt").write_text("\n".join(rows) + "\n")
+
+    # LO ripple at 2.44 GHz and an early transient that the settling window drops
+    t = uneven_grid(stop, 5e-12)
+    for code in (0, 31, 32, 63):
+        level = scale * held[code] + (carry_mv if code == 32 else 0.0)
+        vdiff = (level + 3.0 * np.sin(2 * np.pi * 2.44e9 * t) + np.where(t < 2e-9, 5.0, 0.0)) * 1e-3
+        write_table(path / f"trim_dac_lo{code}.txt", {"time": t, "vdiff": vdiff})
+
+
+def test_trim_dac(tmp_path, capsys):
+    dac_record(tmp_path)
+    status, values, error = figures(capsys, ["trim_dac", "--dir", str(tmp_path)])
+    assert status == 0, error
+    assert values["scale"] == pytest.approx(0.9, abs=1e-4)
+    assert values["range_mv"] == pytest.approx(0.9 * 62.0, abs=0.01)
+    assert values["step_max_mv"] == pytest.approx(0.9 * 2.6, abs=0.01)
+    assert values["step_min_mv"] == pytest.approx(1.8, abs=0.01)
+    assert "code 32 switching" in error
+
+
+@pytest.mark.parametrize("carry, step_max, step_min", [(1.0, 2.8, 1.8), (-0.5, 2.34, 1.3)])
+def test_trim_dac_switching_carry(tmp_path, capsys, carry, step_max, step_min):
+    dac_record(tmp_path, carry_mv=carry)
+    status, values, _ = figures(capsys, ["trim_dac", "--dir", str(tmp_path)])
     assert status == 0
-    assert values == pytest.approx({"range_mv": 30.6, "step_max_mv": 1.4, "step_min_mv": 0.6})
+    assert values["carry_switching_mv"] == pytest.approx(1.8 + carry, abs=0.01)
+    assert values["step_max_mv"] == pytest.approx(step_max, abs=0.01)
+    assert values["step_min_mv"] == pytest.approx(step_min, abs=0.01)
 
 
-def test_trim_dac_missing_code(tmp_path, capsys):
-    lines = (CASES / "trim_dac.txt").read_text().splitlines()
-    (tmp_path / "trim_dac.txt").write_text("\n".join(lines[:20] + lines[21:]) + "\n")
+@pytest.mark.parametrize("damage, message", [
+    ("drop", "missing codes: \\[44\\]"),
+    ("short", "trim_dac_lo63.txt: ends at"),
+    ("absent", "trim_dac_lo31.txt"),
+    ("garbled", "trim_dac.txt:3"),
+])
+def test_trim_dac_bad_record_prints_nothing(tmp_path, capsys, damage, message):
+    dac_record(tmp_path, drop=44 if damage == "drop" else None)
+    if damage == "short":
+        t = np.linspace(0.0, 6e-9, 1201)
+        write_table(tmp_path / "trim_dac_lo63.txt", {"time": t, "vdiff": np.full_like(t, 0.05)})
+    elif damage == "absent":
+        (tmp_path / "trim_dac_lo31.txt").unlink()
+    elif damage == "garbled":
+        lines = (tmp_path / "trim_dac.txt").read_text().splitlines()
+        lines[2] = "1 1 nan-ish"
+        (tmp_path / "trim_dac.txt").write_text("\n".join(lines) + "\n")
     status, values, error = figures(capsys, ["trim_dac", "--dir", str(tmp_path)])
     assert status == 1 and not values
-    assert "missing codes: [44]" in error
+    assert re.search(message, error)
 
 
 # Check bias settling
@@ -176,12 +223,12 @@ def test_startup_missing_operating_point(tmp_path, capsys):
 # Check the command line as the benches call it
 
 def test_module_uses_signoff_dir(tmp_path):
-    (tmp_path / "trim_dac.txt").write_text((CASES / "trim_dac.txt").read_text())
+    dac_record(tmp_path)
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), PYTHONPATH=str(ROOT))
     result = subprocess.run([sys.executable, "-m", "huamix.post", "trim_dac"],
                             cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
-    assert "range_mv = 30.6" in result.stdout
+    assert "range_mv = 55.8" in result.stdout
 
 
 def test_module_garbled_table(tmp_path):

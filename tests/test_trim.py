@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from huamix.trim import TrimError, dac_figures, sar_trim
+from huamix.trim import TrimError, dac_figures, dac_in_use, sar_trim
 
 
 class CountingPart:
@@ -137,3 +137,96 @@ def test_dac_figures_errors(change, message):
         volts[3] = math.nan
     with pytest.raises(TrimError, match=message):
         dac_figures(codes, volts)
+
+
+# Check DAC figures in use
+
+def held_states(step=2.0, offset=0.5):
+    """Held readings in V: 2 mV steps, one wide step at 10 to 11 and one narrow at 50 to 51."""
+    millivolts = step * (np.arange(64) - 31.5)
+    millivolts[11:] += 0.6
+    millivolts[51:] -= 0.6
+    states = np.repeat([1, 2], 64)
+    codes = np.tile(np.arange(64), 2)
+    volts = np.concatenate([millivolts + offset, millivolts + offset + 1.0]) * 1e-3
+    return states, codes, volts, millivolts + offset + 0.5
+
+
+def switching_codes(held_mv, scale=0.9, shift=0.3, carry=0.0):
+    """Switching readings in V at the four codes, scaled from the held mean."""
+    readings = {code: (scale * held_mv[code] + shift) * 1e-3 for code in (0, 31, 32, 63)}
+    readings[31] -= carry * 1e-3
+    return readings
+
+
+def test_dac_in_use_known_answer():
+    states, codes, volts, held = held_states()
+    figures = dac_in_use(states, codes, volts, switching_codes(held))
+    assert figures["scale"] == pytest.approx(0.9)
+    assert figures["step_max_mv"] == pytest.approx(0.9 * 2.6)
+    assert figures["step_min_mv"] == pytest.approx(0.9 * 1.4)
+    assert figures["range_mv"] == pytest.approx(0.9 * 61.4)
+    assert figures["carry_scaled_mv"] == pytest.approx(1.8)
+    assert figures["carry_switching_mv"] == pytest.approx(1.8)
+
+
+def test_dac_in_use_falling_transfer_is_negative():
+    states, codes, volts, held = held_states(step=-2.0)
+    figures = dac_in_use(states, codes, volts, switching_codes(held))
+    assert figures["step_min_mv"] == pytest.approx(0.9 * -2.6)
+    assert figures["range_mv"] < 0.0
+
+
+@pytest.mark.parametrize("carry, step_max, step_min", [
+    (1.0, 2.8, 0.9 * 1.4),
+    (-0.8, 0.9 * 2.6, 1.0),
+])
+def test_dac_in_use_takes_worse_carry(carry, step_max, step_min):
+    # A carry above every scaled step sets the largest step, one below sets the smallest
+    states, codes, volts, held = held_states()
+    figures = dac_in_use(states, codes, volts, switching_codes(held, carry=carry))
+    assert figures["carry_switching_mv"] == pytest.approx(1.8 + carry)
+    assert figures["step_max_mv"] == pytest.approx(step_max)
+    assert figures["step_min_mv"] == pytest.approx(step_min)
+
+
+@pytest.mark.parametrize("move, expected", [
+    (2.0, 0.9 * 61.4 - 2.0),
+    (-2.0, 0.9 * 61.4),
+])
+def test_dac_in_use_takes_smaller_range(move, expected):
+    # Moving code 32 in use changes the switching range only
+    states, codes, volts, held = held_states()
+    readings = switching_codes(held)
+    readings[32] += move * 1e-3
+    figures = dac_in_use(states, codes, volts, readings)
+    assert figures["range_scaled_mv"] == pytest.approx(0.9 * 61.4)
+    assert figures["range_switching_mv"] == pytest.approx(min(0.9 * 64.6 + move, 0.9 * 61.4 - move))
+    assert figures["range_mv"] == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("state", "quad states"),
+    ("code", "missing codes"),
+    ("switching", "switching codes missing: \\[31\\]"),
+    ("nan", "code 63"),
+    ("scale", "outside"),
+    ("flat", "no full-scale swing"),
+])
+def test_dac_in_use_errors(change, message):
+    states, codes, volts, held = held_states()
+    readings = switching_codes(held)
+    if change == "state":
+        states = np.where(states == 2, 3, states)
+    elif change == "code":
+        states, codes, volts = states[:-1], codes[:-1], volts[:-1]
+    elif change == "switching":
+        del readings[31]
+    elif change == "nan":
+        readings[63] = math.nan
+    elif change == "scale":
+        readings = switching_codes(held, scale=-0.9)
+    elif change == "flat":
+        volts = np.zeros_like(volts)
+    with pytest.raises(TrimError, match=message):
+        dac_in_use(states, codes, volts, readings)

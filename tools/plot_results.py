@@ -40,9 +40,10 @@ def trim_dac(spec, output):
     figure, axes = plt.subplots(figsize=(5, 3.2))
     for folder in folders(spec, "trim_dac", "tt_sample_*"):
         table = read_table(folder / "trim_dac.txt")
-        axes.plot(table["code"], 1e3 * table["vdiff"], lw=0.8)
+        held = [table["vdiff"][table["state"] == state] for state in (1, 2)]
+        axes.plot(table["code"][table["state"] == 1], 0.5e3 * (held[0] + held[1]), lw=0.8)
     finish(figure, axes, output / "trim_dac.png", "trim code", "ifp - ifn (mV)",
-           "Trim DAC, tt, 8 seeds", legend=False)
+           "Trim DAC, quad held, tt, 8 seeds", legend=False)
 
 
 def startup(spec, output):
