@@ -114,33 +114,70 @@ xrlo24 rlo23 rlo24 vss rsil w=1u l=44u               ; x node lift unit
 xrlo25 rlo24 vss vss rsil w=1u l=44u                 ; x node lift unit
 
 * Bias the trim DAC sources
-xdac_sink dacmid vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ; whole tail unit, its mismatch scales every DAC unit
-xdac_cascode vbp vcm dacmid vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; pair unit at Iref, fixes the sink drain
-xdac1 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; 25 DAC units share Iref, Iu*RL near 0.9 mV in place
-xdac2 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
-xdac3 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
-xdac4 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
-xdac5 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
-xdac6 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
-xdac7 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
-xdac8 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
-xdac9 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
-xdac10 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
-xdac11 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
-xdac12 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
-xdac13 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
-xdac14 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
-xdac15 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
-xdac16 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
-xdac17 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
-xdac18 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
-xdac19 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
-xdac20 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
-xdac21 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
-xdac22 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
-xdac23 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
-xdac24 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
-xdac25 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
+* The DAC current is VGS/R from a loop of its own: xdacv_follow feeds
+* the vbp diodes and the rdac string until xdacv_sense carries Iref/4.
+* Its VGS falls with temperature, which balances the load rsil and the
+* switching shunt, and it moves only about 0.2 % for 1 % of Iref.
+xdacv_source dacgate pgate vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ; quarter PMOS unit, no cascode (headroom at 1.08 V)
+xdacv_sense dacgate dacres vss vss sg13_lv_nmos w=5u l=2u ng=1 ; moderate inversion sets the VGS slope, 10 um2 for 0.3 %
+xdacv_follow vbp dacgate dacres vss sg13_lv_nmos w=20u l=1u ng=4 ; wide, holds dacgate below 0.9 V at slow
+xrdac1 dacres rdac1 vss rsil w=1u l=44u              ; 32 load units put Iu*RL near 0.9 mV in use
+xrdac2 rdac1 rdac2 vss rsil w=1u l=44u               ; DAC reference unit
+xrdac3 rdac2 rdac3 vss rsil w=1u l=44u               ; DAC reference unit
+xrdac4 rdac3 rdac4 vss rsil w=1u l=44u               ; DAC reference unit
+xrdac5 rdac4 rdac5 vss rsil w=1u l=44u               ; DAC reference unit
+xrdac6 rdac5 rdac6 vss rsil w=1u l=44u               ; DAC reference unit
+xrdac7 rdac6 rdac7 vss rsil w=1u l=44u               ; DAC reference unit
+xrdac8 rdac7 rdac8 vss rsil w=1u l=44u               ; DAC reference unit
+xrdac9 rdac8 rdac9 vss rsil w=1u l=44u               ; DAC reference unit
+xrdac10 rdac9 rdac10 vss rsil w=1u l=44u             ; DAC reference unit
+xrdac11 rdac10 rdac11 vss rsil w=1u l=44u            ; DAC reference unit
+xrdac12 rdac11 rdac12 vss rsil w=1u l=44u            ; DAC reference unit
+xrdac13 rdac12 rdac13 vss rsil w=1u l=44u            ; DAC reference unit
+xrdac14 rdac13 rdac14 vss rsil w=1u l=44u            ; DAC reference unit
+xrdac15 rdac14 rdac15 vss rsil w=1u l=44u            ; DAC reference unit
+xrdac16 rdac15 rdac16 vss rsil w=1u l=44u            ; DAC reference unit
+xrdac17 rdac16 rdac17 vss rsil w=1u l=44u            ; DAC reference unit
+xrdac18 rdac17 rdac18 vss rsil w=1u l=44u            ; DAC reference unit
+xrdac19 rdac18 rdac19 vss rsil w=1u l=44u            ; DAC reference unit
+xrdac20 rdac19 rdac20 vss rsil w=1u l=44u            ; DAC reference unit
+xrdac21 rdac20 rdac21 vss rsil w=1u l=44u            ; DAC reference unit
+xrdac22 rdac21 rdac22 vss rsil w=1u l=44u            ; DAC reference unit
+xrdac23 rdac22 rdac23 vss rsil w=1u l=44u            ; DAC reference unit
+xrdac24 rdac23 rdac24 vss rsil w=1u l=44u            ; DAC reference unit
+xrdac25 rdac24 rdac25 vss rsil w=1u l=44u            ; DAC reference unit
+xrdac26 rdac25 rdac26 vss rsil w=1u l=44u            ; DAC reference unit
+xrdac27 rdac26 rdac27 vss rsil w=1u l=44u            ; DAC reference unit
+xrdac28 rdac27 rdac28 vss rsil w=1u l=44u            ; DAC reference unit
+xrdac29 rdac28 rdac29 vss rsil w=1u l=44u            ; DAC reference unit
+xrdac30 rdac29 rdac30 vss rsil w=1u l=44u            ; DAC reference unit
+xrdac31 rdac30 rdac31 vss rsil w=1u l=44u            ; DAC reference unit
+xrdac32 rdac31 vss vss rsil w=1u l=44u               ; DAC reference unit
+xdac1 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1    ; 24 DAC units share the VGS/R current, 0.2 % reference sigma
+xdac2 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1    ; DAC unit
+xdac3 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1    ; DAC unit
+xdac4 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1    ; DAC unit
+xdac5 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1    ; DAC unit
+xdac6 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1    ; DAC unit
+xdac7 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1    ; DAC unit
+xdac8 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1    ; DAC unit
+xdac9 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1    ; DAC unit
+xdac10 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1   ; DAC unit
+xdac11 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1   ; DAC unit
+xdac12 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1   ; DAC unit
+xdac13 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1   ; DAC unit
+xdac14 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1   ; DAC unit
+xdac15 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1   ; DAC unit
+xdac16 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1   ; DAC unit
+xdac17 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1   ; DAC unit
+xdac18 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1   ; DAC unit
+xdac19 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1   ; DAC unit
+xdac20 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1   ; DAC unit
+xdac21 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1   ; DAC unit
+xdac22 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1   ; DAC unit
+xdac23 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1   ; DAC unit
+xdac24 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1   ; DAC unit
+xoff_dacgate dacgate disable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; small switch, nA leakage
 
 * Start the loop from zero current
 * The injector is released once nref rises, so it leaks only a few nA

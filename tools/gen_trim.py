@@ -8,7 +8,7 @@ BITS = 6
 ROWS = 8
 COLUMNS = 8
 
-UNIT = "w=3u l=1u ng=1"
+UNIT = "w=4u l=2u ng=1"
 SWITCH_LENGTH = "0.13u"
 SWITCH_WIDTH_PER_UNIT = 1.0
 INVERTER_NMOS = "w=0.5u l=0.13u ng=1"
@@ -75,8 +75,8 @@ def units():
         "",
         "* Unit current sources in the 8 x 8 array, row by row",
         "* Each unit copies the diode-connected units of the same size in the bias block.",
-        "* L=1u keeps the output conductance near 0.02 %/mV, so the unit current",
-        "* moves by about 3 % between a 0.23 V and a 0.35 V load drop.",
+        "* At gm/ID near 12, 8 um2 of gate gives a unit sigma near 0.9 %, and L=2u",
+        "* keeps the unit current flat down to a 0.15 V load drop at code 0 or 63.",
         "* Site (5,2) holds a dummy with every pin at vdd.",
     ]
     for row in range(ROWS):
@@ -87,7 +87,7 @@ def units():
             if bit is None:
                 lines.append(f"xdummy_{site} vdd vdd vdd vdd sg13_lv_pmos {UNIT} ; fills the array")
             else:
-                lines.append(f"xbit{bit}_{site} tail{bit} vbp vdd vdd sg13_lv_pmos {UNIT} ; 3 um2 for 1.6 % sigma")
+                lines.append(f"xbit{bit}_{site} tail{bit} vbp vdd vdd sg13_lv_pmos {UNIT} ; 8 um2 for 0.9 % sigma")
     return lines
 
 
