@@ -24,15 +24,15 @@ netlists: $(SETUP)
 sim: $(SETUP)
 	signoff sim signoff/huamix.toml gain --corner tt
 
-# Sweep every trim code with the LO switching at tt and hold the
-# trim_dac bench to it; about 4 minutes on 3 cores, outside CI
+# Sweep every trim code with the LO switching at tt, without mismatch and
+# at two seeds, and hold the trim_dac bench to it; about 6 minutes on 3 cores
 SWEEP_OUT := build/trim_sweep
 trim-sweep: $(SETUP) netlists
 	signoff sim sweeps/trim_sweep.toml trim_sweep --corner tt --at part=0,1,2 -j 3 --out $(SWEEP_OUT)/sweep
-	signoff sim signoff/huamix.toml trim_dac --corner tt --samples 0 --out $(SWEEP_OUT)/bench
+	signoff sim signoff/huamix.toml trim_dac --corner tt --samples 2 -j 3 --out $(SWEEP_OUT)/bench
 	$(PYTHON) -m huamix.trimsweep --sweep $(SWEEP_OUT)/sweep/spec/trim_sweep \
-	  --bench $(SWEEP_OUT)/bench/spec/trim_dac/tt > $(SWEEP_OUT)/comparison.md; \
-	  status=$$?; cat $(SWEEP_OUT)/comparison.md; exit $$status
+	  --bench $(SWEEP_OUT)/bench/spec/trim_dac --case tt --case tt_sample_1 --case tt_sample_2 \
+	  > $(SWEEP_OUT)/comparison.md; status=$$?; cat $(SWEEP_OUT)/comparison.md; exit $$status
 
 pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests

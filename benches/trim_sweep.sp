@@ -35,6 +35,7 @@ destroy all
 * every third code with the LO switching
 setplot const
 let code = $first
+let swept = 0
 save v(ifp) v(ifn)
 while code < 64
   let rest = code
@@ -62,6 +63,9 @@ while code < 64
   destroy
   setplot const
   let code = code + 3
+  let swept = swept + 1
 end
+let codes_swept = swept
+print codes_swept
 .endc
 .end

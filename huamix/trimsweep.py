@@ -1,6 +1,7 @@
 """Trim DAC sweep against the trim_dac bench"""
 
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -30,20 +31,29 @@ def switching_mean(path, f_lo, settle, tstop):
     return mean_offset(t, v, f_lo, settle, t[-1])
 
 
-def sweep_readings(folder, f_lo, settle, tstop):
-    """Code to switching mean from every trim_sweep_lo*.txt under folder."""
+def sweep_readings(folders, f_lo, settle, tstop):
+    """Code to switching mean from every trim_sweep_lo*.txt in the folders."""
     readings = {}
-    for path in sorted(Path(folder).rglob("trim_sweep_lo*.txt")):
-        match = SWEEP_FILE.search(path.name)
-        if not match:
-            raise SweepError(f"{path}: unexpected sweep file name")
-        code = int(match.group(1))
-        if code in readings:
-            raise SweepError(f"{path}: code {code} is swept twice")
-        readings[code] = switching_mean(path, f_lo, settle, tstop)
+    for folder in folders:
+        for path in sorted(Path(folder).glob("trim_sweep_lo*.txt")):
+            match = SWEEP_FILE.search(path.name)
+            if not match:
+                raise SweepError(f"{path}: unexpected sweep file name")
+            code = int(match.group(1))
+            if code in readings:
+                raise SweepError(f"{path}: code {code} is swept twice")
+            readings[code] = switching_mean(path, f_lo, settle, tstop)
     if not readings:
-        raise SweepError(f"{folder}: no sweep records")
+        raise SweepError(f"{', '.join(str(folder) for folder in folders) or 'no folder'}: no sweep records")
     return readings
+
+
+def sweep_folders(root, case):
+    """Run folders of one case (tt, or tt_sample_1) among the sweep's parts."""
+    corner, _, sample = case.partition("_sample_")
+    suffix = f"_sample_{sample}" if sample else ""
+    pattern = re.compile(rf"^{re.escape(corner)}_part_[0-9.]+{re.escape(suffix)}$")
+    return sorted(path for path in Path(root).iterdir() if path.is_dir() and pattern.match(path.name))
 
 
 def bench_figures(folder, f_lo, settle, tstop, codes=(0, 31, 32, 63)):
@@ -83,8 +93,10 @@ def compare(sweep, bench, agree_pct, noise_mv):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m huamix.trimsweep")
-    parser.add_argument("--sweep", required=True, help="folder holding the sweep runs")
-    parser.add_argument("--bench", required=True, help="run folder of the trim_dac bench")
+    parser.add_argument("--sweep", required=True, help="folder of the sweep's runs")
+    parser.add_argument("--bench", required=True, help="folder of the trim_dac bench's runs")
+    parser.add_argument("--case", action="append", required=True,
+                        help="run to compare, tt or tt_sample_N; repeat for more")
     parser.add_argument("--f-lo", type=float, default=2.44e9)
     parser.add_argument("--settle", type=float, default=4e-9)
     parser.add_argument("--tstop", type=float, default=10e-9)
@@ -92,23 +104,33 @@ def main(argv=None):
     parser.add_argument("--noise-mv", type=float, default=0.01)
     options = parser.parse_args(argv)
 
+    table = []
+    held = True
     try:
-        readings = sweep_readings(options.sweep, options.f_lo, options.settle, options.tstop)
-        log(f"{len(readings)} swept codes read")
-        codes = sorted(readings)
-        sweep = dac_figures(codes, [readings[code] for code in codes])
-        bench = bench_figures(options.bench, options.f_lo, options.settle, options.tstop)
-        rows, held = compare(sweep, bench, options.agree_pct, options.noise_mv)
+        for case in options.case:
+            folders = sweep_folders(options.sweep, case)
+            readings = sweep_readings(folders, options.f_lo, options.settle, options.tstop)
+            log(f"{case}: {len(readings)} swept codes read from {len(folders)} runs")
+            codes = sorted(readings)
+            sweep = dac_figures(codes, [readings[code] for code in codes])
+            bench = bench_figures(Path(options.bench) / case, options.f_lo, options.settle, options.tstop)
+            rows, case_held = compare(sweep, bench, options.agree_pct, options.noise_mv)
+            table += [(case,) + row for row in rows]
+            table.append((case, "scale", math.nan, bench["scale"], math.nan, ""))
+            held = held and case_held
     except (ValueError, OSError) as error:
         print(f"trimsweep: {error}", file=sys.stderr)
         return 1
 
     # Print the comparison table
-    print("| Figure | Sweep | Bench | Bench - sweep | Verdict |")
-    print("|---|---|---|---|---|")
-    for name, swept, benched, difference, verdict in rows:
-        print(f"| {name} | {swept:.4f} | {benched:.4f} | {round(difference, 4) + 0.0:+.4f} | {verdict} |")
-    print(f"| scale | | {bench['scale']:.4f} | | |")
+    print("| Run | Figure | Sweep | Bench | Bench - sweep | Verdict |")
+    print("|---|---|---|---|---|---|")
+    for case, name, swept, benched, difference, verdict in table:
+        if math.isnan(swept):
+            print(f"| {case} | {name} | | {benched:.4f} | | |")
+        else:
+            print(f"| {case} | {name} | {swept:.4f} | {benched:.4f} | "
+                  f"{round(difference, 4) + 0.0:+.4f} | {verdict} |")
     if not held:
         print("trimsweep: the bench disagrees with the sweep or reads better", file=sys.stderr)
         return 1

@@ -116,10 +116,10 @@ def test_p1db_short_record(tmp_path, capsys):
 
 # Check trim DAC figures in use
 
-def dac_record(path, step_mv=2.0, scale=0.9, carry_mv=0.0, stop=10e-9, drop=None):
+def dac_record(path, step_mv=2.0, scale=0.9, carry_mv=0.0, stop=10e-9, drop=None, wide=0.6):
     """Held readings of 2 mV steps with one wide step at 10 to 11, and four switching runs."""
     held = step_mv * (np.arange(64) - 31.5)
-    held[11:] += 0.6
+    held[11:] += wide
     rows = ["state code vdiff"]
     for state, offset in ((1, 0.2), (2, -0.2)):
         rows += [f"{state} {code} {(held[code] + offset) * 1e-3:.9e}" for code in range(64) if code != drop]

@@ -59,27 +59,59 @@ def test_compare_catches_a_worse_disagreement(name, value):
 
 # Check the command on written records
 
-def test_main_agrees(tmp_path, capsys):
-    (tmp_path / "sweep").mkdir()
-    (tmp_path / "bench").mkdir()
-    sweep_record(tmp_path / "sweep")
-    dac_record(tmp_path / "bench")
-    status = trimsweep.main(["--sweep", str(tmp_path / "sweep"), "--bench", str(tmp_path / "bench")])
+def case_folders(root, case="tt", parts=3):
+    """Sweep records split over parts, and the bench record, as signoff lays them out."""
+    corner, _, sample = case.partition("_sample_")
+    suffix = f"_sample_{sample}" if sample else ""
+    sweep = [root / "sweep" / f"{corner}_part_{part}.0{suffix}" for part in range(parts)]
+    for folder in sweep:
+        folder.mkdir(parents=True)
+    bench = root / "bench" / case
+    bench.mkdir(parents=True)
+    return sweep, bench
+
+
+def split(folders):
+    """Spread the codes of the first folder over the others by remainder."""
+    for path in sorted(folders[0].glob("trim_sweep_lo*.txt")):
+        code = int(path.stem.removeprefix("trim_sweep_lo"))
+        if code % len(folders):
+            path.rename(folders[code % len(folders)] / path.name)
+
+
+def run(root, cases):
+    arguments = ["--sweep", str(root / "sweep"), "--bench", str(root / "bench")]
+    for case in cases:
+        arguments += ["--case", case]
+    return trimsweep.main(arguments)
+
+
+def test_main_agrees_over_cases(tmp_path, capsys):
+    sweep, bench = case_folders(tmp_path)
+    sweep_record(sweep[0])
+    split(sweep)
+    dac_record(bench)
+    sweep, bench = case_folders(tmp_path, "tt_sample_1")
+    sweep_record(sweep[0], wide=0.3)
+    split(sweep)
+    dac_record(bench, wide=0.3)
+    status = run(tmp_path, ["tt", "tt_sample_1"])
     output = capsys.readouterr().out
     assert status == 0, output
-    assert "| step_max_mv | 2.3400 | 2.3400 | +0.0000 | agrees |" in output
-    assert "| range_mv | 55.8000 | 55.8000 | +0.0000 | agrees |" in output
+    assert "| tt | step_max_mv | 2.3400 | 2.3400 | +0.0000 | agrees |" in output
+    assert "| tt | range_mv | 55.8000 | 55.8000 | +0.0000 | agrees |" in output
+    assert "| tt_sample_1 | step_max_mv | 2.0700 | 2.0700 | +0.0000 | agrees |" in output
 
 
 def test_main_fails_when_the_bench_reads_better(tmp_path, capsys):
-    (tmp_path / "sweep").mkdir()
-    (tmp_path / "bench").mkdir()
-    sweep_record(tmp_path / "sweep", wide=1.6)
-    dac_record(tmp_path / "bench")
-    status = trimsweep.main(["--sweep", str(tmp_path / "sweep"), "--bench", str(tmp_path / "bench")])
+    sweep, bench = case_folders(tmp_path)
+    sweep_record(sweep[0], wide=1.6)
+    split(sweep)
+    dac_record(bench)
+    status = run(tmp_path, ["tt"])
     captured = capsys.readouterr()
     assert status == 1
-    assert "reads better" in captured.out
+    assert "| tt | step_max_mv | 3.2400 | 2.3400 | -0.9000 | differs, reads better |" in captured.out
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -88,14 +120,14 @@ def test_main_fails_when_the_bench_reads_better(tmp_path, capsys):
     ("bench", "trim_dac_lo32.txt"),
 ])
 def test_main_fails_on_missing_records(tmp_path, capsys, damage, message):
-    (tmp_path / "sweep").mkdir()
-    (tmp_path / "bench").mkdir()
+    sweep, bench = case_folders(tmp_path)
     if damage != "empty":
-        sweep_record(tmp_path / "sweep", skip=40 if damage == "skip" else None)
-    dac_record(tmp_path / "bench")
+        sweep_record(sweep[0], skip=40 if damage == "skip" else None)
+        split(sweep)
+    dac_record(bench)
     if damage == "bench":
-        (tmp_path / "bench" / "trim_dac_lo32.txt").unlink()
-    status = trimsweep.main(["--sweep", str(tmp_path / "sweep"), "--bench", str(tmp_path / "bench")])
+        (bench / "trim_dac_lo32.txt").unlink()
+    status = run(tmp_path, ["tt"])
     captured = capsys.readouterr()
     assert status == 1
     assert captured.out == ""
