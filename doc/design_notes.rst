@@ -88,6 +88,65 @@ saturation only near the LO peak and the gain holds at 7.07 dB, so no row
 fails. This is open: a lower x-node lift in the vlo replica at hot would
 recover the margin at the cost of the slow, cold x node (0.35 V now).
 
+Trim step above 3 mV in use at the fast corner
+----------------------------------------------
+
+Once the trim_dac bench held the quad in its switching states and scaled
+the result by switching runs of the same sample, the first DAC (25
+diodes of w=3u l=1u on a whole tail unit, units of w=3u l=1u) read a
+largest step of 2.88 to 3.68 mV over the eight seeds at the fast corner,
+above 3 mV in seven of them (schematic, ``signoff sim signoff/huamix.toml
+trim_dac --corner fast -j 3``). The carry step 31 to 32 with the LO
+switching read 2.77 to 3.68 mV, and the held transfer scaled by 0.92 to
+0.93 agreed with it within 6 uV. The step in use at tt was 2.20 mV.
+
+Three causes add up. Iu was a copy of Iref, which follows
+1/(mobility·RB²), so the held step went from 1.71 mV at slow to 3.22 mV at
+fast (operating points with the quad held, without mismatch). The sink of
+the reference was one tail unit, whose mismatch moved the whole DAC by
+several percent a seed. The unit of 3 um² gave a unit sigma near 1.4 %, so
+the carry step wandered by about 11 % of a step.
+
+The DAC reference is now a VGS/R loop of its own, its 24 diodes and 63
+units are w=4u l=2u, and the string is set for a step of about 1.8 mV in
+use at tt. The largest step is now 2.19 mV and the smallest range 51.3 mV
+over the three corners with eight seeds each (``--corner tt``, ``slow``
+and ``fast``). ``doc/notes/trim.rst`` gives the figures.
+
+Attempts on the way were judged in scratch decks that solve codes 0, 32
+and 63 as operating points with the quad held, as the trim_dac bench does,
+on the schematic at tt, slow and fast without mismatch. The decks are not
+kept in the project.
+
+* A VGS/R loop with ``xdacv_sense`` at w=2u l=2u made its VGS nearly flat
+  over the corners (0.47 to 0.50 V), but ``dacgate`` reached 1.02 V at the
+  slow corner, which leaves no room for its PMOS source at 1.08 V.
+* The same loop with ``xdacv_sense`` at w=10u l=2u ng=2 in weak inversion
+  gave a held step of 2.24, 2.06 and 1.85 mV at slow, tt and fast. That is a
+  spread of 1.21, more than the 1.08 with w=5u l=2u, which was kept.
+* Keeping the old tail-unit sink (48 uA at tt) beside the loop, to mix in a
+  share of the constant-gm current, gave a held step of 3.29, 3.95 and
+  4.80 mV with 24 diodes. A mix that balances the corners needs about 200 uA
+  in the reference and ties a quarter of Iu to Iref again, so it was
+  dropped.
+
+Carry step above the mean step
+------------------------------
+
+With the first DAC the carry step 31 to 32 sat above the mean step in six
+of the eight seeds at both the slow and the fast corner. A fit of six bit
+weights to each held transfer at fast showed where it came from: bit 4
+came out below the other bits in six of the seeds. The kit draws the mismatch of the same
+seed in netlist order, so the eight seeds give the same unit errors at every
+corner, and the two corners are not independent evidence. Without mismatch
+the DNL at tt is below 0.3 % of a step.
+
+With the new units the same fit gives carry errors of -12 to +14 % of a
+step over the eight seeds at every corner, a sigma of 8 to 9 % (a unit
+sigma of about 1.0 to 1.1 %) and a mean of +1.6 to +2.1 %, a quarter of a
+sigma. The sign now splits five to three. No bias of the carry is left
+beyond what eight draws give.
+
 Bench language traps
 --------------------
 

@@ -21,11 +21,12 @@ in this project now covers the case. Every test named here is run by
        2.5 mV nominal, and a unit error of one sigma at the 31 to 32 carry
        takes it past 3 mV.
      - blocks the specification
-     - Iu·RL set to 0.85 mV. Bits are repeated unit instances (w=3u l=1u)
-       placed in common centroid, because the kit draws W and L once per
-       instance.
-     - rows trim_range, trim_step and trim_monotonic on the trim_dac bench,
-       3 corners with 8 seeds; planted fault trim_msb_swapped
+     - Iu·RL set to 0.85 mV. Bits are repeated unit instances (now
+       w=4u l=2u) placed in common centroid, because the kit draws W and L
+       once per instance.
+     - rows trim_range, trim_step and trim_monotonic on the trim_dac bench
+       in use, 3 corners with 8 seeds; planted fault trim_msb_swapped on
+       the row trim_monotonic_typ
    * - R2
      - Input P1dB at ss, -20 C with the square-law rule. In moderate
        inversion the pair compresses near 0.8·(2·ID/gm), and gm/ID rises

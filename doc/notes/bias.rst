@@ -30,7 +30,7 @@ Port      Function
 ========  ===========================================================
 en        Enable, static CMOS input, high = on
 vbn       Gate of the 20 mixer tail units (w=16u l=0.5u ng=4)
-vbp       Gate of the 63 trim DAC PMOS units (w=3u l=1u ng=1)
+vbp       Gate of the 63 trim DAC PMOS units (w=4u l=2u ng=1)
 vcm       RF pair gate common mode, through the 2x50 ohm termination
 vlo       LO switch gate bias, through the 2 kohm resistors
 vdd       1.2 V supply
@@ -53,11 +53,9 @@ You will find each output made from a replica of the device it biases:
   quad switch density. Its source is lifted by 25 segments to the x node
   target of 0.38 V. The replica VGS is 0.55 V with that source voltage,
   so ``vlo`` is 0.93 V at tt, not the 0.75 to 0.8 V first estimated.
-* ``vbp`` is 25 diode-connected DAC units sharing Iref, which puts Iu·RL
-  at 0.91 mV in the mixer with the quad held static. The current is taken
-  from one whole tail unit on ``vbn``, with a pair unit cascode on ``vcm``.
-  A whole unit is used because the sink's own mismatch scales every DAC
-  unit.
+* ``vbp`` is 24 diode-connected DAC units that carry a VGS/R current from
+  a loop of their own, not a copy of Iref. ``doc/notes/trim.rst`` describes
+  the loop and its figures.
 
 The x node and the tail drain are both Iref times an ``rsil`` resistance, so
 they scale together over corners (x node 0.29 V at slow, 0.50 V at fast).
