@@ -25,8 +25,11 @@ vhn ghn 0 dc 0.9
 set wr_singlescale
 set wr_vecnames
 
-* find vlo and the supply with the gates near their bias
+* find vlo and the supply with the gates near their bias, and print the DAC reference
 op
+let dac_vgs_v = v(xbias.dacres)
+let dac_gate_v = v(xbias.dacgate)
+print dac_vgs_v dac_gate_v
 let supply = v(vdd)
 let high = v(vlo) + 0.23
 let low = v(vlo) - 0.23

@@ -117,7 +117,7 @@ xrlo25 rlo24 vss vss rsil w=1u l=44u                 ; x node lift unit
 * The DAC current is VGS/R from a loop of its own: xdacv_follow feeds
 * the vbp diodes and the rdac string until xdacv_sense carries Iref/4.
 * Its VGS falls with temperature, which balances the load rsil and the
-* switching shunt, and it moves only about 0.2 % for 1 % of Iref.
+* switching shunt, and it moves only 0.15 to 0.3 % for 1 % of Iref.
 xdacv_source dacgate pgate vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ; quarter PMOS unit, no cascode (headroom at 1.08 V)
 xdacv_sense dacgate dacres vss vss sg13_lv_nmos w=5u l=2u ng=1 ; moderate inversion sets the VGS slope, 10 um2 for 0.3 %
 xdacv_follow vbp dacgate dacres vss sg13_lv_nmos w=20u l=1u ng=4 ; wide, holds dacgate below 0.9 V at slow

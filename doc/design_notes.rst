@@ -130,6 +130,13 @@ kept in the project.
   in the reference and ties a quarter of Iu to Iref again, so it was
   dropped.
 
+The dependence of the new DAC on the bias loop was checked in the same
+scratch decks by raising the width of ``xdacv_source`` from 10 um to 12 um,
+which raises the loop's share of Iref by 20 %. The held step rose by 3.0 %
+at slow, 4.4 % at tt and 6.0 % at fast. The same decks put the unit at
+gm/ID of 13.2, 12.5 and 11.6, and the drop of the fully loaded side at
+code 0 at 0.166 V at slow.
+
 Carry step above the mean step
 ------------------------------
 

@@ -2,18 +2,18 @@ Trim DAC
 ========
 
 The trim DAC (``huamix_trim``) sets the differential output offset of the
-mixer with a 6-bit code. It contains 63 PMOS unit current sources, each a copy
-of the 1.37 uA diode in the bias block, with their gates on ``vbp``. The units
-are grouped into bits of 1, 2, 4, 8, 16 and 32 units, and the units of one bit
-share a tail node. A PMOS steering pair on each tail sends the bit current
-into ``ifp`` when the trim input is high and into ``ifn`` when it is low.
+mixer with a 6-bit code. It contains 63 PMOS unit current sources with their
+gates on ``vbp``, grouped into bits of 1, 2, 4, 8, 16 and 32 units, and the
+units of one bit share a tail node. A PMOS steering pair on each tail sends
+the bit current into ``ifp`` when the trim input is high and into ``ifn``
+when it is low.
 
 Current steered into an output lowers the current in the load on that side,
 so code k gives a differential output of (2k - 63) Iu RL at ``ifp`` minus
-``ifn``. With the 620 ohm loads one unit is worth about 0.83 mV. Code 32 is
-the untrimmed state and gives +1 unit. Because the DAC current is always
-split between the two sides, the common-mode drop on the loads does not
-change with the code.
+``ifn``. Code 32 is the untrimmed state and gives +1 unit. Because the DAC
+current is always split between the two sides, the common-mode drop on the
+loads does not change with the code. In use, with the LO switching, one code
+step is about 1.8 mV at tt.
 
 Two inverters per bit drive the steering gates from the static trim inputs.
 The first inverter drives the ``ifp`` switch, so a high input turns that
@@ -33,26 +33,79 @@ Port                Direction Description
 ``vss``             supply    Ground, and substrate of the wire loads
 =================== ========= ===================================================
 
+Reference
+---------
+
+``vbp`` is made in the section "Bias the trim DAC sources" of
+``cells/huamix_bias.spice`` by 24 diode-connected units of the DAC's own size.
+Their current does not come from the constant-gm loop. A loop of two NMOS
+devices puts the VGS of ``xdacv_sense`` across a string of 32 ``rsil`` load
+segments, and the follower ``xdacv_follow`` that feeds the string draws its
+current through the ``vbp`` diodes. ``xdacv_sense`` carries Iref/4 from
+``xdacv_source`` on ``pgate``.
+
+The constant-gm current follows 1/(mobility·RB²) and rises about 1.65 times
+from the slow to the fast corner, so a DAC mirrored from it spreads in step
+by about 1.9 times over the grid. The VGS of ``xdacv_sense`` falls with
+temperature and with the process corner, and the string is made of the
+segment that also builds RL, so Iu·RL follows that VGS alone. In moderate
+inversion (w=5u l=2u at Iref/4) the VGS falls by about 12 % from slow to
+fast, which leaves the step in use slightly larger at slow than at fast. The
+offsets that the trim cancels are a few mV, so the DAC does not need to track
+the bias current.
+
+Iu depends on Iref only through the VGS of ``xdacv_sense``, by 0.15 to
+0.3 % for 1 % of Iref, so a change of the bias loop by 20 % moves the step
+by 3 to 6 % (``doc/design_notes.rst``).
+
+The follower drain sits on ``vbp`` and its gate ``dacgate`` is the drain of
+``xdacv_sense``. ``dacgate`` must stay low enough for the uncascoded
+``xdacv_source`` at 1.08 V, which is why the follower is wide. The trim_dac
+bench prints the VGS (``dac_vgs_v``) and ``dacgate`` (``dac_gate_v``) at
+code 32. The table is from its runs without mismatch
+(``signoff sim signoff/huamix.toml trim_dac --corner tt --samples 0``, and
+``slow``, ``fast``), which also give a step in use of 1.79, 1.91 and 1.68 mV.
+
+=============== ======= ======= =======
+Node (V)        slow    tt      fast
+=============== ======= ======= =======
+``dac_vgs_v``   0.405   0.378   0.358
+``dac_gate_v``  0.861   0.749   0.642
+=============== ======= ======= ======= When ``en`` is
+low, ``pgate`` is at vdd, ``xoff_dacgate`` holds ``dacgate`` at vss and
+``vbp`` is pulled to vdd, so the loop carries no current.
+
 Sizes
 -----
 
-=============== ================================ ===================================================
-Device          Size                             Reason
-=============== ================================ ===================================================
-Unit source     w=3u l=1u ng=1                   Same size as the bias diode, so ``vbp`` sets Iu directly
-Steering switch w = 1 um per unit, l=0.13u       Drop is at most 15.5 mV in every run below
-Inverter        PMOS w=1u, NMOS w=0.5u, l=0.13u  Static inputs, no speed needed
-Wire loads      15 fF on ``ifp`` and ``ifn``     Routing from the DAC to the outputs
-Wire load       20 fF on ``vbp``                 Bias line across the array
-=============== ================================ ===================================================
+=================== ================================ =====================================================
+Device              Size                             Reason
+=================== ================================ =====================================================
+Unit source         w=4u l=2u ng=1                   8 um2 for a unit sigma near 0.9 % at gm/ID of about 12
+Reference diodes    24 units, same size              Reference sigma near 0.2 %
+``xdacv_sense``     w=5u l=2u ng=1                   VGS slope over the corners, 10 um2 for 0.3 %
+``xdacv_follow``    w=20u l=1u ng=4                  Low VGS keeps ``dacgate`` below 0.9 V at slow
+``xdacv_source``    w=10u l=0.5u ng=2                A quarter of the bias PMOS unit, no cascode
+Reference string    32 ``rsil`` w=1u l=44u           Step in use near 1.8 mV at tt
+Steering switch     w = 1 um per unit, l=0.13u       Small drop beside the unit at the slow corner
+Inverter            PMOS w=1u, NMOS w=0.5u, l=0.13u  Static inputs, no speed needed
+Wire loads          15 fF on ``ifp`` and ``ifn``     Routing from the DAC to the outputs
+Wire load           20 fF on ``vbp``                 Bias line across the array
+=================== ================================ =====================================================
 
-The switches of bits 3, 4 and 5 are split into 2, 4 and 8 fingers of 4 um.
-The steering transistors have their bulk at ``vdd``.
+The unit sigma follows (gm/ID)·A_VT/sqrt(W·L) with A_VT of 2.2 mV·um for the
+kit's PMOS. The unit runs at gm/ID of about 12, so it and its switch still
+fit in the drop of the fully loaded side at code 0 or 63 at the slow corner,
+which is about 0.17 V (``doc/design_notes.rst``). The switches of
+bits 3, 4 and 5 are split into 2, 4 and 8 fingers of 4 um. The steering
+transistors have their bulk at ``vdd``.
 
 You must never edit ``cells/huamix_trim.spice`` by hand. Change
 ``tools/gen_trim.py`` instead and run it again from the repository root::
 
     python3 tools/gen_trim.py
+
+``make netlists`` checks that the two agree.
 
 Placement
 ---------
@@ -61,6 +114,8 @@ The units are placed in an 8 x 8 common-centroid array. Each instance is
 named after its bit and its site, so ``xbit5_r0c2`` is a bit 5 unit in row 0,
 column 2. The netlist lists the sites row by row, in the same order as the
 array. The 64th site holds ``xdummy_r5c2``, which has every pin at ``vdd``.
+The units stay separate instances, because the kit draws W and L once for
+each instance whatever its size.
 
 The map below gives the bit at every site (``D`` is the dummy). Bit 5 takes
 the checkerboard, and the sites of bits 1 to 5 are symmetric about the array
@@ -80,62 +135,103 @@ Row    0 1 2 3 4 5 6 7
 7      4 5 4 5 4 5 4 5
 ====== = = = = = = = =
 
+Measuring the DAC in use
+------------------------
+
+The DAC is judged with the LO switching, as it is used. With the LO held
+static the quad sits at its crossing, where each IF node sees two switch
+drains and the load is shunted, so a static bench reads the step 17 to 24 %
+low. A transient at every code costs too much for CI, so the trim_dac bench
+(``benches/trim_dac.sp``) works in operating-point form, in one ngspice
+session a sample:
+
+1. Every code is solved as an operating point with the quad gates held
+   through 50 ohm at vlo ± 0.23 V, once in each switching state. The held
+   transfer is the mean of the two states.
+2. The holders are released and codes 0, 31, 32 and 63 are run for 10 ns
+   with the LO switching. The output is the mean of ``ifp`` minus ``ifn``
+   over the whole LO periods after 4 ns.
+3. ``python3 -m huamix.post trim_dac`` scales the held transfer by the ratio
+   of the full-scale swing with the LO switching to the held one (0.92 to
+   0.96 over the corners), and reports for each row the worse of the scaled
+   transfer and the switching runs themselves: the smaller of the two ranges,
+   and the carry step 31 to 32 measured with the LO switching beside the
+   largest and smallest scaled steps.
+
+The post step prints the parts beside the figures (``scale``,
+``range_scaled_mv``, ``range_switching_mv``, ``carry_scaled_mv``,
+``carry_switching_mv``) and fails without printing a figure when a code, a
+state or a switching run is missing or cannot be read. One run takes about
+a minute of CPU time.
+
+The specification asks for a range of at least 40 mV, a largest step of at
+most 3 mV and a smallest step of at least 0 mV. The design targets keep 10 %
+of that in hand (a range of at least 44 mV, a step of at most 2.7 mV).
+
 Measured figures
 ----------------
 
-Every figure below is from a schematic simulation of
-``cells/huamix_trim.spice`` alone in ngspice, in a block testbench that is
-not kept in the repository. The figures of the DAC inside the mixer come
-from the trim_dac bench and are given in the README. The code-sweep
-testbench loads
-``ifp`` and ``ifn`` each with 620 ohm to ``vdd``, an ideal 0.5 mA sink that
-stands for the quad, and 1 pF. ``vbp`` is made by four diode-connected units
-fed by an ideal 5.48 uA sink. One ngspice run per row steps the trim sources
-through all 64 codes with ``alter`` and solves the operating point at each
-code. The range is the smaller of V(32) - V(0) and V(63) - V(32), and the steps
-are taken between adjacent codes. Iu is the DAC supply current at code 32
-divided by 63. The specification asks for a range of at least 40 mV, a step of
-at most 3 mV and a smallest step of at least 0 mV.
+The table gives the worst of the eight seeds at each corner, from schematic
+simulations of the whole mixer with the trim_dac bench::
 
-The corner runs use the tt, slow (ss, res and cap wcs, -20 C, 1.08 V) and fast
-(ff, res and cap bcs, 85 C, 1.32 V) models without mismatch. The runs ``mm1``
-to ``mm8`` use the tt models with MOS and resistor mismatch at
-``.option seed=1`` to ``8``.
+    signoff sim signoff/huamix.toml trim_dac --corner tt -j 3
+    signoff sim signoff/huamix.toml trim_dac --corner slow -j 3
+    signoff sim signoff/huamix.toml trim_dac --corner fast -j 3
 
-====== ======== ============ ============ ======== =======
-Run    Range mV Step max mV  Step min mV  V(32) mV Iu uA
-====== ======== ============ ============ ======== =======
-tt     51.30    1.655        1.654        0.828    1.341
-slow   50.70    1.636        1.634        0.818    1.326
-fast   51.91    1.675        1.674        0.837    1.357
-mm1    51.00    1.858        1.596        0.929    1.336
-mm2    52.13    1.715        1.303        0.651    1.358
-mm3    51.82    1.694        1.264        0.632    1.350
-mm4    51.34    1.718        1.485        0.743    1.340
-mm5    51.05    2.015        1.358        1.007    1.339
-mm6    51.13    1.762        1.612        0.874    1.338
-mm7    51.56    1.749        1.190        0.595    1.342
-mm8    51.18    1.911        1.613        0.889    1.340
-====== ======== ============ ============ ======== =======
+====== ======== =========== =========== ============================ =================
+Corner Range mV Step max mV Step min mV Mean step in use mV, 8 seeds Scale, 8 seeds
+====== ======== =========== =========== ============================ =================
+tt     54.75    2.041       1.571       1.764 to 1.821               0.944 to 0.946
+slow   58.17    2.188       1.655       1.874 to 1.937               0.958 to 0.959
+fast   51.25    1.889       1.488       1.651 to 1.702               0.918 to 0.925
+====== ======== =========== =========== ============================ =================
 
-Iu is about 2 % below the 1.37 uA of the diode because the diodes sit at a
-source-drain voltage of 0.43 V (tt) while the units sit near 0.29 V.
+The mean step in use spreads by 1.17 times over the grid, and its spread
+from seed to seed is 1.2 % (one sigma), which is the mismatch of the
+reference. The carry step 31 to 32 lies 8 to 9 % of a step from the mean
+step (one sigma over the eight seeds), which is sqrt(63) times a unit sigma
+of about 1.0 to 1.1 %, and its mean over the seeds is within a quarter of
+that sigma of the mean step. The carry step with the LO switching reads 2 to
+5 uV above the scaled one in every run, so the step rows take the switching
+value there.
 
-Headroom
---------
+The held transfer of each seed is described by six bit weights to within
+10 uV at tt and fast, and 30 to 70 uV at slow, where the fully loaded side
+at code 0 or 63 has the least drop. The smallest step at slow, which
+includes those ends, is 1.655 mV.
 
-The DAC stack has only the load drop V_RL as headroom, and at code 0 or 63
-one side carries all 63 units. The headroom runs repeat the code sweep at the
-slow corner with the sink set so that V_RL on the fully loaded side is 0.35 V
-(``hd35``, 648.1 uA sink) or 0.23 V (``hd23``, 454.5 uA sink).
+Switching sweep
+---------------
 
-====== ======== =========== =========== ============= ===============
-Run    Range mV Step max mV Step min mV Iu at 63 uA   Bit 5 drop mV
-====== ======== =========== =========== ============= ===============
-hd35   51.55    1.663       1.662       1.341         15.5
-hd23   50.35    1.625       1.623       1.310         7.2
-====== ======== =========== =========== ============= ===============
+``make trim-sweep`` runs every code with the LO switching at tt without
+mismatch, split over three ngspice runs (``sweeps/trim_sweep.toml``, bench
+``benches/trim_sweep.sp``), runs the trim_dac bench at the same point, and
+compares the two with ``python3 -m huamix.trimsweep``. The command fails if
+a figure of the bench differs from the sweep by more than 2 % plus 0.01 mV,
+or reads better than the sweep by more than 0.01 mV. It takes about
+4 minutes on 3 cores and is not part of CI.
 
-The bit 5 switch drops more at the larger V_RL because its source sits lower
-and its gate overdrive is smaller. At 0.23 V the unit still has 0.237 V
-across it at code 63, and Iu at code 63 is 2.3 % lower than in the 0.35 V run.
+The sweep was run once with the command above, on the schematic:
+
+=========== =========== ======== ======== ============= =======
+Run         Figure      Sweep    Bench    Bench - sweep Verdict
+=========== =========== ======== ======== ============= =======
+tt          range_mv    55.5243  55.5243  +0.0000       agrees
+tt          step_max_mv 1.7964   1.7964   +0.0000       agrees
+tt          step_min_mv 1.7864   1.7896   +0.0032       agrees
+tt sample 1 range_mv    55.8501  55.8501  +0.0000       agrees
+tt sample 1 step_max_mv 1.9059   1.9059   +0.0000       agrees
+tt sample 1 step_min_mv 1.7291   1.7310   +0.0019       agrees
+tt sample 2 range_mv    56.4222  56.3800  -0.0423       agrees
+tt sample 2 step_max_mv 1.9800   1.9800   +0.0000       agrees
+tt sample 2 step_min_mv 1.7166   1.7169   +0.0002       agrees
+=========== =========== ======== ======== ============= =======
+
+The largest step is the carry step in each run, and the bench reads it with
+the LO switching, so it equals the sweep's. The bench's range is the smaller
+of its scaled and switching ranges, so it is never above the sweep's. The
+smallest step of the sweep is the least of 63 differences of transient
+means, which scatter by about 2 uV (6 uV at most) against the scaled held
+steps, so it sits a few uV below the bench's. That is inside the 0.01 mV
+that the comparison allows for noise. Code by code, the scaled held
+transfer lies within 60 uV of the sweep, a bow of under 3 % of a step.
