@@ -76,7 +76,7 @@ def units():
         "* Unit current sources in the 8 x 8 array, row by row",
         "* Each unit copies the diode-connected units of the same size in the bias block.",
         "* At gm/ID near 12, 8 um2 of gate gives a unit sigma near 0.9 %, and L=2u",
-        "* keeps the unit current flat down to a 0.15 V load drop at code 0 or 63.",
+        "* keeps the output conductance low at the 0.17 V load drop of code 0 at slow.",
         "* Site (5,2) holds a dummy with every pin at vdd.",
     ]
     for row in range(ROWS):
@@ -95,8 +95,8 @@ def switches():
     lines = [
         "",
         "* Steering pairs",
-        "* Width is 1 um per unit at minimum length. The bit 5 switch drops",
-        "* at most 15.5 mV in the slow corner, which leaves the unit its headroom.",
+        "* Width is 1 um per unit at minimum length, so every unit sees the same",
+        "* switch drop, a small part of the load drop left to the unit.",
         "* A bit at 1 pulls gate_ifp low and sends its current into ifp.",
     ]
     for bit in range(BITS):
