@@ -101,8 +101,9 @@ switching read 2.77 to 3.68 mV, and the held transfer scaled by 0.92 to
 0.93 agreed with it within 6 uV. The step in use at tt was 2.20 mV.
 
 Three causes add up. Iu was a copy of Iref, which follows
-1/(mobility·RB²), so the held step went from 1.71 mV at slow to 3.22 mV at
-fast (operating points with the quad held, without mismatch). The sink of
+1/(mobility·RB²), so Iref went from 37.9 uA at slow to 62.7 uA at fast and
+the held step from 1.71 mV to 3.22 mV (operating points with the quad held,
+without mismatch). The sink of
 the reference was one tail unit, whose mismatch moved the whole DAC by
 several percent a seed. The unit of 3 um² gave a unit sigma near 1.4 %, so
 the carry step wandered by about 11 % of a step.

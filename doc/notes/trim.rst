@@ -46,7 +46,7 @@ current through the ``vbp`` diodes. ``xdacv_sense`` carries Iref/4 from
 
 The constant-gm current follows 1/(mobility·RB²) and rises about 1.65 times
 from the slow to the fast corner, so a DAC mirrored from it spreads in step
-by about 1.9 times over the grid. The VGS of ``xdacv_sense`` falls with
+by about 1.9 times over the grid (``doc/design_notes.rst``). The VGS of ``xdacv_sense`` falls with
 temperature and with the process corner, and the string is made of the
 segment that also builds RL, so Iu·RL follows that VGS alone. In moderate
 inversion (w=5u l=2u at Iref/4) the VGS falls by about 12 % from slow to
@@ -71,8 +71,9 @@ Node (V)        slow    tt      fast
 =============== ======= ======= =======
 ``dac_vgs_v``   0.405   0.378   0.358
 ``dac_gate_v``  0.861   0.749   0.642
-=============== ======= ======= ======= When ``en`` is
-low, ``pgate`` is at vdd, ``xoff_dacgate`` holds ``dacgate`` at vss and
+=============== ======= ======= =======
+
+When ``en`` is low, ``pgate`` is at vdd, ``xoff_dacgate`` holds ``dacgate`` at vss and
 ``vbp`` is pulled to vdd, so the loop carries no current.
 
 Sizes
