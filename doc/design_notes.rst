@@ -114,6 +114,11 @@ use at tt. The largest step is now 2.19 mV and the smallest range 51.3 mV
 over the three corners with eight seeds each (``--corner tt``, ``slow``
 and ``fast``). ``doc/notes/trim.rst`` gives the figures.
 
+This also settles the open point of the entry on the DAC step with the LO
+switching below. With the quad held in a switching state the on switches
+cascode the pair, and the held step reads 4 to 9 % above the step in use
+(the scale of 0.918 to 0.959 that the bench prints over the corners).
+
 Attempts on the way were judged in scratch decks that solve codes 0, 32
 and 63 as operating points with the quad held, as the trim_dac bench does,
 on the schematic at tt, slow and fast without mismatch. The decks are not
