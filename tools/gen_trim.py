@@ -8,7 +8,7 @@ BITS = 6
 ROWS = 8
 COLUMNS = 8
 
-UNIT = "w=3u l=1u ng=1"
+UNIT = "w=4u l=2u ng=1"
 SWITCH_LENGTH = "0.13u"
 SWITCH_WIDTH_PER_UNIT = 1.0
 INVERTER_NMOS = "w=0.5u l=0.13u ng=1"
@@ -75,8 +75,8 @@ def units():
         "",
         "* Unit current sources in the 8 x 8 array, row by row",
         "* Each unit copies the diode-connected units of the same size in the bias block.",
-        "* L=1u keeps the output conductance near 0.02 %/mV, so the unit current",
-        "* moves by about 3 % between a 0.23 V and a 0.35 V load drop.",
+        "* At gm/ID near 12, 8 um2 of gate gives a unit sigma near 0.9 %, and L=2u",
+        "* keeps the output conductance low at the 0.17 V load drop of code 0 at slow.",
         "* Site (5,2) holds a dummy with every pin at vdd.",
     ]
     for row in range(ROWS):
@@ -87,7 +87,7 @@ def units():
             if bit is None:
                 lines.append(f"xdummy_{site} vdd vdd vdd vdd sg13_lv_pmos {UNIT} ; fills the array")
             else:
-                lines.append(f"xbit{bit}_{site} tail{bit} vbp vdd vdd sg13_lv_pmos {UNIT} ; 3 um2 for 1.6 % sigma")
+                lines.append(f"xbit{bit}_{site} tail{bit} vbp vdd vdd sg13_lv_pmos {UNIT} ; 8 um2 for 0.9 % sigma")
     return lines
 
 
@@ -95,8 +95,8 @@ def switches():
     lines = [
         "",
         "* Steering pairs",
-        "* Width is 1 um per unit at minimum length. The bit 5 switch drops",
-        "* at most 15.5 mV in the slow corner, which leaves the unit its headroom.",
+        "* Width is 1 um per unit at minimum length, so every unit sees the same",
+        "* switch drop, a small part of the load drop left to the unit.",
         "* A bit at 1 pulls gate_ifp low and sends its current into ifp.",
     ]
     for bit in range(BITS):
