@@ -9,9 +9,13 @@ xenable_n enable disable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static logic
 xenable_p enable disable vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice the NMOS width to balance
 
 * Mirror into the reference device
+* The reference drain is held at the tail level by its own cascode, so the
+* reference, the multiplier and the RF pair all run at a low drain voltage.
+* A plain diode at 0.5 V left gm x RB 10 % short at the slow corner.
 xref_source refmid pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; PMOS unit, saturated at 0.2 V drop
 xref_cascode nref pcas refmid vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; same unit as the source to match
-xref nref nref vss vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; RF pair unit, sets the gm density
+xref_ncas nref vcm refdrain vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; pair unit at Iref, drain at the tail level
+xref refdrain nref vss vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; RF pair unit, sets the gm density
 
 * Mirror the multiplier side
 xmul_source mulmid pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; PMOS unit, pairs with xref_source
@@ -36,7 +40,7 @@ xrcas12 rcas11 rcas12 vss rsil w=1u l=44u            ; cascode drop unit
 xrcas13 rcas12 pcas vss rsil w=1u l=44u              ; cascode drop unit
 
 * Cascode and degenerate the K=8 device
-xmul_ncas1 pcas vcm muldrain vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; 4 pair units lift muldrain above 0.2 V
+xmul_ncas1 pcas vcm muldrain vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; 4 pair units, drains near the reference drain
 xmul_ncas2 pcas vcm muldrain vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; NMOS cascode unit
 xmul_ncas3 pcas vcm muldrain vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; NMOS cascode unit
 xmul_ncas4 pcas vcm muldrain vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; NMOS cascode unit
@@ -48,7 +52,7 @@ xmul5 muldrain nref rbtop vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; multiplier uni
 xmul6 muldrain nref rbtop vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; multiplier unit
 xmul7 muldrain nref rbtop vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; multiplier unit
 xmul8 muldrain nref rbtop vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; multiplier unit
-xrb1 rbtop rb1 vss rsil w=1u l=44u                   ; 6 load units give Iref near 47 uA
+xrb1 rbtop rb1 vss rsil w=1u l=44u                   ; 6 load units give Iref near 54 uA
 xrb2 rb1 rb2 vss rsil w=1u l=44u                     ; RB unit
 xrb3 rb2 rb3 vss rsil w=1u l=44u                     ; RB unit
 xrb4 rb3 rb4 vss rsil w=1u l=44u                     ; RB unit
@@ -64,13 +68,13 @@ xvlo_source vlo pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; PMOS unit, no cas
 
 * Derive vbn from a tail unit
 * The cascode holds the tail unit drain at the pair source voltage,
-* so a mixer tail unit at 0.2 V drain copies Iref closely.
+* so a mixer tail unit copies Iref closely at its own drain voltage.
 xtail_cascode vbn vcm tailmid vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; pair unit, same VGS as the RF pair
 xtail tailmid vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ; one mixer tail unit
 
 * Derive vcm from a pair unit
 xvcm_replica vcm vcm cmsource vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; RF pair unit at Iref
-xrcm1 cmsource rcm1 vss rsil w=1u l=44u              ; 14 units put the tail drain near 0.2 V
+xrcm1 cmsource rcm1 vss rsil w=1u l=44u              ; 10 units, tail drain 20 to 40 mV above Vdsat
 xrcm2 rcm1 rcm2 vss rsil w=1u l=44u                  ; vcm lift unit
 xrcm3 rcm2 rcm3 vss rsil w=1u l=44u                  ; vcm lift unit
 xrcm4 rcm3 rcm4 vss rsil w=1u l=44u                  ; vcm lift unit
@@ -79,15 +83,11 @@ xrcm6 rcm5 rcm6 vss rsil w=1u l=44u                  ; vcm lift unit
 xrcm7 rcm6 rcm7 vss rsil w=1u l=44u                  ; vcm lift unit
 xrcm8 rcm7 rcm8 vss rsil w=1u l=44u                  ; vcm lift unit
 xrcm9 rcm8 rcm9 vss rsil w=1u l=44u                  ; vcm lift unit
-xrcm10 rcm9 rcm10 vss rsil w=1u l=44u                ; vcm lift unit
-xrcm11 rcm10 rcm11 vss rsil w=1u l=44u               ; vcm lift unit
-xrcm12 rcm11 rcm12 vss rsil w=1u l=44u               ; vcm lift unit
-xrcm13 rcm12 rcm13 vss rsil w=1u l=44u               ; vcm lift unit
-xrcm14 rcm13 vss vss rsil w=1u l=44u                 ; vcm lift unit
+xrcm10 rcm9 vss vss rsil w=1u l=44u                  ; vcm lift unit
 
 * Derive vlo from a 1/5 switch replica
 xvlo_replica vlo vlo losource vss sg13_lv_nmos w=6u l=0.13u ng=2 ; 1/5 quad switch, same density
-xrlo1 losource rlo1 vss rsil w=1u l=44u              ; 25 units put the x node near 0.38 V
+xrlo1 losource rlo1 vss rsil w=1u l=44u              ; 14 units, on switch saturated at ff, 85 C, 1.08 V
 xrlo2 rlo1 rlo2 vss rsil w=1u l=44u                  ; x node lift unit
 xrlo3 rlo2 rlo3 vss rsil w=1u l=44u                  ; x node lift unit
 xrlo4 rlo3 rlo4 vss rsil w=1u l=44u                  ; x node lift unit
@@ -100,18 +100,7 @@ xrlo10 rlo9 rlo10 vss rsil w=1u l=44u                ; x node lift unit
 xrlo11 rlo10 rlo11 vss rsil w=1u l=44u               ; x node lift unit
 xrlo12 rlo11 rlo12 vss rsil w=1u l=44u               ; x node lift unit
 xrlo13 rlo12 rlo13 vss rsil w=1u l=44u               ; x node lift unit
-xrlo14 rlo13 rlo14 vss rsil w=1u l=44u               ; x node lift unit
-xrlo15 rlo14 rlo15 vss rsil w=1u l=44u               ; x node lift unit
-xrlo16 rlo15 rlo16 vss rsil w=1u l=44u               ; x node lift unit
-xrlo17 rlo16 rlo17 vss rsil w=1u l=44u               ; x node lift unit
-xrlo18 rlo17 rlo18 vss rsil w=1u l=44u               ; x node lift unit
-xrlo19 rlo18 rlo19 vss rsil w=1u l=44u               ; x node lift unit
-xrlo20 rlo19 rlo20 vss rsil w=1u l=44u               ; x node lift unit
-xrlo21 rlo20 rlo21 vss rsil w=1u l=44u               ; x node lift unit
-xrlo22 rlo21 rlo22 vss rsil w=1u l=44u               ; x node lift unit
-xrlo23 rlo22 rlo23 vss rsil w=1u l=44u               ; x node lift unit
-xrlo24 rlo23 rlo24 vss rsil w=1u l=44u               ; x node lift unit
-xrlo25 rlo24 vss vss rsil w=1u l=44u                 ; x node lift unit
+xrlo14 rlo13 vss vss rsil w=1u l=44u                 ; x node lift unit
 
 * Bias the trim DAC sources
 xdac_sink dacmid vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ; whole tail unit, its mismatch scales every DAC unit
@@ -146,7 +135,7 @@ xdac25 vbp vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1    ; DAC unit
 * The injector is released once nref rises, so it leaks only a few nA
 * in operation.
 xstart_load start disable vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1 ; long, about 0.5 uA pull-up
-xstart_sense start nref vss vss sg13_lv_nmos w=1u l=0.3u ng=1 ; sinks many times the pull-up
+xstart_sense start vcm vss vss sg13_lv_nmos w=1u l=0.3u ng=1 ; sinks many times the pull-up
 xstart_inject pgate start vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ; weak pull on pgate
 
 * Hold everything off while en is low
