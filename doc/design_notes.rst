@@ -78,15 +78,88 @@ trim --corner tt``). The trim_step row is therefore judged at a point that
 reads the step low. This is open: the trim_dac bench must be checked
 against a switching LO before the corners are closed.
 
+Gain short of 7 dB at the slow corner
+-------------------------------------
+
+Before the core is drawn, the schematic must hold 7.0 dB at every point of
+the conversion_gain grid. It gave 6.59 dB at slow, -20 C, 1.08 V and
+6.91 dB at tt, -20 C, 1.08 V (``signoff sim signoff/huamix.toml gain
+--corner slow --at vdd=1.08 --at temp=-20``, schematic, at commit
+cbcfe2e). The cause was most likely the reference device of the beta
+multiplier. As a diode it ran at a drain voltage of about 0.5 V, while the
+multiplier units sat far lower. The threshold shift between them (DIBL) is
+a large part of I·RB at the slow corner, where I·RB is smallest, so gm·RB
+fell short of 2(1-1/sqrt K) mainly there.
+
+The reference is now cascoded by one pair unit with its gate on vcm, so the
+reference, the multiplier units and the RF pair all run near the tail
+level. The same command now gives 7.81 dB, and the lowest gain over the
+grid is 7.30 dB at fast, 85 C, 1.08 V. Iref rises by 13 % at tt (see
+``doc/notes/bias.rst``).
+
+Raising K was tried first. With K=12 in ``cells/huamix_bias.spice``, the
+slow, cold gain reached 7.93 dB, but Iref rose by about a fifth at the fast
+corner as well. At fast, 85 C, 1.08 V the larger V_RL and tail drain left
+no headroom, and with the vlo lift cut to 17 segments the gain fell to
+6.19 dB with an on-switch margin of -0.12 V (``signoff sim
+signoff/huamix.toml gain --corner fast --at vdd=1.08 --at temp=85``,
+schematic). K stays at 8.
+
 On-switch out of saturation at 85 C and 1.08 V
 -----------------------------------------------
 
-The CI run shows an on-switch margin of -0.11 V at fast, 85 C, 1.08 V and
--0.04 V at tt, 85 C, 1.08 V. At those points the IF common mode is low,
-because V_RL is near its largest, while vlo is high. The switch leaves
-saturation only near the LO peak and the gain holds at 7.07 dB, so no row
-fails. This is open: a lower x-node lift in the vlo replica at hot would
-recover the margin at the cost of the slow, cold x node (0.35 V now).
+The on-switch margin was -0.11 V at fast, 85 C, 1.08 V and -0.04 V at tt,
+85 C, 1.08 V. There the IF common mode is low, because V_RL is near its
+largest, while vlo hardly moved over the corners. The tail drain and the
+x node both follow Iref·rsil, which rises from the slow to the fast corner
+faster than the saturation voltages that they must cover. At fast, 85 C
+the tail drain therefore sat well above saturation, and the x node above it
+took the rest of the supply.
+
+The vcm lift now has 10 segments instead of 14 and the vlo lift 14 instead
+of 25. The highest quad gate voltage at fast, 85 C, 1.08 V falls from
+1.16 V to 1.00 V (gp_max of the gain bench). The margin is now 0.027 V
+at fast, 85 C, 1.08 V and 0.078 V at tt, 85 C, 1.08 V, and the row
+onswitch_margin holds it at 0 V or more (``signoff sim signoff/huamix.toml gain --corner fast --at
+vdd=1.08 --at temp=85``, schematic). The cost is the slow, cold x node,
+which falls from 0.35 V to 0.26 V. The gain there holds at 7.81 dB.
+
+The lift count is a narrow choice at fast, 85 C, 1.08 V, because the gain
+drops steeply once the pair leaves saturation at the LO crossing. These
+runs of the same command on variants of the bias cell show it:
+
+=====================================================  ==========  ==========
+Variant of ``huamix_bias``                             Gain (dB)   Margin (V)
+=====================================================  ==========  ==========
+K=8, vlo lift 19 segments, vcm lift 14                 7.05        -0.035
+K=8, vcm lift 4 segments and rppd, vlo lift 19         7.28        -0.032
+K=8, vcm lift 4 segments and rppd, vlo lift 13         6.55        0.079
+cascoded reference, vcm lift 11, vlo lift 18           7.44        -0.047
+cascoded reference, vcm lift 11, vlo lift 16           7.35        -0.011
+cascoded reference, vcm lift 11, vlo lift 14           7.05        0.028
+cascoded reference, vcm lift 10, vlo lift 15           7.41        0.008
+cascoded reference, vcm lift 10, vlo lift 14 (used)    7.30        0.027
+=====================================================  ==========  ==========
+
+Lowering the vlo lift alone (the first row) also cost the slow, cold corner
+its x node (0.30 V) and did not raise its gain (6.55 dB). The rppd variant
+had a smaller temperature coefficient on the tail drain (4 ``rsil``
+segments and one ``rppd`` w=2u l=19.4u), but with the cascoded reference an
+all-``rsil`` lift of 10 segments does as well and stays a count of units.
+
+Bias stuck at zero current after the cascoded reference
+-------------------------------------------------------
+
+With the reference cascoded from vcm, the loop stayed off after the supply
+ramp in four of the six startup runs. At tt, -20 C the supply current was
+0.66 uA against 1.49 mA at the operating point (``signoff sim
+signoff/huamix.toml startup --corner tt,slow,fast``, schematic). The PMOS
+mirror could pull nref high while vcm was still at 0 V, so the reference
+cascode was off, nref read as running and the start-up sense released the
+injector. The sense NMOS now has its gate on vcm, which rises only once
+every branch carries current. All six runs then settle within 0.39 us, and
+the enable case is faster than before (0.24 us against 0.72 us at tt,
+27 C, ``--at temp=27``).
 
 Bench language traps
 --------------------
