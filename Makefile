@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP := build/setup.done
 
-.PHONY: setup sim test pytest netlists signoff clean
+.PHONY: setup sim test pytest netlists signoff crossings crossings-trim clean
 
 # Install the Python packages the measurements import
 $(SETUP): pyproject.toml
@@ -34,6 +34,40 @@ signoff: $(SETUP) netlists
 	done
 
 test: pytest signoff
+
+# Corner crossings, outside CI
+# Each core crossing is corner:vdd:temp, the point where the gain bench runs.
+CROSSINGS := crossings/huamix.toml
+CROSSINGS_OUT := build/crossings
+CROSSINGS_CORE := slow:1.08:-20 fast_low:1.08:85 ss_bcs:1.08:-20 ff_wcs:1.08:85
+CROSSINGS_P1DB := fast_low
+CROSSINGS_TRIM := sf,fs
+JOBS ?= 3
+
+crossings: $(SETUP)
+	signoff validate $(CROSSINGS)
+	@status=0; \
+	for point in $(CROSSINGS_CORE); do \
+	  corner=$${point%%:*}; rest=$${point#*:}; vdd=$${rest%%:*}; temp=$${rest#*:}; \
+	  echo "gain at $$corner, $$vdd V, $$temp C"; \
+	  signoff sim $(CROSSINGS) gain --corner $$corner --at vdd=$$vdd --at temp=$$temp \
+	    -j $(JOBS) --out $(CROSSINGS_OUT)/gain-$$corner || status=1; \
+	  echo "startup at $$corner"; \
+	  signoff sim $(CROSSINGS) startup --corner $$corner \
+	    -j $(JOBS) --out $(CROSSINGS_OUT)/startup-$$corner || status=1; \
+	done; \
+	for corner in $(CROSSINGS_P1DB); do \
+	  echo "p1db at $$corner"; \
+	  signoff sim $(CROSSINGS) p1db --corner $$corner -j $(JOBS) \
+	    --out $(CROSSINGS_OUT)/p1db-$$corner || status=1; \
+	done; \
+	if [ $$status -ne 0 ]; then echo "a crossing missed a row or failed to run" >&2; fi; \
+	exit $$status
+
+# The trim DAC at the PMOS against NMOS crossings
+crossings-trim: $(SETUP)
+	signoff validate $(CROSSINGS)
+	signoff sim $(CROSSINGS) trim_dac --corner $(CROSSINGS_TRIM) -j $(JOBS) --out $(CROSSINGS_OUT)/trim_dac
 
 clean:
 	rm -rf build

@@ -22,10 +22,12 @@ xmul_source mulmid pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; PMOS unit, pai
 xmul_cascode pgate pcas mulmid vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; same unit as the source to match
 
 * Bias the PMOS cascodes from the branch current
-* The chain drops about 0.2 V so the PMOS sources sit just above
-* saturation. Deriving pcas from the loop current avoids a second
-* stable point with starved cascodes.
-xrcas1 pgate rcas1 vss rsil w=1u l=44u               ; 13 units, 0.2 V at Iref
+* The chain drops about 0.17 V so the PMOS sources sit just above
+* saturation. A longer chain pulls pcas down onto the multiplier cascode,
+* which then leaves saturation at 1.08 V with ss MOS and bcs passives.
+* Deriving pcas from the loop current avoids a second stable point with
+* starved cascodes.
+xrcas1 pgate rcas1 vss rsil w=1u l=44u               ; 10 units, 0.17 V at Iref
 xrcas2 rcas1 rcas2 vss rsil w=1u l=44u               ; cascode drop unit
 xrcas3 rcas2 rcas3 vss rsil w=1u l=44u               ; cascode drop unit
 xrcas4 rcas3 rcas4 vss rsil w=1u l=44u               ; cascode drop unit
@@ -34,10 +36,7 @@ xrcas6 rcas5 rcas6 vss rsil w=1u l=44u               ; cascode drop unit
 xrcas7 rcas6 rcas7 vss rsil w=1u l=44u               ; cascode drop unit
 xrcas8 rcas7 rcas8 vss rsil w=1u l=44u               ; cascode drop unit
 xrcas9 rcas8 rcas9 vss rsil w=1u l=44u               ; cascode drop unit
-xrcas10 rcas9 rcas10 vss rsil w=1u l=44u             ; cascode drop unit
-xrcas11 rcas10 rcas11 vss rsil w=1u l=44u            ; cascode drop unit
-xrcas12 rcas11 rcas12 vss rsil w=1u l=44u            ; cascode drop unit
-xrcas13 rcas12 pcas vss rsil w=1u l=44u              ; cascode drop unit
+xrcas10 rcas9 pcas vss rsil w=1u l=44u               ; cascode drop unit
 
 * Cascode and degenerate the K=8 device
 xmul_ncas1 pcas vcm muldrain vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; 4 pair units, drains near the reference drain
