@@ -39,7 +39,7 @@ test: pytest signoff
 # Each core crossing is corner:vdd:temp, the point where the gain bench runs.
 CROSSINGS := crossings/huamix.toml
 CROSSINGS_OUT := build/crossings
-CROSSINGS_CORE := slow:1.08:-20 fast_low:1.08:85 ss_bcs:1.08:-20 ff_wcs:1.08:85
+CROSSINGS_CORE := slow:1.08:-20 fast_low:1.08:85 ss_bcs:1.08:85 ff_wcs:1.08:85
 CROSSINGS_P1DB := fast_low
 CROSSINGS_TRIM := sf,fs
 JOBS ?= 3
