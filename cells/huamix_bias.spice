@@ -51,7 +51,7 @@ xmul5 muldrain nref rbtop vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; multiplier uni
 xmul6 muldrain nref rbtop vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; multiplier unit
 xmul7 muldrain nref rbtop vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; multiplier unit
 xmul8 muldrain nref rbtop vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; multiplier unit
-xrb1 rbtop rb1 vss rsil w=1u l=44u                   ; 6 load units give Iref near 54 uA
+xrb1 rbtop rb1 vss rsil w=1u l=44u                   ; 6 load units give Iref near 55 uA
 xrb2 rb1 rb2 vss rsil w=1u l=44u                     ; RB unit
 xrb3 rb2 rb3 vss rsil w=1u l=44u                     ; RB unit
 xrb4 rb3 rb4 vss rsil w=1u l=44u                     ; RB unit
@@ -73,7 +73,7 @@ xtail tailmid vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ; one mixer tail unit
 
 * Derive vcm from a pair unit
 xvcm_replica vcm vcm cmsource vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; RF pair unit at Iref
-xrcm1 cmsource rcm1 vss rsil w=1u l=44u              ; 10 units, tail drain 20 to 40 mV above Vdsat
+xrcm1 cmsource rcm1 vss rsil w=1u l=44u              ; 10 units, tail drain near its Vdsat
 xrcm2 rcm1 rcm2 vss rsil w=1u l=44u                  ; vcm lift unit
 xrcm3 rcm2 rcm3 vss rsil w=1u l=44u                  ; vcm lift unit
 xrcm4 rcm3 rcm4 vss rsil w=1u l=44u                  ; vcm lift unit

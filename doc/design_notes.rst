@@ -93,9 +93,10 @@ fell short of 2(1-1/sqrt K) mainly there.
 
 The reference is now cascoded by one pair unit with its gate on vcm, so the
 reference, the multiplier units and the RF pair all run near the tail
-level. The same command now gives 7.81 dB, and the lowest gain over the
-grid is 7.30 dB at fast, 85 C, 1.08 V. Iref rises by 13 % at tt (see
-``doc/notes/bias.rst``).
+level. The same command now gives 7.82 dB. Over the whole grid the gain is
+7.24 to 7.99 dB, lowest at fast, 85 C, 1.08 V, and the spread is 0.75 dB
+(``signoff sim signoff/huamix.toml gain --corner tt,slow,fast -j 3``).
+Iref rises by 14 % at tt (see ``doc/notes/bias.rst``).
 
 Raising K was tried first. With K=12 in ``cells/huamix_bias.spice``, the
 slow, cold gain reached 7.93 dB, but Iref rose by about a fifth at the fast
@@ -116,36 +117,45 @@ faster than the saturation voltages that they must cover. At fast, 85 C
 the tail drain therefore sat well above saturation, and the x node above it
 took the rest of the supply.
 
-The vcm lift now has 10 segments instead of 14 and the vlo lift 14 instead
+The vcm lift now has 10 segments instead of 14 and the vlo lift 13 instead
 of 25. The highest quad gate voltage at fast, 85 C, 1.08 V falls from
-1.16 V to 1.00 V (gp_max of the gain bench). The margin is now 0.027 V
-at fast, 85 C, 1.08 V and 0.078 V at tt, 85 C, 1.08 V, and the row
-onswitch_margin holds it at 0 V or more (``signoff sim signoff/huamix.toml gain --corner fast --at
-vdd=1.08 --at temp=85``, schematic). The cost is the slow, cold x node,
-which falls from 0.35 V to 0.26 V. The gain there holds at 7.81 dB.
+1.16 V to 0.99 V (gp_max of the gain bench). The margin is now 0.033 V
+at fast, 85 C, 1.08 V and 0.084 V at tt, 85 C, 1.08 V, and the row
+onswitch_margin holds it at 0 V or more (``signoff sim signoff/huamix.toml
+gain --corner fast --at vdd=1.08 --at temp=85``, schematic). The cost is
+the slow, cold x node, which falls from 0.35 V to 0.26 V. The gain there
+holds at 7.82 dB.
 
 The lift count is a narrow choice at fast, 85 C, 1.08 V, because the gain
 drops steeply once the pair leaves saturation at the LO crossing. These
-runs of the same command on variants of the bias cell show it:
+runs of the same command on variants of the bias cell show it, with the
+segment counts of each lift and of the PMOS cascode drop.
 
-=====================================================  ==========  ==========
-Variant of ``huamix_bias``                             Gain (dB)   Margin (V)
-=====================================================  ==========  ==========
-K=8, vlo lift 19 segments, vcm lift 14                 7.05        -0.035
-K=8, vcm lift 4 segments and rppd, vlo lift 19         7.28        -0.032
-K=8, vcm lift 4 segments and rppd, vlo lift 13         6.55        0.079
-cascoded reference, vcm lift 11, vlo lift 18           7.44        -0.047
-cascoded reference, vcm lift 11, vlo lift 16           7.35        -0.011
-cascoded reference, vcm lift 11, vlo lift 14           7.05        0.028
-cascoded reference, vcm lift 10, vlo lift 15           7.41        0.008
-cascoded reference, vcm lift 10, vlo lift 14 (used)    7.30        0.027
-=====================================================  ==========  ==========
+=======================================================  ====  =========  ==========
+Variant of huamix_bias                                   Drop  Gain (dB)  Margin (V)
+=======================================================  ====  =========  ==========
+K=8, vcm lift 14, vlo lift 19                            13    7.05       -0.035
+K=8, 12 cascode units, vcm lift 4 and rppd, vlo lift 19  13    7.28       -0.032
+K=8, 12 cascode units, vcm lift 4 and rppd, vlo lift 13  13    6.55       0.079
+cascoded reference, vcm lift 11, vlo lift 18             13    7.44       -0.047
+cascoded reference, vcm lift 11, vlo lift 16             13    7.35       -0.011
+cascoded reference, vcm lift 11, vlo lift 14             13    7.05       0.028
+cascoded reference, vcm lift 10, vlo lift 15             13    7.41       0.008
+cascoded reference, vcm lift 10, vlo lift 14             13    7.30       0.027
+cascoded reference, vcm lift 10, vlo lift 14             10    7.39       0.013
+cascoded reference, vcm lift 10, vlo lift 13 (used)      10    7.24       0.033
+=======================================================  ====  =========  ==========
 
-Lowering the vlo lift alone (the first row) also cost the slow, cold corner
-its x node (0.30 V) and did not raise its gain (6.55 dB). The rppd variant
-had a smaller temperature coefficient on the tail drain (4 ``rsil``
-segments and one ``rppd`` w=2u l=19.4u), but with the cascoded reference an
-all-``rsil`` lift of 10 segments does as well and stays a count of units.
+At slow, -20 C, 1.08 V the variant of the first row lowered the x node to
+0.30 V and gave 6.55 dB, so lowering the vlo lift alone did not help the
+gain. The rppd variants had a smaller temperature coefficient on the tail
+drain (4 ``rsil`` segments and one ``rppd`` w=2u l=19.4u, with 12
+multiplier cascode units to keep the multiplier drains up). With the
+cascoded reference, an all-``rsil`` lift of 10 segments does as well and
+stays a count of units.
+The shorter cascode drop raises the current of the uncascoded vlo branch a
+little, which lifts vlo, so one more lift segment came off to keep about
+30 mV of margin.
 
 Bias stuck at zero current after the cascoded reference
 -------------------------------------------------------
@@ -160,6 +170,21 @@ injector. The sense NMOS now has its gate on vcm, which rises only once
 every branch carries current. All six runs then settle within 0.39 us, and
 the enable case is faster than before (0.24 us against 0.72 us at tt,
 27 C, ``--at temp=27``).
+
+Supply current off its row with ss MOS and bcs passives
+-------------------------------------------------------
+
+At the crossing of ss MOS with bcs passives, 85 C, the supply current at
+1.08 V was -2.86 % against 1.2 V, outside the 2 % of bias_supply_low
+(``make crossings``, which runs ``signoff sim crossings/huamix.toml
+startup --corner ss_bcs``, schematic). The bias of commit cbcfe2e gave
+-3.6 % there too. The PMOS cascode gate ``pcas`` sits a fixed count of
+``rsil`` drops below ``pgate``, and with the high Iref of bcs passives it
+came down onto the drain of the multiplier's NMOS cascode. That cascode
+left saturation at 1.08 V, so the multiplier drains, and with them Iref,
+followed the supply. The drop is now 10 segments instead of 13, and the
+crossing reads -1.82 %. No row can reach a passive corner, so the case is
+listed in ``signoff/pending`` and checked by ``make crossings``.
 
 Bench language traps
 --------------------

@@ -7,23 +7,32 @@ Design
 The cell ``cells/huamix_bias.spice`` contains a constant-gm beta multiplier
 and the replicas that turn its current into the four mixer bias voltages.
 The reference device ``xref`` is one RF pair unit (``sg13_lv_nmos``
-w=10.9u l=0.45u ng=2), diode-connected. The multiplier device is eight
-repeated pair units (K=8) whose common source sits on RB, which is six
-``rsil`` w=1u l=44u segments in series, the same segment as the mixer
-load. The loop sets the gm of the reference to about 2(1-1/sqrt K)/RB.
-The RF pair runs at the same current density, so the conversion gain follows
-the ratio RL/RB.
+w=10.9u l=0.45u ng=2). The multiplier device is eight repeated pair units
+(K=8) whose common source sits on RB, which is six ``rsil`` w=1u l=44u
+segments in series, the same segment as the mixer load. The loop sets the
+gm of the reference to about 2(1-1/sqrt K)/RB. The RF pair runs at the same
+current density, so the conversion gain follows the ratio RL/RB.
+
+The reference is a diode whose drain is held down by a cascode, one pair
+unit with its gate on ``vcm``. Its drain therefore sits at the tail level,
+and the multiplier units, cascoded by four pair units on ``vcm``, sit close
+to it. The reference, the multiplier and the RF pair then see about the same
+drain voltage, so their thresholds do not part through DIBL. This keeps gm
+of the pair near its ideal value at every corner. With a plain diode
+reference the slow, cold corner lost about 1.2 dB of gain (see
+``doc/design_notes.rst``).
 
 The PMOS mirror is a low-voltage cascode. Its cascode gate ``pcas`` is
-taken 13 ``rsil`` segments below ``pgate`` in the multiplier branch, so the
-PMOS sources sit about 0.2 V below vdd at every corner. Because this bias
+taken 10 ``rsil`` segments below ``pgate`` in the multiplier branch, so the
+PMOS sources sit about 0.17 V below vdd at tt. A longer chain pulls ``pcas``
+down onto the multiplier's NMOS cascode, which then leaves saturation at
+1.08 V with ss MOS and bcs passives at 85 C. Because this bias
 comes from the loop current itself, the only other equilibrium is the zero
-current state. The multiplier device is cascoded by four pair units with
-their gates on ``vcm``.
+current state, which the start-up circuit leaves.
 
 Every output branch is fed with Iref from one PMOS unit (w=40u l=0.5u
 ng=8) and one cascode unit. The exception is ``vlo``, which has no cascode
-because it sits within 0.2 V of vdd at the slow corner.
+because it sits close to vdd at the low supply end.
 
 ========  ===========================================================
 Port      Function
@@ -44,23 +53,24 @@ You will find each output made from a replica of the device it biases:
 
 * ``vbn`` comes from one tail unit at Iref. A pair unit with its gate on
   ``vcm`` is placed on top of it as a cascode, so its drain sits at the
-  pair source voltage (0.19 V at tt). A tail unit at a 0.2 V drain then
-  copies Iref within 1.2 %. In an earlier variant without this cascode, the
-  diode sat at 0.35 V and a tail unit at 0.2 V carried 12 % less.
-* ``vcm`` is a diode-connected pair unit whose source is lifted by 14
-  ``rsil`` segments to 0.20 V, which is where the tail drain sits.
-* ``vlo`` is a diode-connected 1/5 switch replica (w=6u l=0.13u ng=2) at the
-  quad switch density. Its source is lifted by 25 segments to the x node
-  target of 0.38 V. The replica VGS is 0.55 V with that source voltage,
-  so ``vlo`` is 0.93 V at tt, not the 0.75 to 0.8 V first estimated.
-* ``vbp`` is 25 diode-connected DAC units sharing Iref, which puts Iu·RL
-  at 0.91 mV in the mixer with the quad held static. The current is taken
-  from one whole tail unit on ``vbn``, with a pair unit cascode on ``vcm``.
-  A whole unit is used because the sink's own mismatch scales every DAC
-  unit.
+  pair source voltage and a tail unit copies Iref at its own drain voltage.
+* ``vcm`` is a diode-connected pair unit whose source is lifted by 10
+  ``rsil`` segments, which is where the tail drain sits. With the LO static
+  the tail drain then sits near its saturation voltage at every corner.
+  A higher lift takes headroom from the pair and the switches at 85 C and
+  1.08 V, and the tail current does not need it, because the ``vbn``
+  replica runs at the same drain voltage.
+* ``vlo`` is a diode-connected 1/5 switch replica (w=6u l=0.13u ng=2) at
+  the quad switch density at the LO crossing. Its source is lifted by 13
+  segments, which sets the x node at the crossing. The count leaves the on
+  switch about 30 mV of margin at the LO peak at fast, 85 C, 1.08 V, and
+  the lowest x node, at the slow, cold corner, pays for it.
+* ``vbp`` is 25 diode-connected DAC units sharing Iref, taken from one
+  whole tail unit on ``vbn`` with a pair unit cascode on ``vcm``. A whole
+  unit is used because the sink's own mismatch scales every DAC unit.
 
-The x node and the tail drain are both Iref times an ``rsil`` resistance, so
-they scale together over corners (x node 0.29 V at slow, 0.50 V at fast).
+The x node, the tail drain and V_RL are all Iref times an ``rsil``
+resistance, so they scale together over the corners.
 
 Enable and start-up
 -------------------
@@ -71,68 +81,82 @@ carries current then. The two inverters that drive these switches are
 inside the cell.
 
 The start-up node is pulled up by a long PMOS (about 0.5 uA) and pulled down
-by a sense NMOS on ``nref``. While the loop sits at zero current, the node
-is high and a weak NMOS pulls ``pgate`` down. Once ``nref`` rises, the node
-falls to about 8 mV and the injector is off. You should not remove the
-injector, because with it removed the loop stays at 3 nA after ``en`` rises
-(``noinj_tt.sp``).
+by a sense NMOS on ``vcm``. While the loop sits at zero current, the node
+is high and a weak NMOS pulls ``pgate`` down. Once every branch carries
+current, ``vcm`` rises, the node falls and the injector is off. The sense
+must watch ``vcm`` and not ``nref``. With the reference cascoded from
+``vcm``, the PMOS mirror can hold ``nref`` high while ``vcm`` is still at
+0 V, and a sense on ``nref`` then releases the injector with the loop off.
+You should not remove the injector either, because without it the loop can
+stay at zero current after ``en`` rises.
 
 Results
 -------
 
-Every figure in the table comes from a schematic simulation of the cell in
-scratch testbenches outside the repository, made with the first pair unit
-(w=7.8u l=0.3u) and nine ``vbp`` diodes on a single-finger sink. The unit
-was then changed to w=10.9u l=0.45u for the gain of the core, and the
-``vbp`` reference to 25 diodes on a whole tail unit, and the table has not been run again since. The figures of the cell in the
-whole mixer are in the README, from the sign-off benches. The operating points are from
-``op/final_<corner>_<vdd>.sp``, the off state from ``off_<corner>.sp``, and
-the start-up from ``tran/ramp_<corner>.sp`` and ``tran/enable_<corner>.sp``.
-The testbench loads ``vbn`` with 20 tail units (drains at 0.2 V) plus
-20 fF, ``vbp`` with 63 DAC units (drains at 0.6 V) plus 30 fF, ``vcm`` with
-the termination and 20 pair gates, and ``vlo`` with the 2 kohm resistors and
-four switch gates. The start-up time is the time for the tail unit current
-to stay within 1 % of its final value. A negative ramp figure means the
-current was already within 1 % before the ramp ended.
+Every figure below is from a schematic simulation of the whole mixer with
+the sign-off benches. The startup bench prints the reference current
+(``iref_ua``), the settling time after the 10 us supply ramp and after
+``en`` rises, and the supply current at 1.08 V and 1.32 V against 1.2 V
+with the LO static. The runs are ``signoff sim signoff/huamix.toml startup
+--corner tt,slow,fast``, at each corner's own supply, and ``signoff sim
+signoff/huamix.toml startup --corner tt --at temp=27`` for the typical
+point. A settling time of 0 means that the current was already within 1 %
+when the ramp ended.
 
-=====================================  ========  ==========  ==========
-Figure                                 tt 27 C   ss -20 C    ff 85 C
-                                       1.2 V     1.08 V      1.32 V
-=====================================  ========  ==========  ==========
-Iref (uA)                              47.0      36.6        61.1
-gm x RB of the reference               1.21      1.11        1.29
-vbn (V)                                0.359     0.422       0.298
-vcm (V)                                0.635     0.636       0.653
-vlo (V)                                0.935     0.895       0.998
-x node replica (V)                     0.382     0.289       0.501
-vbp (V)                                0.764     0.593       0.943
-DAC unit current, 0.6 V drain (uA)     1.43      1.09        1.93
-Tail unit current, 0.2 V drain (uA)    47.5      38.9        60.0
-Block supply current (uA)              250       195         325
-Start-up after 10 us ramp (us)         -1.22     -1.05       -1.28
-Start-up after en rises (us)           0.20      0.29        0.15
-Supply current with en low (nA)        4.3       0.07        216
-=====================================  ========  ==========  ==========
+======  ======  =========  ===========  =========  ===========  ===========
+Corner  Temp    Iref (uA)  After ramp   After en   1.08 V       1.32 V
+                           (us)         (us)       against 1.2  against 1.2
+======  ======  =========  ===========  =========  ===========  ===========
+tt      27 C    54.9       0            0.24       -1.09 %      +0.86 %
+tt      -20 C   57.7       0            0.20       -1.06 %      +0.84 %
+tt      85 C    53.5       0            0.29       -1.16 %      +0.92 %
+slow    -20 C   47.6       0            0.29       -1.15 %      +0.90 %
+slow    85 C    44.4       0            0.39       -1.25 %      +0.98 %
+fast    -20 C   70.9       0            0.15       -0.98 %      +0.78 %
+fast    85 C    65.8       0            0.21       -1.08 %      +0.86 %
+======  ======  =========  ===========  =========  ===========  ===========
 
-At tt and 27 C, the tail unit current changes by -0.88 % at 1.08 V and by
-+0.76 % at 1.32 V against 1.2 V. Iref itself changes by -1.1 % and
-+0.94 %. The ``vlo`` branch is not cascoded, so its replica current moves
-from 46.6 uA to 50.9 uA over the same range.
+With the plain diode reference (commit cbcfe2e) the same typical run gives
+Iref of 48.3 uA, so the bias changes raised Iref by 13.6 % at tt. The DAC
+unit current follows Iref, so Iu·RL rises by the same 13.6 %. The spread of
+Iref from the slow, cold to the fast, hot corner came down as well, from
+1.6 to 1.4 times, because gm·RB no longer sags at the slow corner.
 
-In operation at ff and 85 C, the start-up injector leaks 7.5 nA, which is
-0.012 % of Iref.
+The gain bench prints the lowest x node over the LO cycle and the on-switch
+margin beside the gain and the power. The table holds every point of the
+conversion_gain grid, from ``signoff sim signoff/huamix.toml gain --corner
+tt,slow,fast -j 3``. The x node is lowest at the slow, cold, low-supply
+corner, and the on-switch margin is smallest at fast, 85 C, 1.08 V.
 
-Four tt mismatch runs (``mm/mm_1.sp`` to ``mm_4.sp``, seeds 1 to 4) all
-started on the ``en`` edge. They settled within 0.21 us, with tail unit
-currents from 46.3 uA to 50.6 uA.
+======  ======  ======  =========  ===========  ===========  ==========
+Corner  Supply  Temp    Gain (dB)  x node (V)   On-switch    Power (mW)
+                                                margin (V)
+======  ======  ======  =========  ===========  ===========  ==========
+tt      1.20 V    27 C  7.81       0.297        0.276        1.75
+tt      1.08 V   -20 C  7.80       0.261        0.221        1.64
+tt      1.08 V    85 C  7.33       0.312        0.084        1.52
+tt      1.32 V   -20 C  7.98       0.286        0.440        2.03
+tt      1.32 V    85 C  7.70       0.340        0.302        1.89
+slow    1.08 V   -20 C  7.82       0.258        0.263        1.36
+slow    1.08 V    85 C  7.42       0.306        0.132        1.27
+slow    1.32 V   -20 C  7.98       0.283        0.482        1.69
+slow    1.32 V    85 C  7.72       0.334        0.350        1.58
+fast    1.08 V   -20 C  7.79       0.266        0.180        2.00
+fast    1.08 V    85 C  7.24       0.319        0.033        1.87
+fast    1.32 V   -20 C  7.99       0.290        0.399        2.48
+fast    1.32 V    85 C  7.70       0.347        0.251        2.32
+======  ======  ======  =========  ===========  ===========  ==========
+
+The input P1dB is -10.00 dBm at tt, -11.54 dBm at slow and -8.18 dBm at
+fast (``signoff sim signoff/huamix.toml p1db --corner tt,slow,fast -j 3``).
 
 Limitations
 -----------
 
-* Iref is 47 uA, because six RB segments give 47 uA and five give 63 uA.
-* gm x RB is 1.11 to 1.29 against the ideal 1.29, so the gain tracks
-  RL/RB within about 16 % over corners.
-* The DAC unit current is quoted at a 0.6 V drain. The trim DAC output
-  voltage sets the real value.
-* No loop stability (AC) analysis, noise analysis or mismatch run at
-  ss or ff has been run.
+* Iref is set by a count of RB segments, and six give 54.9 uA at tt.
+* The on-switch margin at fast, 85 C, 1.08 V is small, and each segment of
+  the vlo lift moves it by about 20 mV and the gain there by about 0.15 dB.
+  Extraction adds x-node and gate capacitance, so both must be checked
+  again on the drawn core.
+* No loop stability (AC) analysis and no mismatch run of the bias alone
+  has been run.
