@@ -78,15 +78,113 @@ trim --corner tt``). The trim_step row is therefore judged at a point that
 reads the step low. This is open: the trim_dac bench must be checked
 against a switching LO before the corners are closed.
 
+Gain short of 7 dB at the slow corner
+-------------------------------------
+
+Before the core is drawn, the schematic must hold 7.0 dB at every point of
+the conversion_gain grid. It gave 6.59 dB at slow, -20 C, 1.08 V and
+6.91 dB at tt, -20 C, 1.08 V (``signoff sim signoff/huamix.toml gain
+--corner slow --at vdd=1.08 --at temp=-20``, schematic, at commit
+cbcfe2e). The cause was most likely the reference device of the beta
+multiplier. As a diode it ran at a drain voltage of about 0.5 V, while the
+multiplier units sat far lower. The threshold shift between them (DIBL) is
+a large part of I·RB at the slow corner, where I·RB is smallest, so gm·RB
+fell short of 2(1-1/sqrt K) mainly there.
+
+The reference is now cascoded by one pair unit with its gate on vcm, so the
+reference, the multiplier units and the RF pair all run near the tail
+level. The same command now gives 7.82 dB. Over the whole grid the gain is
+7.24 to 7.99 dB, lowest at fast, 85 C, 1.08 V, and the spread is 0.75 dB
+(``signoff sim signoff/huamix.toml gain --corner tt,slow,fast -j 3``).
+Iref rises by 14 % at tt (see ``doc/notes/bias.rst``).
+
+Raising K was tried first. With K=12 in ``cells/huamix_bias.spice``, the
+slow, cold gain reached 7.93 dB, but Iref rose by about a fifth at the fast
+corner as well. At fast, 85 C, 1.08 V the larger V_RL and tail drain left
+no headroom, and with the vlo lift cut to 17 segments the gain fell to
+6.19 dB with an on-switch margin of -0.12 V (``signoff sim
+signoff/huamix.toml gain --corner fast --at vdd=1.08 --at temp=85``,
+schematic). K stays at 8.
+
 On-switch out of saturation at 85 C and 1.08 V
 -----------------------------------------------
 
-The CI run shows an on-switch margin of -0.11 V at fast, 85 C, 1.08 V and
--0.04 V at tt, 85 C, 1.08 V. At those points the IF common mode is low,
-because V_RL is near its largest, while vlo is high. The switch leaves
-saturation only near the LO peak and the gain holds at 7.07 dB, so no row
-fails. This is open: a lower x-node lift in the vlo replica at hot would
-recover the margin at the cost of the slow, cold x node (0.35 V now).
+The on-switch margin was -0.11 V at fast, 85 C, 1.08 V and -0.04 V at tt,
+85 C, 1.08 V. There the IF common mode is low, because V_RL is near its
+largest, while vlo hardly moved over the corners. The tail drain and the
+x node both follow Iref·rsil, which rises from the slow to the fast corner
+faster than the saturation voltages that they must cover. At fast, 85 C
+the tail drain therefore sat well above saturation, and the x node above it
+took the rest of the supply.
+
+The vcm lift now has 10 segments instead of 14 and the vlo lift 13 instead
+of 25. The highest quad gate voltage at fast, 85 C, 1.08 V falls from
+1.16 V to 0.99 V (gp_max of the gain bench). The margin is now 0.033 V
+at fast, 85 C, 1.08 V and 0.084 V at tt, 85 C, 1.08 V, and the row
+onswitch_margin holds it at 0 V or more (``signoff sim signoff/huamix.toml
+gain --corner fast --at vdd=1.08 --at temp=85``, schematic). The cost is
+the slow, cold x node, which falls from 0.35 V to 0.26 V. The gain there
+holds at 7.82 dB.
+
+The lift count is a narrow choice at fast, 85 C, 1.08 V, because the gain
+drops steeply once the pair leaves saturation at the LO crossing. These
+runs of the same command on variants of the bias cell show it, with the
+segment counts of each lift and of the PMOS cascode drop.
+
+=======================================================  ====  =========  ==========
+Variant of huamix_bias                                   Drop  Gain (dB)  Margin (V)
+=======================================================  ====  =========  ==========
+K=8, vcm lift 14, vlo lift 19                            13    7.05       -0.035
+K=8, 12 cascode units, vcm lift 4 and rppd, vlo lift 19  13    7.28       -0.032
+K=8, 12 cascode units, vcm lift 4 and rppd, vlo lift 13  13    6.55       0.079
+cascoded reference, vcm lift 11, vlo lift 18             13    7.44       -0.047
+cascoded reference, vcm lift 11, vlo lift 16             13    7.35       -0.011
+cascoded reference, vcm lift 11, vlo lift 14             13    7.05       0.028
+cascoded reference, vcm lift 10, vlo lift 15             13    7.41       0.008
+cascoded reference, vcm lift 10, vlo lift 14             13    7.30       0.027
+cascoded reference, vcm lift 10, vlo lift 14             10    7.39       0.013
+cascoded reference, vcm lift 10, vlo lift 13 (used)      10    7.24       0.033
+=======================================================  ====  =========  ==========
+
+At slow, -20 C, 1.08 V the variant of the first row lowered the x node to
+0.30 V and gave 6.55 dB, so lowering the vlo lift alone did not help the
+gain. The rppd variants had a smaller temperature coefficient on the tail
+drain (4 ``rsil`` segments and one ``rppd`` w=2u l=19.4u, with 12
+multiplier cascode units to keep the multiplier drains up). With the
+cascoded reference, an all-``rsil`` lift of 10 segments does as well and
+stays a count of units.
+The shorter cascode drop raises the current of the uncascoded vlo branch a
+little, which lifts vlo, so one more lift segment came off to keep about
+30 mV of margin.
+
+Bias stuck at zero current after the cascoded reference
+-------------------------------------------------------
+
+With the reference cascoded from vcm, the loop stayed off after the supply
+ramp in four of the six startup runs. At tt, -20 C the supply current was
+0.66 uA against 1.49 mA at the operating point (``signoff sim
+signoff/huamix.toml startup --corner tt,slow,fast``, schematic). The PMOS
+mirror could pull nref high while vcm was still at 0 V, so the reference
+cascode was off, nref read as running and the start-up sense released the
+injector. The sense NMOS now has its gate on vcm, which rises only once
+every branch carries current. All six runs then settle within 0.39 us, and
+the enable case is faster than before (0.24 us against 0.72 us at tt,
+27 C, ``--at temp=27``).
+
+Supply current off its row with ss MOS and bcs passives
+-------------------------------------------------------
+
+At the crossing of ss MOS with bcs passives, 85 C, the supply current at
+1.08 V was -2.86 % against 1.2 V, outside the 2 % of bias_supply_low
+(``make crossings``, which runs ``signoff sim crossings/huamix.toml
+startup --corner ss_bcs``, schematic). The bias of commit cbcfe2e gave
+-3.6 % there too. The PMOS cascode gate ``pcas`` sits a fixed count of
+``rsil`` drops below ``pgate``, and with the high Iref of bcs passives it
+came down onto the drain of the multiplier's NMOS cascode. That cascode
+left saturation at 1.08 V, so the multiplier drains, and with them Iref,
+followed the supply. The drop is now 10 segments instead of 13, and the
+crossing reads -1.82 %. No row can reach a passive corner, so the case is
+listed in ``signoff/pending`` and checked by ``make crossings``.
 
 Quad gate contacts off the poly bar
 -----------------------------------
