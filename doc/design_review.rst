@@ -4,8 +4,11 @@ Design review
 The architecture was reviewed before design work by readers who had only the
 specification and the plan. Each finding below was worked as a concrete case
 against the kit's files and then fixed in the plan. The last column names what
-in this project now covers the case. Every test named here is run by
-``make test``.
+in this project now covers the case. R8 to R12 were found later by runs on
+the first transistor-level mixer, and R13 to R17 by a review of the revised
+plan, and were handled in the same way. Every test and row named here is run
+by ``make test``, except the make targets ``trim-sweep`` and ``crossings``,
+which run outside CI and whose results are recorded in the documents named.
 
 .. list-table::
    :header-rows: 1
@@ -73,6 +76,98 @@ in this project now covers the case. Every test named here is run by
      - The startup bench lowers and raises en after the ramp.
      - own row bias_startup_enable; settle_us of row bias_startup is the
        worse of the two settling times
+   * - R8
+     - Trim DAC judged with the LO static. The quad sits at its crossing
+       and shunts the load, so the step reads 17% low at tt and 24% low at
+       fast. With the LO switching the 31 to 32 step at fast was 2.77 to
+       3.68 mV over 8 seeds while the static bench showed 2.81 mV.
+     - blocks the specification
+     - The trim_dac bench holds the quad in each switching state at every
+       code and scales the result by short switching runs of the same
+       sample, reporting the worse of the scaled and the directly switched
+       figure. ``make trim-sweep`` compares it with a whole 64-code sweep
+       with the LO switching.
+     - rows trim_range, trim_step and trim_monotonic at 3 corners with 8
+       seeds; the sweep comparison recorded in doc/notes/trim.rst
+   * - R9
+     - Trim window against the spread of Iu·RL. The constant-gm current
+       spreads Iu·RL about 1.8 times from slow to fast, the vbp reference
+       moves the DAC about 5% a seed, and the carry error has a sigma of
+       about 0.11 steps, so the window ratio was about 2.5 against 2.33.
+     - blocks the specification
+     - The DAC current is VGS/R from a loop of its own in the bias block,
+       across 32 rsil segments, so Iu·RL follows that VGS and spreads 1.17
+       times over the corners. 24 reference diodes and units of w=4u l=2u
+       bring the reference sigma near 1.2% and the unit sigma near 1%. The
+       step in use at tt is about 1.8 mV.
+     - the trim_dac rows; trim_dac at the sf and fs crossings in
+       doc/crossings.rst
+   * - R10
+     - Gain margin before extraction. The worst gain on the schematic was
+       6.59 dB (slow, -20 C, 1.08 V), and extraction adds x-node, gate and
+       IF capacitance.
+     - costs margin
+     - The bias reference device is cascoded with its drain at the tail
+       level, as the multiplier units and the RF pair are, so gm·RB no
+       longer sags at the slow, cold corner. The schematic gain is 7.24 to
+       7.99 dB over the grid.
+     - rows conversion_gain and conversion_gain_typ on the extracted core;
+       row core_conversion_gain in signoff/huamix_core.toml
+   * - R11
+     - On-switch at hot and low supply. The on-switch margin was -0.11 V at
+       ff, 85 C, 1.08 V, so the switch left saturation at the LO peak.
+     - costs margin
+     - The vlo lift is 13 rsil segments and the vcm lift 10, which lowers
+       the x node and the tail drain at hot. The schematic margin is at
+       least 0.033 V over the grid.
+     - own row onswitch_margin on the gain bench; p1db at ff, 85 C, 1.08 V
+       in doc/crossings.rst
+   * - R12
+     - Block notes quoted figures from testbenches that are not in the
+       project and from superseded sizes.
+     - costs coverage
+     - The block notes keep only figures from benches in the project, each
+       with the command that made it.
+     - doc/notes/bias.rst, doc/notes/trim.rst, doc/crossings.rst
+   * - R13
+     - Probed nets vanish once the core is extracted, because signoff maps
+       inner names only for an instance of the drawn cell placed in the
+       deck. The gain bench's probes would fail and the noise bench's
+       holders would land on floating nodes.
+     - blocks the specification
+     - benches/fixture.inc places huamix_core, huamix_bias and huamix_trim
+       directly with the wiring of cells/huamix.spice. A test holds the two
+       equal. The noise bench reads the gate split of the held quad.
+     - ``tests/test_fixture.py``; gain, noise and trim_dac on the extracted
+       core in CI; own row noise_quad_held
+   * - R14
+     - A model fault planted in a drawn block never reaches the extracted
+       netlist.
+     - blocks coverage
+     - The model fault will be planted in huamix_bias or huamix_trim.
+     - not covered yet: the model and its fault are not built (signoff/pending
+       rows model_bench and model_fault)
+   * - R15
+     - One tanh cannot match gain and compression together.
+     - blocks the specification
+     - The model will use I_tail·tanh(x + b·x³).
+     - not covered yet: the model is not built (row model_gain_agreement
+       pending)
+   * - R16
+     - Model parameters from operating points fail on the extracted core.
+     - blocks the specification
+     - The model bench will take its parameters from transients with the LO
+       switching and from a current step at the IF pins.
+     - not covered yet: the model bench is not built (pending row
+       model_bench)
+   * - R17
+     - CI budget. A fault reruns its row at every corner and sample, so the
+       trim fault alone cost 24 runs.
+     - costs margin
+     - Every planted fault is aimed at a row that runs once: the trim fault
+       at trim_monotonic_typ (tt, no samples), the layout fault at lvs. The
+       trim_dac bench stays in operating-point form.
+     - the CI duration recorded in the README
    * - C1
      - The start-up row reads about 0 us when the loop never starts,
        because a dead bias is within 1% of its own final value at once.
