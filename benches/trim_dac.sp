@@ -20,7 +20,12 @@ rhn xcore.xquad.gn ghn 50
 vhp ghp 0 dc 0.9
 vhn ghn 0 dc 0.9
 
-.option method=gear
+* Source stepping for every operating point: on the extracted core the
+* first Newton pass meets a singular matrix, and the point that dynamic gmin
+* stepping returned was off by 1.3 mV at one code of one sample, where a
+* short transient from it moved back onto the transfer within 1 ns. Source
+* stepping gives the point on the transfer (doc/design_notes.rst).
+.option method=gear gminsteps=0
 .control
 set wr_singlescale
 set wr_vecnames

@@ -23,8 +23,14 @@ p1db --corner fast_low -j 3``. The results land in ``build/crossings/``.
 The target fails when any crossing misses a row or fails to run, after all
 of them have run.
 
-Every figure in this document is a schematic figure: the core is the
-schematic with its estimated wire loads, not an extracted layout.
+Every figure in this document comes from the extracted core: the gain,
+startup, p1db and trim_dac benches simulate the core netlist that Magic
+extracts from ``build/gds/huamix_core.gds`` (capacitance only), with the
+bias and trim cells as schematics, since ``signoff/huamix.toml`` names the
+core's layout. The runs were made on commit a23a0b4 with the trim_dac bench
+of the commit that follows it, which asks for source stepping
+(``doc/design_notes.rst``). An earlier set of schematic figures, before the
+core was drawn, is in the history of this file.
 
 Corners
 -------
@@ -57,28 +63,29 @@ Core: gain bench
 Crossing   Supply  Temp   Gain (dB)  x node (V)  On-switch    Power (mW)
                                                  margin (V)
 =========  ======  =====  =========  ==========  ===========  ==========
-slow       1.08 V  -20 C  7.82       0.258       0.263        1.36
-fast_low   1.08 V  85 C   7.24       0.319       0.033        1.87
-ss_bcs     1.08 V  85 C   6.92       0.307       0.054        1.84
-ss_bcs     1.08 V  -20 C  7.59       0.256       0.191        2.00
-ff_wcs     1.08 V  85 C   7.67       0.316       0.116        1.30
+slow       1.08 V  -20 C  7.76       0.257       0.263        1.37
+fast_low   1.08 V  85 C   7.07       0.317       0.012        1.86
+ss_bcs     1.08 V  85 C   6.76       0.305       0.040        1.83
+ss_bcs     1.08 V  -20 C  7.51       0.255       0.190        2.00
+ff_wcs     1.08 V  85 C   7.56       0.314       0.095        1.28
 =========  ======  =====  =========  ==========  ===========  ==========
 
 The ss_bcs row at -20 C comes from ``signoff sim crossings/huamix.toml gain
---corner ss_bcs --at vdd=1.08 --at temp=-20``. It has the lowest x node of
-all the runs, and it shows that the cold end is not the worst point for
-the gain at this crossing.
+--corner ss_bcs --at vdd=1.08 --at temp=-20``. It shows that the cold end
+is not the worst point for the gain at this crossing.
 
 Every row of the gain bench holds at every crossing: the conversion gain
-rows (at least 6 dB), power and onswitch_margin (at least 0 V). The gain
-at ss_bcs, 85 C, 1.08 V is 6.92 dB, which is below the 7.0 dB that the
-locked grid is held to before the core is drawn. That target covers the
-locked corners only, so this is not mended here, but extraction will take
-the crossing closer to the 6 dB limit.
+rows (at least 6 dB), power and onswitch_margin (at least 0 V). The lowest
+gain is 6.76 dB at ss_bcs, 85 C, 1.08 V, 0.76 dB above the limit; the
+schematic gave 6.92 dB there. The 7.0 dB target that the locked grid was
+held to before the core was drawn covers the locked corners only, so this
+crossing is not mended. The smallest on-switch margin is 12 mV at
+fast_low, the same point as the fast corner's 85 C, 1.08 V end of the
+locked grid, where the schematic gave 33 mV.
 
-The input P1dB at fast_low is -8.77 dBm (``signoff sim crossings/huamix.toml
-p1db --corner fast_low -j 3``), against the specification's -15 dBm and
-the -13.5 dBm design target.
+The input P1dB at fast_low is P1DBFL dBm (``signoff sim
+crossings/huamix.toml p1db --corner fast_low -j 3``), against the
+specification's -15 dBm and the -13.5 dBm design target.
 
 Bias: startup bench
 -------------------
@@ -88,14 +95,14 @@ Crossing   Temp   Iref (uA)  After en    1.08 V      1.32 V
                              (us)        against     against
                                          1.2 V       1.2 V
 =========  =====  =========  ==========  ==========  ===========
-slow       -20 C  47.6       0.29        -1.15 %     +0.90 %
-slow       85 C   44.4       0.39        -1.25 %     +0.98 %
-fast_low   -20 C  70.1       0.20        -0.98 %     +0.78 %
-fast_low   85 C   65.0       0.27        -1.08 %     +0.86 %
-ss_bcs     -20 C  70.4       0.27        -1.32 %     +0.98 %
-ss_bcs     85 C   64.7       0.36        -1.82 %     +1.07 %
-ff_wcs     -20 C  47.7       0.22        -0.88 %     +0.72 %
-ff_wcs     85 C   44.6       0.30        -0.96 %     +0.79 %
+slow       -20 C  47.6       0.29        -1.18 %     +0.91 %
+slow       85 C   44.4       0.39        -1.26 %     +0.98 %
+fast_low   -20 C  70.1       0.20        -1.00 %     +0.79 %
+fast_low   85 C   65.0       0.27        -1.10 %     +0.87 %
+ss_bcs     -20 C  70.4       0.27        -1.48 %     +1.01 %
+ss_bcs     85 C   64.7       0.36        -1.85 %     +1.09 %
+ff_wcs     -20 C  47.7       0.22        -0.90 %     +0.73 %
+ff_wcs     85 C   44.6       0.30        -0.98 %     +0.79 %
 =========  =====  =========  ==========  ==========  ===========
 
 At every run the supply current was already within 1 % of its operating
@@ -115,8 +122,28 @@ case stays in ``signoff/pending`` as ``crossing_supply_current`` and only
 Trim DAC: sf and fs
 -------------------
 
-The trim DAC is being reworked, so its crossing has not been run. The
-corners sf and fs are in ``crossings/huamix.toml``, and ``make
-crossings-trim`` runs ``signoff sim crossings/huamix.toml trim_dac --corner
-sf,fs -j 3`` (the variable ``CROSSINGS_TRIM`` holds the corners). The open
-item is listed in ``signoff/pending`` under ``crossings``.
+``make crossings-trim`` runs ``signoff sim crossings/huamix.toml trim_dac
+--corner sf,fs -j 3`` (the variable ``CROSSINGS_TRIM`` holds the corners),
+each corner without mismatch and with the eight seeds of the locked rows.
+
+======  ========  ===========  ===========  ==========  ==========  =========
+Corner  Range mV  Step max mV  Step min mV  dac_vgs V   dacgate V   Scale
+======  ========  ===========  ===========  ==========  ==========  =========
+sf      60.72     2.152        1.799        0.411       0.816       0.948 to
+                                                                    0.951
+fs      54.75     1.947        1.618        0.373       0.722       0.946 to
+                                                                    0.949
+======  ========  ===========  ===========  ==========  ==========  =========
+
+The range is the smallest and the steps the largest and smallest over the
+eight seeds; ``dac_vgs_v``, ``dac_gate_v`` are from the run without
+mismatch. The rows trim_range, trim_step, trim_monotonic and
+trim_monotonic_typ hold at both crossings, with the range 37 % above its
+40 mV limit and the largest step 28 % below its 3 mV limit. At sf (the kit's
+NMOS slow, PMOS fast) the VGS of the NMOS sense device that sets the DAC
+current is largest, and so is the step, as at the slow corner.
+
+The first run of this target read a largest step of 2.58 mV at sf, sample
+1, from one operating point that was not a solution of the circuit. The
+trim_dac bench now uses source stepping, and the table is from the run
+after that change (``doc/design_notes.rst``).

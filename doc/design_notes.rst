@@ -75,8 +75,8 @@ DAC current returns through the quad and the pair at the crossing, which has
 not been confirmed by simulation yet. With the LO switching, the trim bench sees steps of
 about 2.1 mV a code at tt (sample 1 of ``signoff sim signoff/huamix.toml
 trim --corner tt``). The trim_step row is therefore judged at a point that
-reads the step low. This is open: the trim_dac bench must be checked
-against a switching LO before the corners are closed.
+reads the step low. The trim_dac bench was then reworked to judge the step in use; the
+entry on the trim step above 3 mV at the fast corner, below, settles this.
 
 Gain short of 7 dB at the slow corner
 -------------------------------------
@@ -245,7 +245,7 @@ over the three corners with eight seeds each (``--corner tt``, ``slow``
 and ``fast``). ``doc/notes/trim.rst`` gives the figures.
 
 This also settles the open point of the entry on the DAC step with the LO
-switching below. With the quad held in a switching state the on switches
+switching above. With the quad held in a switching state the on switches
 cascode the pair, and the held step reads 4 to 9 % above the step in use
 (the scale of 0.918 to 0.959 that the bench prints over the corners).
 
@@ -289,6 +289,36 @@ step over the eight seeds at every corner, a sigma of 8 to 9 % (a unit
 sigma of about 1.0 to 1.1 %) and a mean of +1.6 to +2.1 %, a quarter of a
 sigma. The sign now splits five to three. No bias of the carry is left
 beyond what eight draws give.
+
+Trim step read from an operating point off the transfer
+-------------------------------------------------------
+
+At the sf crossing on the extracted core, sample 1 read a largest step of
+2.58 mV and a smallest of 1.35 mV, while its other steps lay between 2.05
+and 2.24 mV (``make crossings-trim``, which runs ``signoff sim
+crossings/huamix.toml trim_dac --corner sf,fs -j 3``). Both came from one
+code, 12 in the second held state, whose output sat 1.32 mV below the line
+through its neighbours. Every operating point of the bench met a singular
+matrix in the first Newton pass (ngspice names a node between two ``rsil``
+segments), and the point that dynamic gmin stepping returned at that code
+depended on the tolerances: -43.39, -41.47 or -39.54 mV for reltol of
+1e-5, 1e-4 and 1e-8, against -40.15 mV from its neighbours. A 300 ns
+transient started from the -41.47 mV point read -40.19 mV after 1 ns, so
+the operating point was not a solution of the circuit.
+
+The bench now asks ngspice for source stepping (``gminsteps=0``). The same
+deck then gives -40.15 mV at that code and agrees with the first run within
+10 uV at the other 127 points, and the steps of sample 1 fall back into
+2.05 to 2.24 mV (a single run of the deck with ``gminsteps=0``). Rerun
+with the change, ``make crossings-trim`` gives a largest step of 2.15 mV
+and a smallest of 1.62 mV over sf and fs. It costs no time: the 18 runs
+took 38 minutes of CPU against 52 with gmin stepping, both on a shared
+machine. With gmin stepping an offending point inside the code range makes
+one step larger and the next smaller, so the step rows read worse, never
+better, than the circuit; at code 0 or 63 it could have moved the range
+either way. The three locked corners, run with gmin stepping on the
+extracted core, showed no such point (no step differs from the next by
+more than 0.4 mV in any of the 27 runs).
 
 Bench language traps
 --------------------
