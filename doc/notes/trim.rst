@@ -212,27 +212,38 @@ a figure of the bench differs from the sweep by more than 2 % plus 0.01 mV,
 or reads better than the sweep by more than 0.01 mV. It takes about
 4 minutes on 3 cores and is not part of CI.
 
-The sweep was run once with the command above, on the schematic:
+The sweep was last run with the command above on commit 64d3c74, on the
+extracted core (``signoff/huamix.toml`` names the core's layout), in about
+19 minutes beside other runs:
 
 =========== =========== ======== ======== ============= =======
 Run         Figure      Sweep    Bench    Bench - sweep Verdict
 =========== =========== ======== ======== ============= =======
-tt          range_mv    55.5243  55.5243  +0.0000       agrees
-tt          step_max_mv 1.7964   1.7964   +0.0000       agrees
-tt          step_min_mv 1.7864   1.7896   +0.0032       agrees
-tt sample 1 range_mv    55.8501  55.8501  +0.0000       agrees
-tt sample 1 step_max_mv 1.9059   1.9059   +0.0000       agrees
-tt sample 1 step_min_mv 1.7291   1.7310   +0.0019       agrees
-tt sample 2 range_mv    56.4222  56.3800  -0.0423       agrees
-tt sample 2 step_max_mv 1.9800   1.9800   +0.0000       agrees
-tt sample 2 step_min_mv 1.7166   1.7169   +0.0002       agrees
+tt          range_mv    58.0536  58.0538  +0.0002       agrees
+tt          step_max_mv 1.8787   1.8787   +0.0000       agrees
+tt          step_min_mv 1.8686   1.8719   +0.0034       agrees
+tt sample 1 range_mv    57.6461  57.6237  -0.0224       agrees
+tt sample 1 step_max_mv 2.0291   2.0291   +0.0000       agrees
+tt sample 1 step_min_mv 1.8447   1.8491   +0.0044       agrees
+tt sample 2 range_mv    57.8432  57.8434  +0.0002       agrees
+tt sample 2 step_max_mv 1.8920   1.8905   -0.0015       agrees
+tt sample 2 step_min_mv 1.7875   1.7856   -0.0019       agrees
 =========== =========== ======== ======== ============= =======
 
-The largest step is the carry step in each run, and the bench reads it with
-the LO switching, so it equals the sweep's. The bench's range is the smaller
-of its scaled and switching ranges, so it is never above the sweep's. The
+The bench prints a scale of 0.948 to 0.949 in these runs. An earlier run on
+the schematic core, before the core was drawn, agreed in the same way with
+a range near 55.5 mV at tt; it is in the history of this file.
+
+In the runs without mismatch and of sample 1 the largest step is the
+carry step, which the bench reads with the LO switching, so it equals the
+sweep's. In sample 2 the largest step is the next one, 32 to 33, which the
+bench reads from the scaled held transfer, 1.5 uV below the sweep. The
 smallest step of the sweep is the least of 63 differences of transient
-means, which scatter by about 2 uV (6 uV at most) against the scaled held
-steps, so it sits a few uV below the bench's. That is inside the 0.01 mV
-that the comparison allows for noise. Code by code, the scaled held
-transfer lies within 60 uV of the sweep, a bow of under 3 % of a step.
+means. Those differences scatter against the scaled held steps by at most
+5.4 uV, so the smallest steps of the two differ by a few uV either way, and
+the bench's range is within 0.3 uV of the sweep's or 22 uV below it. All of
+that is inside the 0.01 mV that the comparison allows for noise. Code by
+code, the scaled held transfer lies within 23 uV of the sweep once both are
+taken about their means, about 1 % of a step. These last figures were read
+from the same run folders with the functions of ``huamix.trimsweep`` and
+``huamix.trim``.
