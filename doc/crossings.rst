@@ -83,7 +83,7 @@ crossing is not mended. The smallest on-switch margin is 12 mV at
 fast_low, the same point as the fast corner's 85 C, 1.08 V end of the
 locked grid, where the schematic gave 33 mV.
 
-The input P1dB at fast_low is P1DBFL dBm (``signoff sim
+The input P1dB at fast_low is -8.89 dBm (``signoff sim
 crossings/huamix.toml p1db --corner fast_low -j 3``), against the
 specification's -15 dBm and the -13.5 dBm design target.
 
