@@ -24,8 +24,11 @@ vhn ghn 0 dc 0.9
 * first Newton pass meets a singular matrix, and the point that dynamic gmin
 * stepping returned was off by 1.3 mV at one code of one sample, where a
 * short transient from it moved back onto the transfer within 1 ns. Source
-* stepping gives the point on the transfer (doc/design_notes.rst).
-.option method=gear gminsteps=0
+* stepping gives the point on the transfer (doc/design_notes.rst). A 1 Tohm
+* shunt on every node (1 pA at 1 V) lets source stepping start where every
+* transistor is off; without it the first operating point at the slow
+* corner fell back to ngspice's transient op.
+.option method=gear gminsteps=0 rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

@@ -320,6 +320,19 @@ either way. The three locked corners, run with gmin stepping on the
 extracted core, showed no such point (no step differs from the next by
 more than 0.4 mV in any of the 27 runs).
 
+In the CI run that followed, source stepping failed at the first operating
+point of every slow-corner run (the one that finds ``vlo``), with a pivot
+not found at its first step, and ngspice fell back to its transient op,
+which ``signoff`` notes as a possibly floating node. At zero supply every
+transistor is off, and the kit's compact models do not appear to add a
+conductance across an off channel, so nodes between stacked devices have
+none. The bench adds ``rshunt=1e12``, a 1 Tohm shunt from every node to
+ground, 1 pA at 1 V against DAC units of about 1.6 uA. With it the slow run
+and sf with two samples need no fallback, and their transfers agree with
+the runs without the shunt within 0.3 uV (``signoff sim signoff/huamix.toml
+trim_dac --corner slow --samples 0`` and ``signoff sim crossings/huamix.toml
+trim_dac --corner sf --samples 2``, extracted core).
+
 Bench language traps
 --------------------
 

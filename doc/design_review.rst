@@ -109,8 +109,9 @@ which run outside CI and whose results are recorded in the documents named.
      - costs margin
      - The bias reference device is cascoded with its drain at the tail
        level, as the multiplier units and the RF pair are, so gm·RB no
-       longer sags at the slow, cold corner. The schematic gain is 7.24 to
-       7.99 dB over the grid.
+       longer sags at the slow, cold corner. The gain over the grid is
+       7.24 to 7.99 dB on the schematic and 7.07 to 7.93 dB with the
+       extracted core.
      - rows conversion_gain and conversion_gain_typ on the extracted core;
        row core_conversion_gain in signoff/huamix_core.toml
    * - R11
@@ -118,8 +119,9 @@ which run outside CI and whose results are recorded in the documents named.
        ff, 85 C, 1.08 V, so the switch left saturation at the LO peak.
      - costs margin
      - The vlo lift is 13 rsil segments and the vcm lift 10, which lowers
-       the x node and the tail drain at hot. The schematic margin is at
-       least 0.033 V over the grid.
+       the x node and the tail drain at hot. The margin is at least
+       0.033 V over the grid on the schematic and 0.012 V with the
+       extracted core.
      - own row onswitch_margin on the gain bench; p1db at ff, 85 C, 1.08 V
        in doc/crossings.rst
    * - R12

@@ -76,29 +76,42 @@ start-up run, and the gain compression against the RF level at each corner.
 ## Tools
 
 The project needs `signoff`, the project's sign-off command, with ngspice
-(with its shared library and OSDI support), the IHP SG13G2 kit under
-`$PDK_ROOT/ihp-sg13g2`, Python 3.11 with numpy and scipy, and pytest. The
-core's layout is drawn by the Python that `$PYTHON_EXE` names, which must
-hold the klayout module. Only a `signoff run` whose last line is
+(with its shared library and OSDI support), Magic and Netgen for the
+extraction and LVS that `signoff` runs on the drawn core, the IHP SG13G2 kit
+under `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with numpy and scipy, and pytest.
+The core's layout is drawn by the Python that `$PYTHON_EXE` names, which
+must hold the klayout module. Only a `signoff run` whose last line is
 `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every
 failure is on the pending list.
 
 ## Use
 
 `make sim` installs the Python packages and runs the typical gain bench,
-printing its figures (about 2 minutes). `make test` runs the pytest cases and then
-`signoff run` on each configuration in `signoff/`. `.ci/run` does the same
-on a fresh machine and prints `signoff/pending` and its own duration.
+printing its figures. `make gds` draws the core into
+`build/gds/huamix_core.gds` and `make layout-plot` redraws
+`doc/plots/layout.png` from it. `make test` runs the pytest cases, builds the
+GDS and then runs `signoff run` on each configuration in `signoff/`:
+`huamix.toml` (the locked rows on the whole mixer with the extracted core)
+and `huamix_core.toml` (DRC, LVS, the core's own gain row and the planted
+layout fault). `.ci/run` does the same on a fresh machine and prints
+`signoff/pending` and its own duration.
+
+Two targets run outside CI and record their results in `doc/`:
+`make trim-sweep` compares the trim_dac bench with a 64-code sweep with the
+LO switching (`doc/notes/trim.rst`), and `make crossings` and
+`make crossings-trim` run the shortest benches at the corner crossings that
+the specification's ranges allow (`doc/crossings.rst`).
 
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, the trim DAC typed out by `tools/gen_trim.py` |
 | layout/ | KLayout Python that draws the core from the kit's PCells (`make gds`), and its plot (`make layout-plot`) |
-| benches/ | ngspice decks: gain, p1db, trim_dac, startup, noise, and the trim circuit |
-| huamix/ | tone and offset measurement, P1dB, settling, the SAR trim, the trim bench driver |
+| benches/ | ngspice decks: gain, p1db, trim_dac, startup, noise, the trim circuit, the trim sweep, and the fixture that places the three leaf cells |
+| huamix/ | tone and offset measurement, P1dB, settling, the SAR trim, the trim bench driver, the sweep comparison |
 | tests/ | pytest cases, inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| signoff/ | `huamix.toml`, the locked limits, the pending list |
-| doc/ | design review, design notes, block notes |
+| signoff/ | `huamix.toml`, `huamix_core.toml`, the locked limits, the pending list |
+| crossings/, sweeps/ | configurations for `make crossings` and `make trim-sweep`, which include `signoff/huamix.toml` |
+| doc/ | design review, design notes, block notes, crossings, plots |
 
 ## Interfaces
 
