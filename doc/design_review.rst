@@ -98,8 +98,9 @@ which run outside CI and whose results are recorded in the documents named.
      - The DAC current is VGS/R from a loop of its own in the bias block,
        across 32 rsil segments, so Iu·RL follows that VGS and spreads 1.17
        times over the corners. 24 reference diodes and units of w=4u l=2u
-       bring the reference sigma near 1.2% and the unit sigma near 1%. The
-       step in use at tt is about 1.8 mV.
+       bring the reference sigma near 1.2% and the unit sigma near 1% on
+       the schematic. The step in use at tt is about 1.87 mV with the
+       extracted core.
      - the trim_dac rows; trim_dac at the sf and fs crossings in
        doc/crossings.rst
    * - R10

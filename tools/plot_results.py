@@ -15,7 +15,7 @@ from huamix.measure import tone  # noqa: E402
 from huamix.waveform import read_table  # noqa: E402
 
 LEVELS = [-30.0, -15.0, -12.0, -9.0, -6.0]
-SOURCE = "schematic, signoff run signoff/huamix.toml"
+SOURCE = "extracted core, schematic bias and trim; signoff run signoff/huamix.toml"
 
 
 def folders(spec, bench, pattern):

@@ -13,7 +13,7 @@ so code k gives a differential output of (2k - 63) Iu RL at ``ifp`` minus
 ``ifn``. Code 32 is the untrimmed state and gives +1 unit. Because the DAC
 current is always split between the two sides, the common-mode drop on the
 loads does not change with the code. In use, with the LO switching, one code
-step is about 1.8 mV at tt.
+step is about 1.87 mV at tt (extracted core, CI run of commit b918016).
 
 Two inverters per bit drive the steering gates from the static trim inputs.
 The first inverter drives the ``ifp`` switch, so a high input turns that
@@ -62,15 +62,17 @@ The follower drain sits on ``vbp`` and its gate ``dacgate`` is the drain of
 ``xdacv_sense``. ``dacgate`` must stay low enough for the uncascoded
 ``xdacv_source`` at 1.08 V, which is why the follower is wide. The trim_dac
 bench prints the VGS (``dac_vgs_v``) and ``dacgate`` (``dac_gate_v``) at
-code 32. The table is from its runs without mismatch
-(``signoff sim signoff/huamix.toml trim_dac --corner tt --samples 0``, and
-``slow``, ``fast``), which also give a step in use of 1.79, 1.91 and 1.68 mV.
+code 32. The table is from its runs without mismatch on the extracted
+core: tt from the CI run of commit b918016, slow and fast from ``signoff
+sim signoff/huamix.toml trim_dac --corner slow --samples 0`` and ``--corner
+fast --samples 0`` on the same bench. They also give a largest step in use
+of 1.88, 2.02 and 1.75 mV at tt, slow and fast.
 
 =============== ======= ======= =======
 Node (V)        slow    tt      fast
 =============== ======= ======= =======
-``dac_vgs_v``   0.405   0.378   0.358
-``dac_gate_v``  0.861   0.749   0.642
+``dac_vgs_v``   0.423   0.392   0.367
+``dac_gate_v``  0.885   0.768   0.655
 =============== ======= ======= =======
 
 When ``en`` is low, ``pgate`` is at vdd, ``xoff_dacgate`` holds ``dacgate`` at vss and
@@ -172,34 +174,41 @@ of that in hand (a range of at least 44 mV, a step of at most 2.7 mV).
 Measured figures
 ----------------
 
-The table gives the worst of the eight seeds at each corner, from schematic
-simulations of the whole mixer with the trim_dac bench::
-
-    signoff sim signoff/huamix.toml trim_dac --corner tt -j 3
-    signoff sim signoff/huamix.toml trim_dac --corner slow -j 3
-    signoff sim signoff/huamix.toml trim_dac --corner fast -j 3
+The table gives the worst of the eight seeds at each corner, from the CI
+run of ``signoff run signoff/huamix.toml`` on commit b918016 (the run that
+README's results come from), in which the trim_dac bench simulates the
+extracted core with the bias and trim cells as schematics. A run of
+``signoff sim signoff/huamix.toml trim_dac --corner tt,slow,fast -j 3`` on
+commit a23a0b4, before the bench's change of solver, gave the same worst
+figures within 1 uV.
 
 ====== ======== =========== =========== ============================ =================
 Corner Range mV Step max mV Step min mV Mean step in use mV, 8 seeds Scale, 8 seeds
 ====== ======== =========== =========== ============================ =================
-tt     54.75    2.041       1.571       1.764 to 1.821               0.944 to 0.946
-slow   58.17    2.188       1.655       1.874 to 1.937               0.958 to 0.959
-fast   51.25    1.889       1.488       1.651 to 1.702               0.918 to 0.925
+tt     57.62    2.045       1.705       1.861 to 1.891               0.946 to 0.949
+slow   62.05    2.209       1.822       2.005 to 2.038               0.957 to 0.959
+fast   53.74    1.900       1.605       1.736 to 1.761               0.932 to 0.936
 ====== ======== =========== =========== ============================ =================
 
-The mean step in use spreads by 1.17 times over the grid, and its spread
-from seed to seed is 1.2 % (one sigma), which is the mismatch of the
-reference. The carry step 31 to 32 lies 8 to 9 % of a step from the mean
-step (one sigma over the eight seeds), which is sqrt(63) times a unit sigma
-of about 1.0 to 1.1 %, and its mean over the seeds is within a quarter of
-that sigma of the mean step. The carry step with the LO switching reads 2 to
-5 uV above the scaled one in every run, so the step rows take the switching
-value there.
+The range keeps 34 % above its 40 mV limit and the largest step 26 % below
+its 3 mV limit. The mean step in use spreads by 1.17 times over the grid
+(2.038 against 1.736 mV), and its spread from seed to seed is 0.5 % (one
+sigma). The carry step 31 to 32 lies 4.4 to 4.9 % of a step from the mean
+step (one sigma over the eight seeds), its mean over the seeds is within
+0.2 % of the mean step, and it lies above the mean step in three seeds of
+eight. The carry step with the LO switching reads 4 to 6 uV above the
+scaled one in every run, so the step rows take the switching value there.
+Six bit weights and an offset fitted to each held transfer describe it to
+within 6 uV at tt, 2 uV at fast and 17 uV at slow, where the fully loaded
+side at code 0 or 63 has the least drop.
 
-The held transfer of each seed is described by six bit weights to within
-10 uV at tt and fast, and 30 to 70 uV at slow, where the fully loaded side
-at code 0 or 63 has the least drop. The smallest step at slow, which
-includes those ends, is 1.655 mV.
+These figures were read from the run folders of that CI run with the
+functions of ``huamix.trim``. The schematic runs before the core was drawn
+gave a seed-to-seed spread of 1.2 % and a carry sigma of 8 to 9 % of a step
+(in the history of this file). The kit draws each seed's mismatch in
+netlist order, and the extracted core changes that order, so the two sets
+of eight draws differ; whether the smaller spread here is more than the
+scatter of eight draws was not looked into.
 
 Switching sweep
 ---------------

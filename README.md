@@ -34,44 +34,67 @@ resistance.
 
 ## Results
 
-Every figure below is from a schematic simulation (no layout exists yet).
-All of them come from one run of `.ci/run` on a clean clone, which called
-`signoff run signoff/huamix.toml` over the three corners (tt; slow: ss,
--20 C, 1.08 V, resistors and capacitors wcs; fast: ff, 85 C, 1.32 V, bcs).
-That run ended `SIGNOFF OPEN`, with only the model row open, and took
-1228 s on 8 cores (an earlier run, before the device comments and shared bench
-controls were added, gave the same figures and
-took 1237 s). Its tables are written to
+Every figure below comes from one run of `.ci/run` on a clean clone of
+commit b918016, which built the core's GDS with `make gds` and called
+`signoff run` on both configurations. In `signoff/huamix.toml` every bench
+simulates the core as Magic extracts it from the drawn layout (devices and
+wiring capacitance), with the bias and trim cells as schematics, since they
+are not drawn yet; `signoff` therefore labels the rows "met on the
+schematic" and notes that huamix_bias and huamix_trim have no layout. The
+corners are tt; slow: ss, -20 C, 1.08 V, resistors and capacitors wcs;
+fast: ff, 85 C, 1.32 V, bcs. The run ended `SIGNOFF OPEN` for
+`huamix.toml`, with only the model row open, and `SIGNOFF PASS` for
+`huamix_core.toml`, and took 2287 s on 8 cores, of which the spec check of
+`huamix.toml` took 1985 s. That is more than the 1228 s of the schematic
+mixer before the core was drawn: every bench now simulates the extracted
+core, and the trim_dac bench solves 128 operating points and four switching
+runs for each of its 25 runs. Its tables are written to
 `build/signoff/huamix/spec/table.md` and `values.csv`.
 
 | Figure | Limit | Worst value | Where |
 |---|---|---|---|
-| Conversion gain, tt alone | at least 6 dB | 7.19 dB | tt |
-| Conversion gain, every corner at the supply and temperature ends | at least 6 dB | 6.59 dB | slow, -20 C, 1.08 V |
-| Conversion gain spread | at most 3 dB | 1.09 dB | 6.59 to 7.67 dB |
-| Power with the LO switching | at most 3.2 mW | 1.55 mW | tt |
-| Input P1dB, available power | at least -15 dBm | -12.1 dBm | slow |
-| Offset before trim, 8 seeds a corner | within 40 mV | 4.14 mV | fast, seed 2 |
-| Offset after trim, worst supply and temperature end | within 8 mV | -1.26 mV | slow, seed 2 |
-| Trim range | at least 40 mV | 41.0 mV | slow, seed 3 |
-| Trim step, largest | at most 3 mV | 2.81 mV | fast, seed 1 |
-| Trim step, smallest | at least 0 mV | 0.89 mV | slow, seed 6 |
-| Bias start-up, worse of supply ramp and en | at most 2 us | 1.08 us | slow, 85 C |
-| Supply current at 1.08 V and 1.32 V against 1.2 V (own rows) | within 2% | -1.71% | fast, 85 C |
-| DSB noise figure, `.noise` estimate with the quad held (stretch) | at most 14 dB | 13.97 dB | fast |
+| Conversion gain, tt alone | at least 6 dB | 7.73 dB | tt |
+| Conversion gain, every corner at the supply and temperature ends | at least 6 dB | 7.07 dB | fast, 85 C, 1.08 V |
+| Conversion gain spread (goal) | at most 3 dB | 0.86 dB | 7.07 to 7.93 dB |
+| Power with the LO switching | at most 3.2 mW | 1.75 mW | tt |
+| Input P1dB, available power | at least -15 dBm | -11.6 dBm | slow |
+| Offset before trim, 8 seeds a corner | within 40 mV | 2.83 mV | slow, seed 1 |
+| Offset after trim, worst supply and temperature end | within 8 mV | 1.25 mV | slow, seed 1 |
+| Trim range in use | at least 40 mV | 53.7 mV | fast, seed 1 |
+| Trim step in use, largest | at most 3 mV | 2.21 mV | slow, seed 8 |
+| Trim step in use, smallest | at least 0 mV | 1.60 mV | fast, seed 5 |
+| Bias start-up, worse of supply ramp and en | at most 2 us | 0.39 us | slow, 85 C |
+| Supply current at 1.08 V and 1.32 V against 1.2 V (own rows) | within 2% | -1.26% | slow, 85 C |
+| On-switch margin, every corner at the supply and temperature ends (own row) | at least 0 V | 0.012 V | fast, 85 C, 1.08 V |
+| DSB noise figure, `.noise` estimate with the quad held (stretch) | at most 14 dB | 13.63 dB | fast |
 | Model gain agreement and IIP3 | at most 1 dB, at least -5 dBm | not measured | model not built |
+
+`signoff/huamix_core.toml` judges the drawn core alone: the kit's DRC deck
+reports no error, LVS matches the extracted core to `cells/huamix_core.spice`,
+the conversion gain of a deck with the extracted core and the schematic bias
+and trim is 7.59 to 7.76 dB over the three corners (row
+core_conversion_gain, at least 6 dB), and the planted layout fault, a quad
+gate fed from the wrong LO phase, is caught by LVS. The core measures
+84.66 x 78.93 um (6682 um2); `doc/plots/layout.png` shows it.
 
 The gain bench also prints the lowest x-node voltage and the on-switch
 margin (drain voltage less gate peak plus the threshold of a replica). Over
-the 13 gain runs the lowest x node is 0.35 V (slow, -20 C, 1.08 V). The
-on-switch margin is -0.11 V at fast, 85 C, 1.08 V and -0.04 V at tt, 85 C,
-1.08 V, so the on switch leaves saturation at the LO peak there while the
-gain still holds at 7.07 dB.
+the 13 gain runs the lowest x node is 0.257 V (slow, -20 C, 1.08 V), and the
+smallest on-switch margin, 0.012 V at fast, 85 C, 1.08 V, is held at 0 V or
+more by the own row onswitch_margin. The trim rows come from the trim_dac
+bench, which reads every code with the quad held in each switching state,
+scales the transfer by switching runs at codes 0, 31, 32 and 63, and
+reports the worse of the two (`doc/notes/trim.rst`).
 
-The plots in `doc/plots/` are made from the same run by
-`tools/plot_results.py` (needs matplotlib): the trim DAC transfer at tt over
-8 seeds, the supply current through the ramp and the en pulse at every
-start-up run, and the gain compression against the RF level at each corner.
+The plots `trim_dac.png`, `startup.png` and `p1db.png` in `doc/plots/` are
+made from the same run by `tools/plot_results.py` (needs matplotlib): the
+held trim transfer at tt over 8 seeds, the supply current through the ramp
+and the en pulse at every start-up run, and the gain compression against
+the RF level at each corner. `layout.png` is made by `make layout-plot`.
+
+Figures that CI does not make are recorded beside the commands that made
+them: the corner crossings in `doc/crossings.rst` and the trim sweep in
+`doc/notes/trim.rst`, both on the extracted core.
 
 ## Tools
 
@@ -117,9 +140,11 @@ the specification's ranges allow (`doc/crossings.rst`).
 
 | Pin | Condition |
 |---|---|
-| rfp, rfn | 100 ohm differential source, AC-coupled (5 pF a side on the bench), pins biased at vcm (about 0.64 V) |
-| lop, lon | 2.44 GHz trapezoid, 60 ps ramps, 1.0 V peak-to-peak differential from 50 ohm a side, AC-coupled on chip onto vlo (about 0.93 V at tt) |
+| rfp, rfn | 100 ohm differential source, AC-coupled (5 pF a side on the bench), pins biased at vcm (about 0.57 V at tt) |
+| lop, lon | 2.44 GHz trapezoid, 60 ps ramps, 1.0 V peak-to-peak differential from 50 ohm a side, AC-coupled on chip onto vlo (about 0.80 V at tt) |
 | ifp, ifn | differential IF to 10 MHz, 1 pF load a pin |
 | en | static CMOS, high enables the bias, tail and DAC |
 | trim0 to trim5 | static CMOS trim word, trim5 is the MSB; code k gives (2k-63)·Iu·RL at ifp minus ifn |
 | vdd, vss | 1.08 to 1.32 V supply, ground |
+
+vcm and vlo are the operating point that the gain bench prints at tt in the CI run of the Results section (extracted core, schematic bias).
