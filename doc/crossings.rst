@@ -27,9 +27,10 @@ Every figure in this document comes from the extracted core: the gain,
 startup, p1db and trim_dac benches simulate the core netlist that Magic
 extracts from ``build/gds/huamix_core.gds`` (capacitance only), with the
 bias and trim cells as schematics, since ``signoff/huamix.toml`` names the
-core's layout. The runs were made on commit a23a0b4 with the trim_dac bench
-of the commit that follows it, which asks for source stepping
-(``doc/design_notes.rst``). An earlier set of schematic figures, before the
+core's layout. The gain, startup and p1db runs were made on commit a23a0b4, and the
+trim_dac runs with the bench of commit 64d3c74, which asks for source
+stepping. The 1 Tohm node shunt added to that bench in commit b918016
+moves the sf transfers by at most 0.3 uV (``doc/design_notes.rst``). An earlier set of schematic figures, before the
 core was drawn, is in the history of this file.
 
 Corners
