@@ -94,7 +94,11 @@ Results
 -------
 
 Every figure below is from a schematic simulation of the whole mixer with
-the sign-off benches. The startup bench prints the reference current
+the sign-off benches, made on commit 43e28d3 before the core was drawn,
+when the commands below simulated the schematic core. Since the core's
+layout is named in ``signoff/huamix.toml``, the same commands simulate the
+extracted core; those figures are in README's results and in
+``doc/crossings.rst``. The startup bench prints the reference current
 (``iref_ua``), the settling time after the 10 us supply ramp and after
 ``en`` rises, and the supply current at 1.08 V and 1.32 V against 1.2 V
 with the LO static. The runs are ``signoff sim signoff/huamix.toml startup
@@ -150,13 +154,18 @@ fast    1.32 V    85 C  7.70       0.347        0.251        2.32
 The input P1dB is -10.00 dBm at tt, -11.54 dBm at slow and -8.18 dBm at
 fast (``signoff sim signoff/huamix.toml p1db --corner tt,slow,fast -j 3``).
 
+With the extracted core the gain command above gives 7.07 to 7.93 dB over
+the same grid, an on-switch margin of 0.012 V at fast, 85 C, 1.08 V, and
+a lowest x node of 0.257 V at slow, -20 C, 1.08 V, and the p1db command
+gives -10.04, -11.59 and -8.23 dBm (on commit a23a0b4).
+
 Limitations
 -----------
 
 * Iref is set by a count of RB segments, and six give 54.9 uA at tt.
 * The on-switch margin at fast, 85 C, 1.08 V is small, and each segment of
   the vlo lift moves it by about 20 mV and the gain there by about 0.15 dB.
-  Extraction adds x-node and gate capacitance, so both must be checked
-  again on the drawn core.
+  With the extracted core the margin there is 0.012 V, held at 0 V or more
+  by the row onswitch_margin.
 * No loop stability (AC) analysis and no mismatch run of the bias alone
   has been run.
