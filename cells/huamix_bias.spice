@@ -11,7 +11,8 @@ xenable_p enable disable vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice the NMOS
 * Mirror into the reference device
 * The reference drain is held at the tail level by its own cascode, so the
 * reference, the multiplier and the RF pair all run at a low drain voltage.
-* A plain diode at 0.5 V left gm x RB 10 % short at the slow corner.
+* With a plain diode at about 0.5 V the gain fell to 6.59 dB at the slow,
+* cold, low-supply end (doc/design_notes.rst).
 xref_source refmid pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; PMOS unit, saturated at 0.2 V drop
 xref_cascode nref pcas refmid vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; same unit as the source to match
 xref_ncas nref vcm refdrain vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; pair unit at Iref, drain at the tail level
@@ -167,8 +168,9 @@ xdac24 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1   ; DAC unit
 xoff_dacgate dacgate disable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; small switch, nA leakage
 
 * Start the loop from zero current
-* The injector is released once nref rises, so it leaks only a few nA
-* in operation.
+* The sense device watches vcm, which rises only once every branch
+* carries current; nref could rise while the reference cascode was still
+* off and release the injector too early (doc/design_notes.rst).
 xstart_load start disable vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1 ; long, about 0.5 uA pull-up
 xstart_sense start vcm vss vss sg13_lv_nmos w=1u l=0.3u ng=1 ; sinks many times the pull-up
 xstart_inject pgate start vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ; weak pull on pgate
