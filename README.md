@@ -35,7 +35,9 @@ resistance.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of
-commit b918016, which built the core's GDS with `make gds` and called
+commit b918016; a second run on commit 781df22, which changed only
+comments and a configuration test, gave the same values to the last digit
+of `values.csv` and took 2275 s. Each run built the core's GDS with `make gds` and called
 `signoff run` on both configurations. In `signoff/huamix.toml` every bench
 simulates the core as Magic extracts it from the drawn layout (devices and
 wiring capacitance), with the bias and trim cells as schematics, since they
@@ -44,7 +46,7 @@ schematic" and notes that huamix_bias and huamix_trim have no layout. The
 corners are tt; slow: ss, -20 C, 1.08 V, resistors and capacitors wcs;
 fast: ff, 85 C, 1.32 V, bcs. The run ended `SIGNOFF OPEN` for
 `huamix.toml`, with only the model row open, and `SIGNOFF PASS` for
-`huamix_core.toml`, and took 2287 s on 8 cores, of which the spec check of
+`huamix_core.toml`; the first took 2287 s on 8 cores, of which the spec check of
 `huamix.toml` took 1985 s. That is more than the 1228 s of the schematic
 mixer before the core was drawn: every bench now simulates the extracted
 core, and the trim_dac bench solves 128 operating points and four switching
