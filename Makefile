@@ -7,7 +7,7 @@ SETUP := build/setup.done
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYOUT_ENV := PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache
 
-.PHONY: setup sim test pytest netlists gds layout-plot signoff trim-sweep crossings crossings-trim clean
+.PHONY: setup sim test pytest netlists model gds layout-plot signoff trim-sweep crossings crossings-trim clean
 
 # Install the Python packages the measurements import
 $(SETUP): pyproject.toml
@@ -23,6 +23,14 @@ netlists: $(SETUP)
 	@mkdir -p build/netlists
 	$(PYTHON) tools/gen_trim.py build/netlists/huamix_trim.spice
 	cmp build/netlists/huamix_trim.spice cells/huamix_trim.spice
+
+# Compile the Verilog-A model
+build/model/huamix.osdi: model/huamix.va
+	@command -v openvaf >/dev/null || { echo "openvaf is not on PATH" >&2; exit 1; }
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+model: build/model/huamix.osdi
 
 # Draw the core from the kit's PCells, always afresh so a patched script is rebuilt
 gds:
@@ -49,7 +57,7 @@ trim-sweep: $(SETUP) netlists
 pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(SETUP) netlists gds
+signoff: $(SETUP) netlists model gds
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

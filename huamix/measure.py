@@ -126,3 +126,43 @@ def settle_time(t, y, t_from, t_to, final, tol=0.01, floor=1e-4):
     fraction = (before - edge) / (before - after)
     crossing = times[last] + fraction * (times[last + 1] - times[last])
     return float(crossing - t_from)
+
+
+def step_response(t, y, f_lo, t_step, t_stop, window):
+    """Change and time constant of a first-order step at t_step, LO ripple averaged out."""
+    t, y = _record(t, y)
+    if not (window > 0.0 and t_step - window >= t[0] and t_stop - window > t_step):
+        raise MeasureError(
+            f"window {window:g} s does not fit before {t_step:g} s and after it up to {t_stop:g} s")
+    before = mean_offset(t, y, f_lo, t_step - window, t_step)
+    after = mean_offset(t, y, f_lo, t_stop - window, t_stop)
+    change = after - before
+    if not abs(change) > 1e-9:
+        raise MeasureError("the step does not move the signal by 1 nV")
+
+    # Integrate the distance to the final value over whole LO periods from the step
+    periods = math.floor((t_stop - t_step) * f_lo + 1e-6)
+    end = t_step + periods / f_lo
+    times, values = _slice(t, y, t_step, end)
+    tau = float(trapezoid(after - values, times) / change)
+    if not (tau > 0.0 and 5.0 * tau < t_stop - t_step - window):
+        raise MeasureError(f"time constant {tau:g} s does not settle within the record")
+    return float(change), tau
+
+
+def two_tone_iip3(t, y, level_dbm, f_if1, f_if2, t_start, t_stop):
+    """Input intercept in dBm from the weaker IF tone and the stronger third-order product."""
+    if not (0.0 < f_if1 < f_if2 < 2.0 * f_if1):
+        raise MeasureError(f"IF tones {f_if1:g} and {f_if2:g} Hz are not ordered as a two-tone test")
+    tones = [tone(t, y, freq, t_start, t_stop)[0] for freq in (f_if1, f_if2)]
+    products = [tone(t, y, freq, t_start, t_stop)[0]
+                for freq in (2.0 * f_if1 - f_if2, 2.0 * f_if2 - f_if1)]
+    fundamental = min(tones)
+    product = max(products)
+    if not product > 0.0:
+        raise MeasureError("third-order products are zero")
+    spread = 20.0 * math.log10(fundamental / product)
+    if spread < 10.0:
+        raise MeasureError(
+            f"third-order products only {spread:.1f} dB below the tones, too strong for an intercept")
+    return float(level_dbm + spread / 2.0)

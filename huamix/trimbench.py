@@ -43,7 +43,7 @@ def environment():
     return values
 
 
-def deck_body(deck_path):
+def deck_body(deck_path, required=tuple(SUPPLY_SOURCES + TRIM_SOURCES)):
     """Deck lines after the title, without .control blocks and .end."""
     try:
         lines = Path(deck_path).read_text().splitlines()
@@ -70,7 +70,7 @@ def deck_body(deck_path):
 
     # Check the sources the bench alters
     names = {line.split()[0].lower() for line in body if line.split()}
-    missing = [name for name in SUPPLY_SOURCES + TRIM_SOURCES if name not in names]
+    missing = [name for name in required if name not in names]
     if missing:
         raise BenchError(f"{deck_path}: deck lacks sources {', '.join(missing)}")
     return body

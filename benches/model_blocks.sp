@@ -1,0 +1,21 @@
+huamix blocks for the model fit
+
+* RF tone, silent when the bench sets vrf=0
+.param prf=-30 frf=2.45e9 vrf={sqrt(8*100*1e-3*10**(prf/10))}
+
+* differential test current into the IF pins, off unless istep is set
+.param istep=0 tstep=5n
+
+.include benches/controls.inc
+
+vsp sp 0 dc 0 sin(0 {vrf/2} {frf})
+vsn sn 0 dc 0 sin(0 {-vrf/2} {frf})
+
+.include benches/lo_trapezoid.inc
+
+.include benches/fixture.inc
+
+iif ifp ifn dc 0 pwl(0 0 {tstep} 0 {tstep+10p} {istep})
+
+.option method=gear reltol=1e-4
+.end

@@ -1,0 +1,234 @@
+"""Model fit and agreement bench"""
+
+import argparse
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+from . import model
+from .measure import mean_offset, step_response, tone, two_tone_iip3
+from .ngspice import Session
+from .post import print_figures
+from .trimbench import BenchError, TRIM_SOURCES, deck_body, environment
+
+F_LO = 2.44e9
+T_EDGE = 60e-12
+LO_AMPLITUDE = 0.25
+LOW_LO_AMPLITUDE = 0.1
+GAIN_RF = 2.45e9
+RATIO_RF = 2.48e9
+COMPRESSION_DBM = -12.0
+SMALL_DBM = -30.0
+STEP_CURRENT = 50e-6
+STEP_TIME = 5e-9
+TWO_TONE_DBM = -20.0
+TWO_TONE_SPACING = 1e6
+TRIM_CODES = (0, 31, 32, 63)
+
+
+def log(message):
+    print(f"modelbench: {message}", file=sys.stderr, flush=True)
+
+
+def source_amplitude(level_dbm):
+    """Peak EMF of the 100 ohm differential source for an available power."""
+    return math.sqrt(8.0 * model.SOURCE_OHM * 1e-3 * 10.0 ** (level_dbm / 10.0))
+
+
+class Runner:
+    """Loads a deck with parameter overrides and runs transients on it."""
+
+    def __init__(self, session, header, netlist, body, extra=()):
+        self.session = session
+        self.prefix = [f".include {Path(header).resolve()}"]
+        if netlist:
+            self.prefix.append(f".include {Path(netlist).resolve()}")
+        self.body = body
+        self.extra = list(extra)
+
+    def load(self, title, **overrides):
+        lines = [f"* {title}"] + self.prefix + self.body + self.extra
+        lines += [f".param {key}={value!r}" for key, value in overrides.items()]
+        self.session.load(lines + [".end"])
+
+    def transient(self, stop, saves):
+        self.session.command("save " + " ".join(saves))
+        self.session.command(f"tran 5p {stop!r} 0 5p")
+        record = {"time": self.session.vector("time")}
+        for name in saves:
+            vector = f"{name[2:-1]}#branch" if name.startswith("i(") else name
+            record[name] = self.session.vector(vector)
+        return record
+
+    def set_code(self, code, supply):
+        for bit, source in enumerate(TRIM_SOURCES):
+            level = supply if (code >> bit) & 1 else 0.0
+            self.session.command(f"alter {source} dc={level!r}")
+
+
+def conversion(record, f_rf, f_if, window):
+    """IF and RF pin amplitudes over the last window of the record."""
+    time = record["time"]
+    stop = time[-1]
+    vif = record["v(ifp)"] - record["v(ifn)"]
+    vrf = record["v(rfp)"] - record["v(rfn)"]
+    amplitude_if = tone(time, vif, f_if, stop - window, stop)[0]
+    amplitude_rf = tone(time, vrf, f_rf, stop - window, stop)[0]
+    if not (amplitude_if > 0.0 and amplitude_rf > 0.0):
+        raise BenchError("IF or RF tone amplitude is zero")
+    return amplitude_if, amplitude_rf
+
+
+def block_records(runner, supply):
+    """Transistor runs with the LO switching, as the fit needs them."""
+    saves = ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)", "v(vdd)", "i(vdd)"]
+    records = {}
+
+    # Read the trim scale with the RF silent
+    runner.load("trim codes", vrf=0.0)
+    records["trim"] = {}
+    for code in TRIM_CODES:
+        runner.set_code(code, supply)
+        run = runner.transient(10e-9, ["v(ifp)", "v(ifn)"])
+        value = mean_offset(run["time"], run["v(ifp)"] - run["v(ifn)"], F_LO, 4e-9, 10e-9)
+        records["trim"][code] = value
+        log(f"trim code {code}: {value * 1e3:+.4f} mV")
+
+    # Step a differential current into the IF pins
+    runner.load("IF step", vrf=0.0, istep=STEP_CURRENT, tstep=STEP_TIME)
+    run = runner.transient(12e-9, ["v(ifp)", "v(ifn)"])
+    records["step"] = step_response(run["time"], run["v(ifp)"] - run["v(ifn)"],
+                                    F_LO, STEP_TIME, 12e-9, 2e-9)
+    log(f"IF step: {records['step'][0] * 1e3:+.3f} mV, tau {records['step'][1] * 1e12:.1f} ps")
+
+    # Convert a small tone at the 10 MHz IF
+    runner.load("gain", prf=SMALL_DBM, frf=GAIN_RF)
+    run = runner.transient(120e-9, saves)
+    records["gain"] = conversion(run, GAIN_RF, GAIN_RF - F_LO, 100e-9)
+    time = run["time"]
+    window = (20e-9, time[-1])
+    records["dc"] = {
+        "vdd": mean_offset(time, run["v(vdd)"], F_LO, *window),
+        "vifp": mean_offset(time, run["v(ifp)"], F_LO, *window),
+        "vifn": mean_offset(time, run["v(ifn)"], F_LO, *window),
+        "ivdd": mean_offset(time, -run["i(vdd)"], F_LO, *window),
+    }
+    log(f"gain at {SMALL_DBM:g} dBm: IF {records['gain'][0]:.5g} V, RF {records['gain'][1]:.5g} V")
+
+    # Compare a strong tone and a weak LO against a reference at a 40 MHz IF
+    ratio_if = RATIO_RF - F_LO
+    for name, overrides in [("reference", {"prf": SMALL_DBM}),
+                            ("compressed", {"prf": COMPRESSION_DBM}),
+                            ("low_lo", {"prf": SMALL_DBM, "alo": LOW_LO_AMPLITUDE})]:
+        runner.load(name, frf=RATIO_RF, **overrides)
+        run = runner.transient(40e-9, ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)"])
+        records[name] = conversion(run, RATIO_RF, ratio_if, 25e-9)
+        log(f"{name}: IF {records[name][0]:.5g} V, RF {records[name][1]:.5g} V")
+    return records
+
+
+def fit(records):
+    """Model parameters from the block records."""
+    edge = T_EDGE * F_LO
+    change, tau = records["step"]
+    rl, cif = model.fit_load(change, tau, STEP_CURRENT)
+    c_total = cif + model.LOAD_F
+    vos, iurl = model.fit_trim(records["trim"])
+    dc = records["dc"]
+    itail = model.fit_tail(dc["vdd"], dc["vifp"], dc["vifn"], rl, iurl)
+    iq = dc["ivdd"] - itail
+    if not iq > 0.0:
+        raise model.FitError(f"supply current {dc['ivdd']:g} A is below the tail current {itail:g} A")
+
+    amplitude_if, amplitude_rf = records["gain"]
+    rin = model.fit_input(amplitude_rf / source_amplitude(SMALL_DBM), GAIN_RF)
+
+    reference = records["reference"][0] / records["reference"][1]
+    low_lo = records["low_lo"][0] / records["low_lo"][1]
+    vw = model.fit_width(low_lo / reference, LO_AMPLITUDE, LOW_LO_AMPLITUDE, edge)
+    gm = model.fit_gm(amplitude_if / amplitude_rf, rl, c_total, GAIN_RF - F_LO,
+                      vw, LO_AMPLITUDE, edge)
+
+    compressed = records["compressed"][0] / records["compressed"][1]
+    drives = [gm * records[name][1] / itail for name in ("reference", "compressed")]
+    b = model.fit_cubic(compressed / reference, *drives)
+    return {"gm": gm, "itail": itail, "b": b, "rin": rin, "vw": vw, "rl": rl,
+            "cif": cif, "vos": vos, "iurl": iurl, "iq": iq}
+
+
+def model_records(runner):
+    """Model runs in the transistor fixture: the gain and a two-tone test."""
+    runner.load("model gain", prf=SMALL_DBM, frf=GAIN_RF)
+    run = runner.transient(120e-9, ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)"])
+    amplitude_if, amplitude_rf = conversion(run, GAIN_RF, GAIN_RF - F_LO, 100e-9)
+
+    second = GAIN_RF + TWO_TONE_SPACING
+    level = source_amplitude(TWO_TONE_DBM)
+    runner.load("model two-tone", vrf=level, frf=GAIN_RF, vrf2=level, frf2=second)
+    stop = 20e-9 + 1.0 / TWO_TONE_SPACING
+    run = runner.transient(stop, ["v(ifp)", "v(ifn)"])
+    iip3 = two_tone_iip3(run["time"], run["v(ifp)"] - run["v(ifn)"], TWO_TONE_DBM,
+                         GAIN_RF - F_LO, second - F_LO, 20e-9, stop)
+    return 20.0 * math.log10(amplitude_if / amplitude_rf), iip3
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m huamix.modelbench")
+    parser.add_argument("--blocks", required=True, help="transistor deck of the blocks")
+    parser.add_argument("--model", required=True, help="deck of the model in the fixture")
+    parser.add_argument("--osdi", required=True, help="compiled huamix model")
+    options = parser.parse_args(argv)
+
+    try:
+        settings = environment()
+        osdi = Path(options.osdi).resolve()
+        if not osdi.is_file():
+            raise BenchError(f"{options.osdi}: compiled model missing (run make model)")
+        blocks = deck_body(options.blocks, required=())
+        fixture = deck_body(options.model, required=())
+        os.chdir(settings["SIGNOFF_DIR"])
+
+        session = Session()
+        session.command(f"osdi {osdi}")
+        header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
+
+        log("running the blocks")
+        records = block_records(Runner(session, header, netlist, blocks),
+                                settings["SIGNOFF_VDD"])
+        parameters = fit(records)
+        card = model.model_card("huamix_fit", parameters)
+        log(card)
+        Path("huamix_fit.model").write_text(card + "\n")
+        Path("model_params.json").write_text(json.dumps(parameters, indent=1) + "\n")
+
+        log("running the model")
+        transistor_db = 20.0 * math.log10(records["gain"][0] / records["gain"][1])
+        model_db, iip3 = model_records(Runner(session, header, None, fixture, [card]))
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"modelbench: {error}", file=sys.stderr)
+        return 1
+
+    log(f"transistors {transistor_db:.3f} dB, model {model_db:.3f} dB")
+    print_figures([
+        ("gain_error_db", abs(model_db - transistor_db)),
+        ("model_gain_db", model_db),
+        ("transistor_gain_db", transistor_db),
+        ("iip3_dbm", iip3),
+        ("gm_ms", parameters["gm"] * 1e3),
+        ("itail_ma", parameters["itail"] * 1e3),
+        ("cubic", parameters["b"]),
+        ("rin_ohm", parameters["rin"]),
+        ("lo_width_mv", parameters["vw"] * 1e3),
+        ("rl_ohm", parameters["rl"]),
+        ("cif_ff", parameters["cif"] * 1e15),
+        ("vos_mv", parameters["vos"] * 1e3),
+        ("iurl_mv", parameters["iurl"] * 1e3),
+        ("iq_ma", parameters["iq"] * 1e3),
+    ])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
