@@ -7,7 +7,7 @@ SETUP := build/setup.done
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYOUT_ENV := PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache
 
-.PHONY: setup sim test pytest netlists gds layout-plot signoff trim-sweep crossings crossings-trim clean
+.PHONY: setup sim test pytest netlists gds layout-plot rules signoff trim-sweep crossings crossings-trim clean
 
 # Install the Python packages the measurements import
 $(SETUP): pyproject.toml
@@ -32,6 +32,12 @@ gds:
 
 layout-plot: gds
 	$(LAYOUT_ENV) $(KLAYOUT_PYTHON) layout/plot_layout.py build/gds/huamix_core.gds doc/plots/layout.png
+
+# Measure the latch-up and wide-line spacing figures of the drawn core
+rules: gds
+	$(LAYOUT_ENV) $(KLAYOUT_PYTHON) layout/rules.py build/gds/huamix_core.gds --cell huamix_core > build/rules.tmp
+	mv build/rules.tmp build/rules.txt
+	cat build/rules.txt
 
 sim: $(SETUP)
 	signoff sim signoff/huamix.toml gain --corner tt

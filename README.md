@@ -114,7 +114,12 @@ failure is on the pending list.
 `make sim` installs the Python packages and runs the typical gain bench,
 printing its figures. `make gds` draws the core into
 `build/gds/huamix_core.gds` and `make layout-plot` redraws
-`doc/plots/layout.png` from it. `make test` runs the pytest cases, builds the
+`doc/plots/layout.png` from it. `make rules` measures the farthest N+ active
+from a substrate tie (LU.b) and the smallest space beside each wide metal
+line (M1.e to M5.f, TM2.bR) on that GDS and writes the figures, with their
+limits and margins, to `build/rules.txt`. A figure over its limit is reported
+and does not stop the target, because the kit's DRC deck in `signoff run`
+remains the check. `make test` runs the pytest cases, builds the
 GDS and then runs `signoff run` on each configuration in `signoff/`:
 `huamix.toml` (the locked rows on the whole mixer with the extracted core)
 and `huamix_core.toml` (DRC, LVS, the core's own gain row and the planted
@@ -130,7 +135,7 @@ the specification's ranges allow (`doc/crossings.rst`).
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, the trim DAC typed out by `tools/gen_trim.py` |
-| layout/ | KLayout Python that draws the core from the kit's PCells (`make gds`), and its plot (`make layout-plot`) |
+| layout/ | KLayout Python that draws the core from the kit's PCells (`make gds`), its plot (`make layout-plot`) and its rule figures (`make rules`) |
 | benches/ | ngspice decks: gain, p1db, trim_dac, startup, noise, the trim circuit, the trim sweep, and the fixture that places the three leaf cells |
 | huamix/ | tone and offset measurement, P1dB, settling, the SAR trim, the trim bench driver, the sweep comparison |
 | tests/ | pytest cases, inputs in `tests/cases/`, planted faults in `tests/faults/` |
