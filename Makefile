@@ -7,7 +7,7 @@ SETUP := build/setup.done
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYOUT_ENV := PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache
 
-.PHONY: setup sim test pytest netlists model gds layout-plot rules signoff trim-sweep crossings crossings-trim model-sweeps clean
+.PHONY: setup sim test pytest netlists model gds layout-plot rules signoff trim-sweep crossings crossings-trim model-sweeps coupling clean
 
 # Install the Python packages the measurements import
 $(SETUP): pyproject.toml
@@ -60,6 +60,20 @@ trim-sweep: $(SETUP) netlists
 	  --bench $(SWEEP_OUT)/bench/spec/trim_dac --case tt --case tt_sample_1 --case tt_sample_2 \
 	  > $(SWEEP_OUT)/comparison.md; status=$$?; cat $(SWEEP_OUT)/comparison.md; exit $$status
 
+# Long sweeps on the model fitted at each corner, outside CI
+MODEL_SWEEP_OUT := build/model_sweeps
+model-sweeps: $(SETUP) model gds
+	signoff sim signoff/huamix.toml model -j $(JOBS) --out $(MODEL_SWEEP_OUT)/fit
+	$(PYTHON) -m huamix.modelsweep --model benches/model.sp --osdi build/model/huamix.osdi \
+	  $(foreach corner,tt slow fast,$(MODEL_SWEEP_OUT)/fit/spec/model/$(corner)) \
+	  > $(MODEL_SWEEP_OUT)/sweeps.md; status=$$?; cat $(MODEL_SWEEP_OUT)/sweeps.md; exit $$status
+
+# Start-up with larger RF coupling capacitors, outside CI
+COUPLING := 10p,20p,30p,50p
+coupling: $(SETUP) gds
+	signoff sim signoff/huamix.toml startup --at temp=-20,85 --at ccouple=$(COUPLING) \
+	  -j $(JOBS) --out build/coupling
+
 pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
@@ -69,7 +83,7 @@ signoff: $(SETUP) netlists model gds
 	  signoff run $$config || exit 1; \
 	done
 
-test: pytest signoff
+test: pytest rules signoff
 
 # Corner crossings, outside CI
 # Each core crossing is corner:vdd:temp, the point where the gain bench runs.

@@ -1,10 +1,13 @@
 * huamix bench fixture
 
 * RF source impedance, AC-coupled above 320 MHz
+* make coupling sets ccouple with --at to find the largest coupling that
+* vcm charges within the start-up time.
+.param ccouple=5p
 rsp sp sp1 50
 rsn sn sn1 50
-csp sp1 rfp 5p
-csn sn1 rfn 5p
+csp sp1 rfp {ccouple}
+csn sn1 rfn {ccouple}
 
 * LO source impedance
 rlp lp lop 50

@@ -17,5 +17,8 @@ vsn sn 0 dc 0 sin(0 {-vrf/2} {frf})
 
 iif ifp ifn dc 0 pwl(0 0 {tstep} 0 {tstep+10p} {istep})
 
+* core supply current, the 10th pin of xcore
+.probe i(xcore,10)
+
 .option method=gear reltol=1e-4
 .end

@@ -333,6 +333,23 @@ the runs without the shunt within 0.3 uV (``signoff sim signoff/huamix.toml
 trim_dac --corner slow --samples 0`` and ``signoff sim crossings/huamix.toml
 trim_dac --corner sf --samples 2``, extracted core).
 
+Model tail current from the wrong resistance
+--------------------------------------------
+
+The first model bench took the tail current from the IF common mode, as
+(2 vdd - v(ifp) - v(ifn))/RL plus the DAC current, with RL from the
+differential current step. That step reads 579 ohm a side at tt, below the
+616 ohm of the two rsil segments, because the quad and the DAC outputs
+load the IF nodes too, so the tail read 1.17 mA. A single-sided step gave a
+common-mode resistance of 554 ohm, lower still, because the tail device
+near the edge of saturation passes part of a common-mode change. Neither
+small-signal resistance carries the DC current of the load (``signoff sim
+signoff/huamix.toml model --corner tt``, extracted core).
+
+The blocks deck now reads the core's supply current from a ``.probe`` of
+the tenth pin of ``xcore``, and the tail current is that current plus the
+63 DAC units, which flow into the IF nodes from the trim cell's own supply.
+
 Bench language traps
 --------------------
 

@@ -50,14 +50,17 @@ def if_response(f_if, rl, c_total):
 
 
 def fit_load(change, tau, step_current):
-    """Load resistance of one side and the IF node's own capacitance from the IF step."""
+    """Load resistance of one side and the IF node's own capacitance from the IF step.
+
+    The step pulls step_current out of ifp and pushes it into ifn, so
+    ifp - ifn moves by -2*I*RL.
+    """
     if step_current == 0.0:
         raise FitError("IF step current is zero")
     rl = -change / (2.0 * step_current)
     if not rl > 0.0:
         raise FitError(f"IF step gives a load of {rl:g} ohm")
-    c_total = tau / rl
-    cif = c_total - LOAD_F
+    cif = tau / rl - LOAD_F
     if cif < -0.05 * LOAD_F:
         raise FitError(f"IF time constant {tau:g} s is below that of the external load alone")
     return rl, max(cif, 0.0)
@@ -78,11 +81,11 @@ def fit_trim(readings):
     return float(vos), float(iurl)
 
 
-def fit_tail(vdd, vifp, vifn, rl, iurl):
-    """Tail current from the IF common mode and the DAC current that joins it."""
-    tail = (2.0 * vdd - vifp - vifn) / rl + TRIM_UNITS * abs(iurl) / rl
-    if not tail > 0.0:
-        raise FitError(f"tail current {tail:g} A is not positive")
+def fit_tail(core_current, rl, iurl):
+    """Tail current, the core's supply current plus the DAC current that joins it."""
+    tail = core_current + TRIM_UNITS * abs(iurl) / rl
+    if not (core_current > 0.0 and tail > 0.0):
+        raise FitError(f"core supply current {core_current:g} A is not positive")
     return tail
 
 

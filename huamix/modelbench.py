@@ -27,6 +27,9 @@ TWO_TONE_DBM = -20.0
 TWO_TONE_SPACING = 1e6
 TRIM_CODES = (0, 31, 32, 63)
 
+# Current into the core's vdd pin, from the deck's .probe
+CORE_CURRENT = "xcore:vdd#branch"
+
 
 def log(message):
     print(f"modelbench: {message}", file=sys.stderr, flush=True)
@@ -83,7 +86,7 @@ def conversion(record, f_rf, f_if, window):
 
 def block_records(runner, supply):
     """Transistor runs with the LO switching, as the fit needs them."""
-    saves = ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)", "v(vdd)", "i(vdd)"]
+    saves = ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)", "v(vdd)", "i(vdd)", CORE_CURRENT]
     records = {}
 
     # Read the trim scale with the RF silent
@@ -110,9 +113,7 @@ def block_records(runner, supply):
     time = run["time"]
     window = (20e-9, time[-1])
     records["dc"] = {
-        "vdd": mean_offset(time, run["v(vdd)"], F_LO, *window),
-        "vifp": mean_offset(time, run["v(ifp)"], F_LO, *window),
-        "vifn": mean_offset(time, run["v(ifn)"], F_LO, *window),
+        "icore": mean_offset(time, run[CORE_CURRENT], F_LO, *window),
         "ivdd": mean_offset(time, -run["i(vdd)"], F_LO, *window),
     }
     log(f"gain at {SMALL_DBM:g} dBm: IF {records['gain'][0]:.5g} V, RF {records['gain'][1]:.5g} V")
@@ -132,12 +133,11 @@ def block_records(runner, supply):
 def fit(records):
     """Model parameters from the block records."""
     edge = T_EDGE * F_LO
-    change, tau = records["step"]
-    rl, cif = model.fit_load(change, tau, STEP_CURRENT)
+    rl, cif = model.fit_load(*records["step"], STEP_CURRENT)
     c_total = cif + model.LOAD_F
     vos, iurl = model.fit_trim(records["trim"])
     dc = records["dc"]
-    itail = model.fit_tail(dc["vdd"], dc["vifp"], dc["vifn"], rl, iurl)
+    itail = model.fit_tail(dc["icore"], rl, iurl)
     iq = dc["ivdd"] - itail
     if not iq > 0.0:
         raise model.FitError(f"supply current {dc['ivdd']:g} A is below the tail current {itail:g} A")

@@ -57,6 +57,8 @@ def test_load_from_step():
     assert cif == pytest.approx(0.1e-12)
     with pytest.raises(model.FitError, match="load of"):
         model.fit_load(2 * 50e-6 * 600.0, 1e-9, 50e-6)
+    with pytest.raises(model.FitError, match="below that of the external load"):
+        model.fit_load(-2 * 50e-6 * 600.0, 600.0 * 0.9e-12, 50e-6)
 
 
 # Two-tone intercept
@@ -186,11 +188,11 @@ def test_trim_garbled_fails(readings):
         model.fit_trim(readings)
 
 
-def test_tail_from_common_mode():
-    tail = model.fit_tail(1.2, 0.9, 0.9, 600.0, 0.9e-3)
-    assert tail == pytest.approx(0.6 / 600 + 63 * 0.9e-3 / 600)
+def test_tail_adds_the_dac_current():
+    assert model.fit_tail(0.9e-3, 600.0, 0.9e-3) == pytest.approx(0.9e-3 + 63 * 0.9e-3 / 600)
+    assert model.fit_tail(0.9e-3, 600.0, -0.9e-3) == pytest.approx(0.9e-3 + 63 * 0.9e-3 / 600)
     with pytest.raises(model.FitError):
-        model.fit_tail(1.2, 1.3, 1.3, 600.0, 0.0)
+        model.fit_tail(-1e-4, 600.0, 0.9e-3)
 
 
 def test_input_resistance_known_answer():

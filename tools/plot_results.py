@@ -2,7 +2,9 @@
 """Result plots"""
 
 import argparse
+import csv
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -11,11 +13,15 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from huamix.measure import tone  # noqa: E402
+from huamix.measure import mean_offset, tone  # noqa: E402
 from huamix.waveform import read_table  # noqa: E402
 
 LEVELS = [-30.0, -15.0, -12.0, -9.0, -6.0]
-SOURCE = "extracted core, schematic bias and trim; signoff run signoff/huamix.toml"
+SOURCE = "extracted core, schematic bias and trim"
+RUN = ["sign-off run"]
+
+# Gain runs at each corner's own supply and temperature
+GAIN_RUNS = {"tt": "tt", "slow": "slow_temp_-20_vdd_1.08", "fast": "fast_temp_85_vdd_1.32"}
 
 
 def folders(spec, bench, pattern):
@@ -28,7 +34,7 @@ def folders(spec, bench, pattern):
 def finish(figure, axes, path, xlabel, ylabel, title, legend=True):
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
-    axes.set_title(f"{title}\n{SOURCE}", fontsize=8)
+    axes.set_title(f"{title}\n{SOURCE}, {RUN[0]}", fontsize=8)
     if legend:
         axes.legend(fontsize=6)
     axes.grid(alpha=0.3)
@@ -40,10 +46,21 @@ def trim_dac(spec, output):
     figure, axes = plt.subplots(figsize=(5, 3.2))
     for folder in folders(spec, "trim_dac", "tt_sample_*"):
         table = read_table(folder / "trim_dac.txt")
-        held = [table["vdiff"][table["state"] == state] for state in (1, 2)]
-        axes.plot(table["code"][table["state"] == 1], 0.5e3 * (held[0] + held[1]), lw=0.8)
+        codes = table["code"][table["state"] == 1]
+        held = 0.5e3 * (table["vdiff"][table["state"] == 1] + table["vdiff"][table["state"] == 2])
+        switching = {code: 1e3 * switching_reading(folder, code) for code in (0, 32, 63)}
+
+        # Scale the held transfer to the swing with the LO switching
+        scale = (switching[63] - switching[0]) / (held[-1] - held[0])
+        axes.plot(codes, switching[32] + scale * (held - held[32]), lw=0.8)
+        axes.plot(list(switching), list(switching.values()), "k.", ms=3)
     finish(figure, axes, output / "trim_dac.png", "trim code", "ifp - ifn (mV)",
-           "Trim DAC, quad held, tt, 8 seeds", legend=False)
+           "Trim DAC in use, tt, 8 seeds (dots: LO switching)", legend=False)
+
+
+def switching_reading(folder, code):
+    table = read_table(folder / f"trim_dac_lo{code}.txt")
+    return mean_offset(table["time"], table["vdiff"], 2.44e9, 4e-9, table["time"][-1])
 
 
 def startup(spec, output):
@@ -64,19 +81,49 @@ def p1db(spec, output):
             begin = 10e-9 + index * 110e-9
             amplitude, _ = tone(table["time"], table["vif"], 1e7, begin + 10e-9, begin + 110e-9)
             gains.append(20 * math.log10(amplitude) - level)
-        axes.plot(LEVELS, [gain - gains[0] for gain in gains], marker="o", label=folder.name)
-    axes.axhline(-1.0, color="grey", lw=0.8, ls="--")
-    finish(figure, axes, output / "p1db.png", "available RF power (dBm)", "gain change (dB)",
-           "Compression against -30 dBm")
+        offset = gain_at(spec, folder.name) - gains[0]
+        axes.plot(LEVELS, [gain + offset for gain in gains], marker="o", label=folder.name)
+    finish(figure, axes, output / "p1db.png", "available RF power (dBm)", "gain from RF pins (dB)",
+           "Conversion gain against RF level")
+
+
+def gain_at(spec, corner):
+    """Gain from the RF pins at -30 dBm in the gain bench at the corner."""
+    table = read_table(spec / "gain" / GAIN_RUNS[corner] / "gain.txt")
+    stop = table["time"][-1]
+    amplitude_if, _ = tone(table["time"], table["vif"], 1e7, stop - 100e-9, stop)
+    amplitude_rf, _ = tone(table["time"], table["vrf"], 2.45e9, stop - 100e-9, stop)
+    return 20 * math.log10(amplitude_if / amplitude_rf)
+
+
+def gain_grid(spec, output):
+    points = {}
+    with open(spec / "values.csv", newline="") as handle:
+        for row in csv.DictReader(handle):
+            if row["row"] != "conversion_gain":
+                continue
+            corner, temp, vdd = re.fullmatch(r"(\w+) temp=(\S+) vdd=(\S+)", row["where"]).groups()
+            points.setdefault((corner, float(vdd)), []).append((float(temp), float(row["value"])))
+    if not points:
+        raise SystemExit(f"plot_results: no conversion_gain rows in {spec / 'values.csv'}")
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    for (corner, vdd), values in sorted(points.items()):
+        temps, gains = zip(*sorted(values))
+        axes.plot(temps, gains, marker="o", ls="-" if vdd < 1.2 else "--", label=f"{corner}, {vdd:g} V")
+    axes.axhline(6.0, color="grey", lw=0.8, ls=":")
+    finish(figure, axes, output / "gain_grid.png", "temperature (C)", "conversion gain (dB)",
+           "Conversion gain over supply and temperature")
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("spec", type=Path, help="build/signoff/huamix/spec of a sign-off run")
     parser.add_argument("--output", type=Path, default=Path("doc/plots"))
+    parser.add_argument("--run", required=True, help="name of the run for the titles, such as its commit")
     options = parser.parse_args()
+    RUN[0] = options.run
     options.output.mkdir(parents=True, exist_ok=True)
-    for plot in (trim_dac, startup, p1db):
+    for plot in (trim_dac, startup, p1db, gain_grid):
         print(f"plot_results: {plot.__name__}", file=sys.stderr)
         plot(options.spec, options.output)
 
