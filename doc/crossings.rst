@@ -116,9 +116,9 @@ The supply current at ss_bcs, 85 C missed bias_supply_low at first
 cascode gate ``pcas`` came down onto the multiplier's NMOS cascode, which
 left saturation, so the multiplier drains and Iref followed the supply.
 The cascode drop was shortened from 13 to 10 ``rsil`` segments, which gives
--1.82 %. A row's ``at`` cannot reach a process or passive corner, so this
-case stays in ``signoff/pending`` as ``crossing_supply_current`` and only
-``make crossings`` checks it.
+-1.82 % on the schematic core and -1.85 % on the extracted core, within
+the 2 % of the row. A row's ``at`` cannot reach a process or passive
+corner, so only ``make crossings`` checks this case, and CI does not.
 
 Trim DAC: sf and fs
 -------------------

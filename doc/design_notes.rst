@@ -183,8 +183,9 @@ startup --corner ss_bcs``, schematic). The bias of commit cbcfe2e gave
 came down onto the drain of the multiplier's NMOS cascode. That cascode
 left saturation at 1.08 V, so the multiplier drains, and with them Iref,
 followed the supply. The drop is now 10 segments instead of 13, and the
-crossing reads -1.82 %. No row can reach a passive corner, so the case is
-listed in ``signoff/pending`` and checked by ``make crossings``.
+crossing reads -1.82 %, and -1.85 % with the extracted core. No row can
+reach a passive corner, so only ``make crossings`` checks the case
+(``doc/crossings.rst``).
 
 Quad gate contacts off the poly bar
 -----------------------------------

@@ -7,8 +7,9 @@ against the kit's files and then fixed in the plan. The last column names what
 in this project now covers the case. R8 to R12 were found later by runs on
 the first transistor-level mixer, and R13 to R17 by a review of the revised
 plan, and were handled in the same way. Every test and row named here is run
-by ``make test``, except the make targets ``trim-sweep`` and ``crossings``,
-which run outside CI and whose results are recorded in the documents named.
+by ``make test``, except the make targets ``trim-sweep``, ``crossings`` and
+``model-sweeps``, which run outside CI and whose results are recorded in the
+documents named.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +132,8 @@ which run outside CI and whose results are recorded in the documents named.
      - costs coverage
      - The block notes keep only figures from benches in the project, each
        with the command that made it.
-     - doc/notes/bias.rst, doc/notes/trim.rst, doc/crossings.rst
+     - doc/notes/bias.rst, doc/notes/trim.rst, doc/notes/model.rst,
+       doc/crossings.rst and doc/datasheet.rst, each figure with its run
    * - R13
      - Probed nets vanish once the core is extracted, because signoff maps
        inner names only for an instance of the drawn cell placed in the
@@ -147,29 +149,36 @@ which run outside CI and whose results are recorded in the documents named.
      - A model fault planted in a drawn block never reaches the extracted
        netlist.
      - blocks coverage
-     - The model fault will be planted in huamix_bias or huamix_trim.
-     - not covered yet: the model and its fault are not built (signoff/pending
-       rows model_bench and model_fault)
+     - The model fault is planted in huamix_bias: RB ends one rsil unit
+       early, so the bias current and gm run high.
+     - planted fault bias_rb_short on the own row model_gain_typ (model
+       bench at tt, no samples)
    * - R15
      - One tanh cannot match gain and compression together.
      - blocks the specification
-     - The model will use I_tail·tanh(x + b·x³).
-     - not covered yet: the model is not built (row model_gain_agreement
-       pending)
+     - The model uses I_tail·tanh(x + b·x³) with x = gm·v_rf/I_tail, and
+       the bench fits b to the gain at -12 dBm against -30 dBm.
+     - row model_gain_agreement at 3 corners; the model's P1dB against the
+       p1db bench in doc/notes/model.rst
    * - R16
      - Model parameters from operating points fail on the extracted core.
      - blocks the specification
-     - The model bench will take its parameters from transients with the LO
-       switching and from a current step at the IF pins.
-     - not covered yet: the model bench is not built (pending row
-       model_bench)
+     - The model bench takes gm, V_w and b from transients with the LO
+       switching, RL and C_IF from a differential current step at the IF
+       pins, offset and Iu·RL from switching runs at codes 0, 31, 32 and
+       63, and the tail current from a ``.probe`` of the core's supply
+       pin.
+     - the model bench at 3 corners in CI (rows model_gain_agreement and
+       iip3); ``tests/test_model.py``, ``tests/test_model_va.py`` and
+       ``tests/test_modelbench.py``
    * - R17
      - CI budget. A fault reruns its row at every corner and sample, so the
        trim fault alone cost 24 runs.
      - costs margin
      - Every planted fault is aimed at a row that runs once: the trim fault
-       at trim_monotonic_typ (tt, no samples), the layout fault at lvs. The
-       trim_dac bench stays in operating-point form.
+       at trim_monotonic_typ and the bias fault at model_gain_typ (tt, no
+       samples), the layout fault at lvs. The trim_dac bench stays in
+       operating-point form.
      - the CI duration recorded in the README
    * - C1
      - The start-up row reads about 0 us when the loop never starts,

@@ -12,7 +12,7 @@ from .modelbench import (F_LO, GAIN_RF, LO_AMPLITUDE, SMALL_DBM, TWO_TONE_SPACIN
 from .ngspice import Session
 from .trimbench import deck_body
 
-LO_AMPLITUDES = [0.02, 0.03, 0.05, 0.075, 0.1, 0.15, 0.2, 0.25, 0.3]
+LO_AMPLITUDES = [0.02, 0.05, 0.1, 0.15, 0.175, 0.2, 0.21, 0.22, 0.23, 0.24, 0.25, 0.3]
 RF_LEVELS = [-40.0, -30.0, -20.0, -16.0, -14.0, -12.0, -10.0, -8.0, -6.0, -4.0]
 TONE_LEVELS = [-35.0, -30.0, -25.0, -20.0, -15.0]
 IF_FREQUENCIES = [1e6, 2e6, 5e6, 10e6, 20e6, 50e6, 100e6, 200e6, 500e6]
@@ -71,13 +71,9 @@ def sweep_corner(runner, name):
         value = gain_db(runner, alo=amplitude)[0]
         gains.append(value)
         lines.append(f"| {amplitude:g} | {value:.2f} | {value - nominal:+.2f} |")
-    lowest = None
-    for amplitude, value in zip(LO_AMPLITUDES, gains):
-        if value >= nominal - 1.0:
-            lowest = amplitude
-            break
-    lines += ["", f"Gain within 1 dB of its value at {LO_AMPLITUDE:g} V from "
-              + (f"{lowest:g} V per side." if lowest is not None else "no swept amplitude."), ""]
+    lowest = crossing(LO_AMPLITUDES[::-1], gains[::-1], nominal - 1.0)
+    lines += ["", f"Gain 1 dB below its value at {LO_AMPLITUDE:g} V at "
+              + (f"{lowest:.3f} V per side." if lowest is not None else "no swept amplitude."), ""]
 
     # Sweep the RF level
     log(f"{name}: RF level")

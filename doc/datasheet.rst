@@ -1,0 +1,212 @@
+huamix datasheet
+================
+
+huamix is a 2.44 GHz double-balanced Gilbert-cell downconversion mixer for
+the zero-IF receiver of a wearable health-patch radio. It is built with
+sg13_lv MOS of IHP SG13G2 on a 1.2 V rail and carries a six-bit trim of the
+output offset for production test.
+
+An RF pair of ten reference units a side converts the RF voltage into a
+current, a quad of NMOS switches driven by the LO commutates it, and two
+rsil loads of RL turn it into the IF voltage. The bias block is a
+constant-gm beta multiplier that fixes gm of its reference unit to
+2(1 - 1/sqrt K)/RB, and RB and RL are built from one rsil unit segment, so
+the conversion gain (2/π)·gm·RL is a ratio of counts and does not follow
+mobility or sheet resistance. The LO reaches the switch gates through
+on-chip capacitors and is re-biased at vlo, a switch replica, so the LO
+source's common mode does not matter. A current-steering DAC of 63 PMOS
+units adds (2k - 63)·Iu·RL to the output for the code k.
+
+Every figure below names its source. *Extracted* means the core as Magic
+extracts it from the drawn layout, with the bias and trim cells as
+schematics, which are not drawn. *Schematic* means all three cells as
+schematics. *Model* means the Verilog-A model fitted at that corner. The
+CI run is ``.ci/run`` on a clean clone of commit RUNCOMMIT, which
+simulates every row at the locked corners: tt; slow (ss, -20 C, 1.08 V,
+passives wcs); fast (ff, 85 C, 1.32 V, passives bcs).
+
+Pinout
+------
+
+============= ========= ==============================================================
+Pin           Direction Function
+============= ========= ==============================================================
+rfp, rfn      input     RF input, 100 ohm differential termination to vcm on chip
+lop, lon      input     LO input, AC-coupled on chip (0.49 pF a side) onto vlo
+ifp, ifn      output    differential IF output, RL to vdd a side
+en            input     enable, CMOS level, high turns on the bias, tail and DAC
+trim0..trim5  input     trim code k, CMOS levels, trim5 is the MSB
+vdd           supply    1.2 V rail
+vss           supply    ground and substrate
+============= ========= ==============================================================
+
+Operating conditions
+--------------------
+
+================================ ================================== =========================================
+Condition                        Value                              Notes
+================================ ================================== =========================================
+Supply vdd                       1.08 to 1.32 V                     1.2 V typical
+Temperature                      -20 to 85 C
+RF source                        100 ohm differential, AC-coupled   the benches couple 5 pF a side
+RF coupling capacitance          at most 30 pF a side               start-up 1.72 us at slow, 85 C (below)
+RF pin bias vcm                  0.57 V at tt                       set on chip, extracted, CI run
+LO frequency                     2.44 GHz                           IF to 10 MHz
+LO amplitude                     0.2 to 0.25 V a side               0.8 to 1.0 V peak-to-peak differential
+LO source                        50 ohm a side, 60 ps ramps         trapezoid in every bench
+Switch gate bias vlo             0.80 V at tt                       set on chip, extracted, CI run
+IF load                          1 pF a pin                         the next stage
+================================ ================================== =========================================
+
+The RF pins are biased at vcm through the 50 ohm halves of the
+termination, so your coupling capacitors are charged by the vcm replica at
+start-up. ``make coupling`` runs the startup bench with 10, 20, 30 and
+50 pF a side at every corner and both temperature ends (extracted core,
+commit RUNCOMMIT). The settling time after en grows by about 0.053 us a
+picofarad at slow, 85 C: 1.72 us at 30 pF and 2.78 us at 50 pF, which
+misses the 2 us of the specification. Keep the coupling at 30 pF a side or
+less.
+
+The LO amplitude must stay at or below 0.25 V a side. A larger LO lifts
+the peak of the switch gates, and the on-switch margin at fast, 85 C,
+1.08 V is only 0.012 V at 0.25 V. The lower end is where the model's gain
+falls 1 dB below its value at 0.25 V (``make model-sweeps``, below).
+
+Electrical characteristics
+--------------------------
+
+Conversion gain is the IF amplitude over the RF amplitude at the pins, for
+a 2.45 GHz tone at -30 dBm available and the 2.44 GHz LO, so 10 MHz IF.
+Minimum and maximum are over the locked corners and, where marked, over
+1.08 and 1.32 V and -20 and 85 C at each corner (13 runs).
+
+================================= ====== ====== ====== ====== ============================== ==========
+Parameter                         Min    Typ    Max    Unit   Conditions                     Source
+================================= ====== ====== ====== ====== ============================== ==========
+Conversion gain                   7.07   7.73   7.93   dB     13 runs; min at fast, 85 C,    extracted
+                                                              1.08 V
+Input P1dB (available power)      -11.6  -10.0  -8.2   dBm    3 corners; min at slow         extracted
+Supply power, LO switching        1.27   1.75   2.48   mW     13 runs                        extracted
+Offset before trim (code 32)      -0.97         2.83   mV     3 corners, 8 seeds each        extracted
+Offset after trim                 -1.03         1.25   mV     trimmed at 27 C and 1.2 V,     extracted
+                                                              worst supply and temperature
+                                                              end, 24 parts
+Trim range in use                 53.7          63.2   mV     smaller excursion from code    extracted
+                                                              32, 24 parts
+Trim step in use                  1.60   1.87   2.21   mV     24 parts; typ at tt without    extracted
+                                                              mismatch
+Bias start-up                            0.29   0.39   us     after the ramp or en, 3        extracted
+                                                              corners at -20 and 85 C
+Supply current, 1.08 V vs 1.2 V   -1.26         -1.00  %      LO static, 6 runs              extracted
+Supply current, 1.32 V vs 1.2 V   0.79          0.98   %      LO static, 6 runs              extracted
+On-switch margin                  0.012         0.48   V      13 runs                        extracted
+DSB noise figure                  12.85  13.21  13.63  dB     ``.noise`` with the quad held, extracted
+                                                              an estimate
+Two-tone IIP3                     MODELIIP3MIN MODELIIP3TT MODELIIP3MAX dBm  tones 1 MHz apart, -20 dBm  model
+Model gain against transistors                  MODELERR      dB     3 corners                      model
+================================= ====== ====== ====== ====== ============================== ==========
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the noise figure is an estimate from ``.noise`` with the
+quad held in each switching state, and it is a stretch row of the
+specification.
+
+Main curves
+-----------
+
+.. image:: plots/p1db.png
+
+Conversion gain against the available RF power at the three corners, from
+the p1db bench, anchored at -30 dBm to the gain bench of the same corner.
+
+.. image:: plots/gain_grid.png
+
+Conversion gain at both supply ends against temperature at each corner.
+
+.. image:: plots/trim_dac.png
+
+Trim transfer in use at tt over 8 seeds: the transfer with the quad held,
+scaled to the swing with the LO switching, and the codes 0, 32 and 63 run
+with the LO switching (dots).
+
+.. image:: plots/startup.png
+
+Supply current through the 10 us supply ramp and the en pulse from 14 to
+17 us, every start-up run.
+
+Every plot is made from the CI run's tables by
+``python3 tools/plot_results.py build/signoff/huamix/spec --run "CI run of RUNCOMMIT"``.
+
+Offset trim
+-----------
+
+The offset is trimmed once, at 27 C and 1.2 V, with the LO running and the
+RF input silent. Code 32 is the untrimmed state. The offset rises with the
+code by 2·Iu·RL, about 1.9 mV a step, so a six-step successive
+approximation on the sign of the measured offset finds the code, and the
+better of the two codes around zero is kept. The search is
+``huamix.trim.sar_trim``. Pass it a function that sets a code on the part,
+measures ifp minus ifn averaged over whole LO periods, and returns it::
+
+    from huamix.trim import sar_trim
+
+    code, offset, readings = sar_trim(measure_offset_at_code)
+
+It reads at most seven codes and raises ``TrimError`` on a reading that is
+not a finite number. The trim command bench (``huamix.trimbench``) runs this
+search on each simulated part at every corner and follows the chosen code
+over the supply and temperature ends, which gives the row "offset after
+trim" above.
+
+Model
+-----
+
+``model/huamix.va`` is a Verilog-A model with the pins of huamix, compiled
+by OpenVAF (``make model``). It computes the pair current
+I_tail·tanh(x + b·x³) with x = gm·v_rf/I_tail, multiplies it by
+tanh(v_lo/V_w), loads it with RL and the IF node capacitance, and adds the
+offset and the trim DAC. The model bench fits its ten parameters to the
+blocks at each corner in CI and writes the card to
+``build/signoff/huamix/spec/model/CORNER/huamix_fit.model``. Use that card
+for system simulation of the corner. ``doc/notes/model.rst`` gives the
+equations, the fit and the parameters of the CI run.
+
+MODELTABLE
+
+Layout
+------
+
+.. image:: plots/layout.png
+
+The drawn core (``huamix_core``: termination, RF pair, quad and loads)
+measures 84.66 by 78.93 um, 6682 um². It is drawn from the kit's PCells by
+``layout/huamix_core.py`` (``make gds``). The kit's DRC deck reports no
+error and LVS matches it to ``cells/huamix_core.spice`` in the CI run.
+``make rules`` measures two of the kit's rules on the GDS:
+
+================================================== ========= ====== =======
+Rule                                               Measured  Limit  Unit
+================================================== ========= ====== =======
+LU.b, farthest N+ active from a substrate tie      8.63      20     um
+M1.e, space beside Metal1 wider than 0.3 um        0.73      0.22   um
+M2.e to M5.e, space beside lines wider than 0.39 um 0.60     0.24   um
+M1.f to M5.f, width and run above 10 um            none             no such pair
+TM2.bR, TopMetal2 wider than 5 um                  none             no TopMetal2
+================================================== ========= ====== =======
+
+The M2.e to M5.e figure is the smallest of the four layers (Metal2).
+The core has no NWell, so every active area of it lies in the substrate.
+
+Faults caught by CI
+-------------------
+
+CI applies each planted fault to a copy of the project and fails unless
+the named check fails.
+
+===================== =============================================================== ============================
+Fault                 Slip                                                            Caught by
+===================== =============================================================== ============================
+trim_msb_swapped      the MSB steering pair of the DAC drives the wrong outputs       row trim_monotonic_typ
+bias_rb_short         RB ends one rsil unit early, so the bias current runs high      row model_gain_typ
+layout_quad_gate_swapped a quad gate is fed from the wrong LO phase in the layout      LVS
+===================== =============================================================== ============================
