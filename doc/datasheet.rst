@@ -21,7 +21,7 @@ Every figure below names its source. *Extracted* means the core as Magic
 extracts it from the drawn layout, with the bias and trim cells as
 schematics, which are not drawn. *Schematic* means all three cells as
 schematics. *Model* means the Verilog-A model fitted at that corner. The
-CI run is ``.ci/run`` on a clean clone of commit RUNCOMMIT, which
+CI run is ``.ci/run`` on a clean clone of commit 5f5c381, which
 simulates every row at the locked corners: tt; slow (ss, -20 C, 1.08 V,
 passives wcs); fast (ff, 85 C, 1.32 V, passives bcs).
 
@@ -52,7 +52,7 @@ RF source                        100 ohm differential, AC-coupled   the benches 
 RF coupling capacitance          at most 30 pF a side               start-up 1.72 us at slow, 85 C (below)
 RF pin bias vcm                  0.57 V at tt                       set on chip, extracted, CI run
 LO frequency                     2.44 GHz                           IF to 10 MHz
-LO amplitude                     0.2 to 0.25 V a side               0.8 to 1.0 V peak-to-peak differential
+LO amplitude                     0.21 to 0.25 V a side              0.84 to 1.0 V peak-to-peak differential
 LO source                        50 ohm a side, 60 ps ramps         trapezoid in every bench
 Switch gate bias vlo             0.80 V at tt                       set on chip, extracted, CI run
 IF load                          1 pF a pin                         the next stage
@@ -62,7 +62,7 @@ The RF pins are biased at vcm through the 50 ohm halves of the
 termination, so your coupling capacitors are charged by the vcm replica at
 start-up. ``make coupling`` runs the startup bench with 10, 20, 30 and
 50 pF a side at every corner and both temperature ends (extracted core,
-commit RUNCOMMIT). The settling time after en grows by about 0.053 us a
+commit 5f5c381). The settling time after en grows by about 0.053 us a
 picofarad at slow, 85 C: 1.72 us at 30 pF and 2.78 us at 50 pF, which
 misses the 2 us of the specification. Keep the coupling at 30 pF a side or
 less.
@@ -70,7 +70,11 @@ less.
 The LO amplitude must stay at or below 0.25 V a side. A larger LO lifts
 the peak of the switch gates, and the on-switch margin at fast, 85 C,
 1.08 V is only 0.012 V at 0.25 V. The lower end is where the model's gain
-falls 1 dB below its value at 0.25 V (``make model-sweeps``, below).
+falls 1 dB below its value at 0.25 V: 0.191 V a side at tt, 0.168 V at
+slow and 0.211 V at fast (model, ``make model-sweeps`` at commit 5f5c381,
+``doc/notes/model.rst``). The gain depends on the LO amplitude, by about
+0.07 to 0.23 dB for 10 mV a side near 0.25 V, so hold the LO amplitude
+steady.
 
 Electrical characteristics
 --------------------------
@@ -78,7 +82,8 @@ Electrical characteristics
 Conversion gain is the IF amplitude over the RF amplitude at the pins, for
 a 2.45 GHz tone at -30 dBm available and the 2.44 GHz LO, so 10 MHz IF.
 Minimum and maximum are over the locked corners and, where marked, over
-1.08 and 1.32 V and -20 and 85 C at each corner (13 runs).
+1.08 and 1.32 V and -20 and 85 C at each corner (13 runs). Typical is
+tt at 27 C and 1.2 V.
 
 ================================= ====== ====== ====== ====== ============================== ==========
 Parameter                         Min    Typ    Max    Unit   Conditions                     Source
@@ -95,15 +100,16 @@ Trim range in use                 53.7          63.2   mV     smaller excursion 
                                                               32, 24 parts
 Trim step in use                  1.60   1.87   2.21   mV     24 parts; typ at tt without    extracted
                                                               mismatch
-Bias start-up                            0.29   0.39   us     after the ramp or en, 3        extracted
+Bias start-up                                   0.39   us     after the ramp or en, 3        extracted
                                                               corners at -20 and 85 C
 Supply current, 1.08 V vs 1.2 V   -1.26         -1.00  %      LO static, 6 runs              extracted
 Supply current, 1.32 V vs 1.2 V   0.79          0.98   %      LO static, 6 runs              extracted
 On-switch margin                  0.012         0.48   V      13 runs                        extracted
 DSB noise figure                  12.85  13.21  13.63  dB     ``.noise`` with the quad held, extracted
                                                               an estimate
-Two-tone IIP3                     MODELIIP3MIN MODELIIP3TT MODELIIP3MAX dBm  tones 1 MHz apart, -20 dBm  model
-Model gain against transistors                  MODELERR      dB     3 corners                      model
+Two-tone IIP3                     -2.18  -0.48  1.55   dBm    3 corners, tones 1 MHz apart,  model
+                                                              -20 dBm each
+Model gain against transistors                  0.038  dB     3 corners, absolute            model
 ================================= ====== ====== ====== ====== ============================== ==========
 
 ngspice has no periodic noise analysis and its devices are silent in a
@@ -135,7 +141,7 @@ Supply current through the 10 us supply ramp and the en pulse from 14 to
 17 us, every start-up run.
 
 Every plot is made from the CI run's tables by
-``python3 tools/plot_results.py build/signoff/huamix/spec --run "CI run of RUNCOMMIT"``.
+``python3 tools/plot_results.py build/signoff/huamix/spec --run "CI run of 5f5c381"``.
 
 Offset trim
 -----------
@@ -171,7 +177,17 @@ blocks at each corner in CI and writes the card to
 for system simulation of the corner. ``doc/notes/model.rst`` gives the
 equations, the fit and the parameters of the CI run.
 
-MODELTABLE
+=================================== ======= ======= ======= ======
+Model figure, CI run                tt      slow    fast    Unit
+=================================== ======= ======= ======= ======
+Conversion gain of the model        7.69    7.72    7.55    dB
+Input P1dB of the model             -10.0   -11.6   -9.2    dBm
+IF bandwidth, 3 dB                  211     214     212     MHz
+=================================== ======= ======= ======= ======
+
+The P1dB and the bandwidth come from ``make model-sweeps`` at commit
+5f5c381, whose fits equal those of the CI run. The model's P1dB is within
+0.1 dB of the transistors at tt and slow and 1.0 dB low at fast.
 
 Layout
 ------
@@ -184,15 +200,15 @@ measures 84.66 by 78.93 um, 6682 um². It is drawn from the kit's PCells by
 error and LVS matches it to ``cells/huamix_core.spice`` in the CI run.
 ``make rules`` measures two of the kit's rules on the GDS:
 
-================================================== ========= ====== =======
-Rule                                               Measured  Limit  Unit
-================================================== ========= ====== =======
-LU.b, farthest N+ active from a substrate tie      8.63      20     um
-M1.e, space beside Metal1 wider than 0.3 um        0.73      0.22   um
-M2.e to M5.e, space beside lines wider than 0.39 um 0.60     0.24   um
-M1.f to M5.f, width and run above 10 um            none             no such pair
-TM2.bR, TopMetal2 wider than 5 um                  none             no TopMetal2
-================================================== ========= ====== =======
+====================================================== ========= ====== ============
+Rule                                                   Measured  Limit  Unit
+====================================================== ========= ====== ============
+LU.b, farthest N+ active from a substrate tie          8.63      20     um
+M1.e, space beside Metal1 wider than 0.3 um            0.73      0.22   um
+M2.e to M5.e, space beside lines wider than 0.39 um    0.60      0.24   um
+M1.f to M5.f, width and run above 10 um                none      0.60   no such pair
+TM2.bR, TopMetal2 wider than 5 um                      none      5      no TopMetal2
+====================================================== ========= ====== ============
 
 The M2.e to M5.e figure is the smallest of the four layers (Metal2).
 The core has no NWell, so every active area of it lies in the substrate.
@@ -203,10 +219,13 @@ Faults caught by CI
 CI applies each planted fault to a copy of the project and fails unless
 the named check fails.
 
-===================== =============================================================== ============================
-Fault                 Slip                                                            Caught by
-===================== =============================================================== ============================
-trim_msb_swapped      the MSB steering pair of the DAC drives the wrong outputs       row trim_monotonic_typ
-bias_rb_short         RB ends one rsil unit early, so the bias current runs high      row model_gain_typ
-layout_quad_gate_swapped a quad gate is fed from the wrong LO phase in the layout      LVS
-===================== =============================================================== ============================
+========================= ============================================================= ========================
+Fault                     Slip                                                          Caught by
+========================= ============================================================= ========================
+trim_msb_swapped          the MSB steering pair of the DAC drives the wrong outputs     row trim_monotonic_typ
+bias_rb_short             RB ends one rsil unit early, so the bias current runs high    row model_gain_typ
+layout_quad_gate_swapped  a quad gate is fed from the wrong LO phase in the layout      LVS
+========================= ============================================================= ========================
+
+In the CI run the first two failed their rows (-118 mV and 8.88 dB) and
+the third failed LVS, so all three were caught.
