@@ -86,7 +86,7 @@ def conversion(record, f_rf, f_if, window):
 
 def block_records(runner, supply):
     """Transistor runs with the LO switching, as the fit needs them."""
-    saves = ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)", "v(vdd)", "i(vdd)", CORE_CURRENT]
+    saves = ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)", "i(vdd)", CORE_CURRENT]
     records = {}
 
     # Read the trim scale with the RF silent

@@ -104,6 +104,13 @@ def test_intercept_with_strong_products_fails():
         two_tone_iip3(time, value, -20.0, 10e6, 11e6, 20e-9, 1.02e-6)
 
 
+def test_intercept_with_garbled_record_fails():
+    time, value = two_tone_record(0.1, 0.1, 1e-4, 1e-4)
+    value[5000] = np.inf
+    with pytest.raises(MeasureError, match="NaN or infinite"):
+        two_tone_iip3(time, value, -20.0, 10e6, 11e6, 20e-9, 1.02e-6)
+
+
 def test_intercept_with_short_record_fails():
     time, value = two_tone_record(0.1, 0.1, 1e-4, 1e-4, stop=0.5e-6, points=50001)
     with pytest.raises(MeasureError, match="does not cover|less than one period"):
