@@ -341,11 +341,12 @@ The first model bench took the tail current from the IF common mode, as
 (2 vdd - v(ifp) - v(ifn))/RL plus the DAC current, with RL from the
 differential current step. That step reads 579 ohm a side at tt, below the
 616 ohm of the two rsil segments, because the quad and the DAC outputs
-load the IF nodes too, so the tail read 1.17 mA. A single-sided step gave a
-common-mode resistance of 554 ohm, lower still, because the tail device
-near the edge of saturation passes part of a common-mode change. Neither
-small-signal resistance carries the DC current of the load (``signoff sim
-signoff/huamix.toml model --corner tt``, extracted core).
+load the IF nodes too, so the tail read 1.17 mA (``signoff sim
+signoff/huamix.toml model --corner tt`` at commit 9d4956f, extracted core).
+A trial with the step on ``ifp`` alone gave a common-mode resistance of
+554 ohm, lower still, most likely because the tail device near the edge of
+saturation passes part of a common-mode change. Neither small-signal
+resistance carries the DC current of the load.
 
 The blocks deck now reads the core's supply current from a ``.probe`` of
 the tenth pin of ``xcore``, and the tail current is that current plus the
