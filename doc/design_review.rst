@@ -9,7 +9,10 @@ the first transistor-level mixer, and R13 to R17 by a review of the revised
 plan, and were handled in the same way. Every test and row named here is run
 by ``make test``, except the make targets ``trim-sweep``, ``crossings`` and
 ``model-sweeps``, which run outside CI and whose results are recorded in the
-documents named.
+documents named. The failing cases are the reviewers' hand figures. In the
+Fix column, figures with the extracted core come from the CI run of commit
+5f5c381, and figures on the schematic from the runs named in
+doc/design_notes.rst.
 
 .. list-table::
    :header-rows: 1

@@ -6,9 +6,9 @@ import sys
 from pathlib import Path
 
 
-from .measure import MeasureError, p1db, tone, two_tone_iip3
+from .measure import MeasureError, p1db, two_tone_iip3
 from .modelbench import (F_LO, GAIN_RF, LO_AMPLITUDE, SMALL_DBM, TWO_TONE_SPACING, Runner,
-                         source_amplitude)
+                         conversion, source_amplitude)
 from .ngspice import Session
 from .trimbench import deck_body
 
@@ -33,9 +33,7 @@ def gain_db(runner, level=SMALL_DBM, f_if=GAIN_RF - F_LO, **overrides):
     f_rf = F_LO + f_if
     runner.load("model gain", prf=level, frf=f_rf, **overrides)
     run = runner.transient(SETTLE + window, ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)"])
-    time, stop = run["time"], run["time"][-1]
-    amplitude_if = tone(time, run["v(ifp)"] - run["v(ifn)"], f_if, stop - window, stop)[0]
-    amplitude_rf = tone(time, run["v(rfp)"] - run["v(rfn)"], f_rf, stop - window, stop)[0]
+    amplitude_if, amplitude_rf = conversion(run, f_rf, f_if, window)
     return 20.0 * math.log10(amplitude_if / amplitude_rf), amplitude_if
 
 

@@ -14,11 +14,12 @@ import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from huamix.measure import mean_offset, tone  # noqa: E402
+from huamix.post import build_parser, gain  # noqa: E402
 from huamix.waveform import read_table  # noqa: E402
 
 LEVELS = [-30.0, -15.0, -12.0, -9.0, -6.0]
 SOURCE = "extracted core, schematic bias and trim"
-RUN = ["sign-off run"]
+RUN = "sign-off run"
 
 # Gain runs at each corner's own supply and temperature
 GAIN_RUNS = {"tt": "tt", "slow": "slow_temp_-20_vdd_1.08", "fast": "fast_temp_85_vdd_1.32"}
@@ -34,7 +35,7 @@ def folders(spec, bench, pattern):
 def finish(figure, axes, path, xlabel, ylabel, title, legend=True):
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
-    axes.set_title(f"{title}\n{SOURCE}, {RUN[0]}", fontsize=8)
+    axes.set_title(f"{title}\n{SOURCE}, {RUN}", fontsize=8)
     if legend:
         axes.legend(fontsize=6)
     axes.grid(alpha=0.3)
@@ -89,11 +90,8 @@ def p1db(spec, output):
 
 def gain_at(spec, corner):
     """Gain from the RF pins at -30 dBm in the gain bench at the corner."""
-    table = read_table(spec / "gain" / GAIN_RUNS[corner] / "gain.txt")
-    stop = table["time"][-1]
-    amplitude_if, _ = tone(table["time"], table["vif"], 1e7, stop - 100e-9, stop)
-    amplitude_rf, _ = tone(table["time"], table["vrf"], 2.45e9, stop - 100e-9, stop)
-    return 20 * math.log10(amplitude_if / amplitude_rf)
+    options = build_parser().parse_args(["gain"])
+    return dict(gain(spec / "gain" / GAIN_RUNS[corner], options))["gain_db"]
 
 
 def gain_grid(spec, output):
@@ -121,7 +119,8 @@ def main():
     parser.add_argument("--output", type=Path, default=Path("doc/plots"))
     parser.add_argument("--run", required=True, help="name of the run for the titles, such as its commit")
     options = parser.parse_args()
-    RUN[0] = options.run
+    global RUN
+    RUN = options.run
     options.output.mkdir(parents=True, exist_ok=True)
     for plot in (trim_dac, startup, p1db, gain_grid):
         print(f"plot_results: {plot.__name__}", file=sys.stderr)

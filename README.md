@@ -125,7 +125,7 @@ failures too.
 | cells/ | one SPICE subcircuit a block, the trim DAC typed out by `tools/gen_trim.py` |
 | model/ | the Verilog-A model |
 | layout/ | KLayout Python that draws the core from the kit's PCells, its plot and its rule figures |
-| benches/ | ngspice decks: gain, p1db, trim_dac, startup, noise, the trim circuit, the trim sweep, the model's blocks and fixture, and the fixture that places the three leaf cells |
+| benches/ | ngspice decks: gain, p1db, trim_dac, startup, noise, the trim circuit, the trim sweep, the model's blocks and fixture, the fixture that places the three leaf cells, and the source and control impedances that both fixtures include |
 | huamix/ | tone and offset measurement, P1dB, settling, the SAR trim, the trim and model bench drivers, the model fit and sweeps, the sweep comparison |
 | tests/ | pytest cases, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | signoff/ | `huamix.toml`, `huamix_core.toml`, the locked limits, the pending list |
