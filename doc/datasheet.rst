@@ -23,8 +23,8 @@ schematics, which are not drawn. *Schematic* means all three cells as
 schematics. *Model* means the Verilog-A model fitted at that corner. The
 CI run is ``.ci/run`` on a clean clone of commit 5f5c381, which
 simulates every row at the locked corners: tt; slow (ss, -20 C, 1.08 V,
-passives wcs); fast (ff, 85 C, 1.32 V, passives bcs). The CI run of
-commit 849bbad gave the same values.
+passives wcs); fast (ff, 85 C, 1.32 V, passives bcs). The CI runs of
+commits 849bbad and 7ad5ff2 gave the same values.
 
 Pinout
 ------

@@ -39,7 +39,9 @@ commit 5f5c381, which built the core's GDS and the model and called
 `signoff run` on both configurations (2160 s on 8 cores). A second run on
 a clean clone of commit 849bbad, which dropped an unused saved vector from
 the model bench and added a test, gave the same `values.csv` for both
-configurations in 1988 s. In
+configurations in 1988 s, and so did a third on commit 7ad5ff2, which
+shared the source and control impedances between the transistor and model
+fixtures (2559 s). In
 `signoff/huamix.toml` every bench simulates the core as Magic extracts it
 from the drawn layout (devices and wiring capacitance), with the bias and
 trim cells as schematics, since they are not drawn; `signoff` therefore
