@@ -7,7 +7,7 @@ SETUP := build/setup.done
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYOUT_ENV := PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache
 
-.PHONY: setup sim test pytest netlists model gds layout-plot rules signoff trim-sweep crossings crossings-trim model-sweeps coupling clean
+.PHONY: setup sim test pytest netlists model gds layout-plot rules signoff trim-sweep crossings crossings-trim model-sweeps coupling lo-window clean
 
 # Install the Python packages the measurements import
 $(SETUP): pyproject.toml
@@ -77,11 +77,25 @@ coupling: $(SETUP) gds
 pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
+# Run the configurations side by side, because the small ones wait on
+# one-thread DRC, LVS and extraction while the mixer's rows fill the cores.
+# Each log is printed whole once its run ends.
+SIGNOFF_LOGS := build/signoff-logs
+CORES := $(shell nproc)
+SIGNOFF_JOBS = $(if $(findstring signoff/huamix.toml,$(1)),$(CORES),2)
 signoff: $(SETUP) netlists model gds
-	@for config in $(CONFIGS); do \
+	@mkdir -p $(SIGNOFF_LOGS)
+	@pids=""; \
+	$(foreach config,$(CONFIGS),echo "signoff run $(config) -j $(call SIGNOFF_JOBS,$(config))"; \
+	  signoff run $(config) -j $(call SIGNOFF_JOBS,$(config)) > $(SIGNOFF_LOGS)/$(notdir $(config)).log 2>&1 & \
+	  pids="$$pids $$!"; ) \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  cat $(SIGNOFF_LOGS)/$$(basename $$config).log; \
+	done; \
+	exit $$status
 
 test: pytest rules signoff
 
@@ -118,6 +132,42 @@ crossings: $(SETUP)
 crossings-trim: $(SETUP)
 	signoff validate $(CROSSINGS)
 	signoff sim $(CROSSINGS) trim_dac --corner $(CROSSINGS_TRIM) -j $(JOBS) --out $(CROSSINGS_OUT)/trim_dac
+
+# LO window over the whole grid, the crossings and the LO edges, outside CI
+# The window's ends are those of the lo_window rows in signoff/huamix.toml;
+# tests/test_configs.py holds them equal. signoff sim runs a bench at the
+# points of every row that reads it, with --at in place of the row's own
+# values, so the bottom runs come with and without the top's duty and skew.
+LO_WINDOW := sweeps/lo_window.toml
+LO_WINDOW_OUT := build/lo_window
+LO_BOTTOM := 0.19
+LO_TOP := 0.38
+LO_TOP_EDGES := --at duty=0.45 --at skew=10p
+LO_SQUARE := --at duty=0.5 --at skew=0
+LO_GRID := --corner tt,slow,fast --at vdd=1.08,1.32 --at temp=-20,85
+LO_HOT_LOW := --corner ss_bcs,fast_low
+
+lo-window: $(SETUP) gds
+	signoff validate $(LO_WINDOW)
+	@status=0; \
+	for place in grid hot_low; do \
+	  if [ $$place = grid ]; then where="$(LO_GRID)"; else where="$(LO_HOT_LOW)"; fi; \
+	  echo "window bottom and top, $$place"; \
+	  signoff sim $(LO_WINDOW) lo_window_gain $$where --at alo=$(LO_BOTTOM) \
+	    -j $(JOBS) --out $(LO_WINDOW_OUT)/bottom-$$place || status=1; \
+	  signoff sim $(LO_WINDOW) lo_window_gain $$where --at alo=$(LO_TOP) $(LO_TOP_EDGES) \
+	    -j $(JOBS) --out $(LO_WINDOW_OUT)/top-$$place || status=1; \
+	  signoff sim $(LO_WINDOW) lo_window_p1db $$where --at alo=$(LO_TOP) $(LO_TOP_EDGES) \
+	    -j $(JOBS) --out $(LO_WINDOW_OUT)/p1db-$$place || status=1; \
+	done; \
+	echo "LO edges: 120 ps ramps at the bottom, a sine at the top"; \
+	signoff sim $(LO_WINDOW) lo_window_gain --corner tt,slow,fast,ss_bcs,fast_low \
+	  --at alo=$(LO_BOTTOM) --at tedge=120p $(LO_SQUARE) -j $(JOBS) --out $(LO_WINDOW_OUT)/slow-edges || status=1; \
+	signoff sim $(LO_WINDOW) lo_window_gain --corner tt,slow,fast,ss_bcs,fast_low \
+	  --at alo=$(LO_TOP) --at lsine=1 $(LO_SQUARE) -j $(JOBS) --out $(LO_WINDOW_OUT)/sine || status=1; \
+	signoff sim $(LO_WINDOW) lo_pin --corner tt --out $(LO_WINDOW_OUT)/pin || status=1; \
+	if [ $$status -ne 0 ]; then echo "a window point missed a row or failed to run" >&2; fi; \
+	exit $$status
 
 clean:
 	rm -rf build

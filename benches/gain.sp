@@ -13,7 +13,7 @@ huamix conversion gain at -30 dBm
 vsp sp 0 dc 0 sin(0 {vrf/2} {frf})
 vsn sn 0 dc 0 sin(0 {-vrf/2} {frf})
 
-.include benches/lo_trapezoid.inc
+.include benches/lo_source.inc
 
 .include benches/fixture.inc
 

@@ -11,7 +11,7 @@ vsn sn sn2 dc 0 sin(0 {-vrf/2} {frf})
 vsp2 sp2 0 dc 0 sin(0 {vrf2/2} {frf2})
 vsn2 sn2 0 dc 0 sin(0 {-vrf2/2} {frf2})
 
-.include benches/lo_trapezoid.inc
+.include benches/lo_source.inc
 
 .include benches/model_fixture.inc
 

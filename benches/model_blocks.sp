@@ -11,7 +11,7 @@ huamix blocks for the model fit
 vsp sp 0 dc 0 sin(0 {vrf/2} {frf})
 vsn sn 0 dc 0 sin(0 {-vrf/2} {frf})
 
-.include benches/lo_trapezoid.inc
+.include benches/lo_source.inc
 
 .include benches/fixture.inc
 

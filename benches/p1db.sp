@@ -4,8 +4,9 @@ huamix input 1 dB compression, stepped RF level
 .include cells/huamix_bias.spice
 .include cells/huamix_trim.spice
 
-.param frf=2.45e9
-.param tseg=110n tramp=1n
+* A 40 MHz IF fits one whole IF period after a 5 ns settle in each 30 ns step.
+.param frf=2.48e9
+.param tseg=30n tramp=1n
 
 * EMF peak of each available power level into 100 ohm
 .param a0={sqrt(8*100*1e-3*10**(-30/10))}
@@ -16,7 +17,7 @@ huamix input 1 dB compression, stepped RF level
 
 .include benches/controls.inc
 
-* RF tone stepped every 110 ns from 10 ns on
+* RF tone stepped every 30 ns from 10 ns on
 vamp amp 0 pwl(0 {a0} {10n+tseg} {a0} {10n+tseg+tramp} {a1}
 + {10n+2*tseg} {a1} {10n+2*tseg+tramp} {a2}
 + {10n+3*tseg} {a2} {10n+3*tseg+tramp} {a3}
@@ -24,7 +25,7 @@ vamp amp 0 pwl(0 {a0} {10n+tseg} {a0} {10n+tseg+tramp} {a1}
 bsp sp 0 v = 0.5 * v(amp) * sin(2 * pi * frf * time)
 bsn sn 0 v = -0.5 * v(amp) * sin(2 * pi * frf * time)
 
-.include benches/lo_trapezoid.inc
+.include benches/lo_source.inc
 
 .include benches/fixture.inc
 
@@ -33,7 +34,7 @@ bsn sn 0 v = -0.5 * v(amp) * sin(2 * pi * frf * time)
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn)
-tran 5p 560n 0 5p
+tran 5p 160n 0 5p
 let vif = v(ifp) - v(ifn)
 wrdata p1db.txt vif
 .endc

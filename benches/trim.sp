@@ -13,7 +13,7 @@ vtrim0 trim0_src 0 dc 0
 * RF source silent, LO switching
 vsp sp 0 dc 0
 vsn sn 0 dc 0
-.include benches/lo_trapezoid.inc
+.include benches/lo_source.inc
 
 .include benches/fixture.inc
 

@@ -10,7 +10,7 @@ huamix trim DAC transfer in use, quad held and LO switching
 * RF silent, LO switching once the holders below are released
 vsp sp 0 dc 0
 vsn sn 0 dc 0
-.include benches/lo_trapezoid.inc
+.include benches/lo_source.inc
 
 .include benches/fixture.inc
 
@@ -92,6 +92,7 @@ end
 
 * release the gates to the LO and run the codes of the scale
 * A 1 Tohm holder leaves the 2 kohm bias resistors in charge of the gates.
+* Each run lasts 16 LO periods, and the post averages the last of them.
 alter rhp = 1e12
 alter rhn = 1e12
 save v(ifp) v(ifn)
@@ -114,7 +115,7 @@ foreach code 0 31 32 63
   alter vtrim3 dc = $&l3
   alter vtrim4 dc = $&l4
   alter vtrim5 dc = $&l5
-  tran 5p 10n 0 5p
+  tran 5p 6.557377n 0 5p
   let vdiff = v(ifp) - v(ifn)
   wrdata trim_dac_lo{$code}.txt vdiff
   destroy

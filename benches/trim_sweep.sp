@@ -10,7 +10,7 @@ huamix trim DAC sweep of every code with the LO switching
 * RF silent, LO switching
 vsp sp 0 dc 0
 vsn sn 0 dc 0
-.include benches/lo_trapezoid.inc
+.include benches/lo_source.inc
 
 .include benches/fixture.inc
 
@@ -57,7 +57,7 @@ while code < 64
   alter vtrim4 dc = $&l4
   alter vtrim5 dc = $&l5
   set name = "$&code"
-  tran 5p 10n 0 5p
+  tran 5p 6.557377n 0 5p
   let vdiff = v(ifp) - v(ifn)
   wrdata trim_sweep_lo{$name}.txt vdiff
   destroy

@@ -86,8 +86,8 @@ xrcm9 rcm8 rcm9 vss rsil w=1u l=44u                  ; vcm lift unit
 xrcm10 rcm9 vss vss rsil w=1u l=44u                  ; vcm lift unit
 
 * Derive vlo from a 1/5 switch replica
-xvlo_replica vlo vlo losource vss sg13_lv_nmos w=6u l=0.13u ng=2 ; 1/5 quad switch, same density
-xrlo1 losource rlo1 vss rsil w=1u l=44u              ; 13 units, on switch saturated at ff, 85 C, 1.08 V
+xvlo_replica vlo vlo losource vss sg13_lv_nmos w=12u l=0.13u ng=2 ; 1/5 quad switch, same density
+xrlo1 losource rlo1 vss rsil w=1u l=44u              ; 15 units, x node clear of the pair at the LO crossing
 xrlo2 rlo1 rlo2 vss rsil w=1u l=44u                  ; x node lift unit
 xrlo3 rlo2 rlo3 vss rsil w=1u l=44u                  ; x node lift unit
 xrlo4 rlo3 rlo4 vss rsil w=1u l=44u                  ; x node lift unit
@@ -99,7 +99,9 @@ xrlo9 rlo8 rlo9 vss rsil w=1u l=44u                  ; x node lift unit
 xrlo10 rlo9 rlo10 vss rsil w=1u l=44u                ; x node lift unit
 xrlo11 rlo10 rlo11 vss rsil w=1u l=44u               ; x node lift unit
 xrlo12 rlo11 rlo12 vss rsil w=1u l=44u               ; x node lift unit
-xrlo13 rlo12 vss vss rsil w=1u l=44u                 ; x node lift unit
+xrlo13 rlo12 rlo13 vss rsil w=1u l=44u               ; x node lift unit
+xrlo14 rlo13 rlo14 vss rsil w=1u l=44u               ; x node lift unit
+xrlo15 rlo14 vss vss rsil w=1u l=44u                 ; x node lift unit
 
 * Bias the trim DAC sources
 * The DAC current is VGS/R from a loop of its own: xdacv_follow feeds

@@ -1,17 +1,17 @@
 * LO switching quad
 
 .subckt lo_quad lop lon vlo xp xn ifp ifn vss
-* LO coupling, 0.5 pF against about 60 fF of switch gate
-xcp lop gp cap_cmim w=18u l=18u ; 0.49 pF, 90 % of the LO reaches the gate
-xcn lon gn cap_cmim w=18u l=18u ; 0.49 pF, 90 % of the LO reaches the gate
+* LO coupling, 0.49 pF against about 0.16 pF of switch gate and wiring
+xcp lop gp cap_cmim w=18u l=18u ; 0.49 pF, about 75 % of the LO reaches the gate
+xcn lon gn cap_cmim w=18u l=18u ; 0.49 pF, about 75 % of the LO reaches the gate
 
 * gate bias from vlo, 2 kohm puts the high-pass corner near 160 MHz
 xrp vlo gp vss rppd w=1u l=7.5u ; 2 kohm, 1 ns settling of the gate bias
 xrn vlo gn vss rppd w=1u l=7.5u ; 2 kohm, 1 ns settling of the gate bias
 
-* switches at minimum length for speed, 30 um for low on-resistance at 0.25 mA
-xm1 ifp gp xp vss sg13_lv_nmos w=30u l=0.13u ng=10 ; 5 replicas of the vlo device
-xm2 ifn gn xp vss sg13_lv_nmos w=30u l=0.13u ng=10 ; 5 replicas of the vlo device
-xm3 ifp gn xn vss sg13_lv_nmos w=30u l=0.13u ng=10 ; 5 replicas of the vlo device
-xm4 ifn gp xn vss sg13_lv_nmos w=30u l=0.13u ng=10 ; 5 replicas of the vlo device
+* switches at minimum length for speed, 60 um so half the density steers with a smaller swing
+xm1 ifp gp xp vss sg13_lv_nmos w=60u l=0.13u ng=10 ; 5 replicas of the vlo device
+xm2 ifn gn xp vss sg13_lv_nmos w=60u l=0.13u ng=10 ; 5 replicas of the vlo device
+xm3 ifp gn xn vss sg13_lv_nmos w=60u l=0.13u ng=10 ; 5 replicas of the vlo device
+xm4 ifn gp xn vss sg13_lv_nmos w=60u l=0.13u ng=10 ; 5 replicas of the vlo device
 .ends lo_quad

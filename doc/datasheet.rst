@@ -44,20 +44,22 @@ vss           supply    ground and substrate
 Operating conditions
 --------------------
 
-================================ ================================== =========================================
+================================ ================================== ============================================
 Condition                        Value                              Notes
-================================ ================================== =========================================
+================================ ================================== ============================================
 Supply vdd                       1.08 to 1.32 V                     1.2 V typical
 Temperature                      -20 to 85 C
 RF source                        100 ohm differential, AC-coupled   the benches couple 5 pF a side
 RF coupling capacitance          at most 30 pF a side               start-up 1.72 us at slow, 85 C (below)
-RF pin bias vcm                  0.57 V at tt                       set on chip, extracted, CI run
+RF pin bias vcm                  0.57 V at tt                       set on chip, extracted, ``make lo-window``
 LO frequency                     2.44 GHz                           IF to 10 MHz
-LO amplitude                     0.21 to 0.25 V a side              0.84 to 1.0 V peak-to-peak differential
+LO amplitude                     0.19 to 0.38 V a side              0.25 V nominal, at the pin (LO drive, below)
+LO available power               -8.7 to -2.6 dBm a side            fundamental, from 50 ohm, -6.3 dBm nominal
 LO source                        50 ohm a side, 60 ps ramps         trapezoid in every bench
-Switch gate bias vlo             0.80 V at tt                       set on chip, extracted, CI run
+LO duty cycle and skew           45/55 to 55/45, 10 ps              held at the window's top
+Switch gate bias vlo             0.78 V at tt                       set on chip, extracted, ``make lo-window``
 IF load                          1 pF a pin                         the next stage
-================================ ================================== =========================================
+================================ ================================== ============================================
 
 The RF pins are biased at vcm through the 50 ohm halves of the
 termination, so your coupling capacitors are charged by the vcm replica at
@@ -68,14 +70,78 @@ picofarad at slow, 85 C: 1.72 us at 30 pF and 2.78 us at 50 pF, which
 misses the 2 us of the specification. Keep the coupling at 30 pF a side or
 less.
 
-The LO amplitude must stay at or below 0.25 V a side. A larger LO lifts
-the peak of the switch gates, and the on-switch margin at fast, 85 C,
-1.08 V is only 0.012 V at 0.25 V. The lower end is where the model's gain
-falls 1 dB below its value at 0.25 V: 0.191 V a side at tt, 0.168 V at
-slow and 0.211 V at fast (model, ``make model-sweeps`` at commit 5f5c381,
-``doc/notes/model.rst``). The gain depends on the LO amplitude, by about
-0.07 to 0.23 dB for 10 mV a side near 0.25 V, so hold the LO amplitude
-steady.
+LO drive
+--------
+
+The LO reaches the switch gates through the on-chip coupling capacitors,
+so only its amplitude matters, not its common mode. The mixer meets every
+row from 0.19 to 0.38 V a side, a window of 6 dB. The amplitude is the
+one on the pin. The pins are not terminated, so a generator whose level is
+set for a 50 ohm load puts twice that level on them. As available power
+from a 50 ohm source, the fundamental of a 0.19 V trapezoid with 60 ps
+ramps is -8.7 dBm a side, that of 0.25 V -6.3 dBm and that of 0.38 V
+-2.6 dBm (1.229 times the amplitude, into 50 ohm).
+
+Each LO pin presents 88 ohm in series with 121 fF at 2.44 GHz, about
+540 ohm in magnitude (``make lo-window``, extracted core at tt, small
+signal at the operating point), so a 50 ohm source loses about 2% of its
+EMF on it.
+
+The window holds with 45/55 duty and 10 ps of skew between ``lop`` and
+``lon`` at its top, where a duty error raises the gate peak through the AC
+coupling. At its bottom the gain is lowest at the hot, low-supply end,
+where the RF pair has the least headroom at the LO crossing.
+
+=============================== ======= ======= ====== ============================= ==========
+Figure                          LO (V)  Worst   Limit  Where                         Source
+=============================== ======= ======= ====== ============================= ==========
+Conversion gain, window bottom  0.19    6.68    6.0    locked corners, fast, 85 C,   extracted
+                                                       1.08 V
+Conversion gain, window bottom  0.19    6.51    6.0    crossing, ss MOS with bcs     extracted
+                                                       passives, 85 C, 1.08 V
+Conversion gain, window top     0.38    7.03    6.0    crossing, ss MOS with bcs     extracted
+(45/55, 10 ps)                                         passives, 85 C, 1.08 V
+Input P1dB, window top          0.38    -11.40  -15.0  locked corners, slow, -20 C,  extracted
+(45/55, 10 ps), dBm                                    1.08 V
+On-switch margin, window        0.19    0.106          fast, 85 C, 1.08 V            extracted
+bottom, V
+On-switch margin, window top    0.38    -0.082         fast, 85 C, 1.08 V            extracted
+(45/55, 10 ps), V
+=============================== ======= ======= ====== ============================= ==========
+
+The gains are in dB. The worst figures are over the locked corners at both
+supply and temperature ends and the two hot, low-supply crossings, from
+``make lo-window`` on this design's extracted core
+(``doc/notes/lo_window.rst`` has every point). The on-switch margin is a
+proxy for headroom and no limit: at the top the on-switch leaves
+saturation at the LO peak at 85 C and 1.08 V, while the gain and P1dB
+rows that the headroom feeds still hold. With 45/55 duty and 10 ps of
+skew at the bottom too, the gain there is at least 6.32 dB.
+
+The rows assume the benches' trapezoid with 60 ps ramps. Slower edges and
+a sine keep the quad near its crossing for longer, which lowers the gain
+at the window's bottom.
+
+========================== ======= ========== ================================ ==========
+LO waveform                LO (V)  Gain (dB)  Lowest point                     Source
+========================== ======= ========== ================================ ==========
+trapezoid, 60 ps ramps     0.19    6.51       ss MOS, bcs passives, 85 C,      extracted
+                                              1.08 V
+trapezoid, 120 ps ramps    0.19    5.53       ss MOS, bcs passives, 85 C,      extracted
+                                              1.08 V
+trapezoid, 120 ps ramps    0.22    6.03       ss MOS, bcs passives, 85 C,      extracted
+                                              1.08 V
+sine                       0.38    6.65       ss MOS, bcs passives, 85 C,      extracted
+                                              1.08 V
+========================== ======= ========== ================================ ==========
+
+Each line is the lowest gain over tt, slow and fast at 1.08 V and both
+temperature ends and the two hot, low-supply crossings (``make
+lo-window``; the 0.22 V line from the same command's bench at the two
+crossings alone). The window of 0.19 to 0.38 V needs ramps of 60 ps or
+less from one level to the other, about 48 ps from 10 to 90 %. With
+120 ps ramps the bottom rises to 0.22 V, and a sine of 0.38 V a side keeps
+the gain above 6.6 dB.
 
 Electrical characteristics
 --------------------------

@@ -361,3 +361,32 @@ Bench language traps
 * Every ``op`` in a control loop opens a new plot, and loop vectors in the
   old plot are lost. The trim_dac loop keeps its counter in the const plot
   and destroys each operating-point plot after reading it.
+
+LO window of 0.4 dB on the first drawn core
+-------------------------------------------
+
+The first drawn core was stated for 0.21 to 0.25 V a side, and held its
+rows only at 0.25 V. With ss MOS and bcs passives at 85 C, 1.08 V its gain
+was 6.12 dB at 0.21 V and 5.58 dB at 0.19 V, and at ff, 85 C, 1.08 V the
+on-switch margin was 12 mV at 0.25 V, which a 45/55 LO duty cycle takes
+away (``signoff sim crossings/huamix.toml gain --corner ss_bcs --at
+vdd=1.08 --at temp=85 --at alo=...`` at commit b7b2470, extracted core).
+The cause at the bottom was the RF pair's headroom at the LO crossing, not
+the steering swing: a smaller LO keeps the quad near its crossing for
+longer, where the x node is lowest and the pair runs near the edge of
+saturation (``doc/notes/lo_window.rst`` has the runs that showed it).
+
+The switches were made twice as wide (w=60u, ng=10, so each finger is
+6 um), with the vlo replica widened to match, so that they carry half the
+current density and need about 75 mV less gate overdrive. That headroom was
+spent on two more vlo lift segments (15 instead of 13), which lift the x
+node at the crossing by about 30 mV. The quad was redrawn with its rows
+3 um taller. The gain at ss MOS with bcs passives, 85 C, 1.08 V is now
+6.51 dB at 0.19 V, and the gain at ff, 85 C, 1.08 V with 45/55 duty and
+10 ps of skew is 7.07 dB at 0.40 V (same commands, extracted core of the
+redrawn layout). This was the first attempt, and it met the 6 dB window of
+the stretch target.
+
+In the redraw, hanging the gate resistors from the taller gate feed would
+have put their lower heads on the vss Metal1 bar of the quad tie. They stay
+on the vlo bar, and a Metal1 riser joins each upper head to the feed.

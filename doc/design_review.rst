@@ -5,8 +5,9 @@ The architecture was reviewed before design work by readers who had only the
 specification and the plan. Each finding below was worked as a concrete case
 against the kit's files and then fixed in the plan. The last column names what
 in this project now covers the case. R8 to R12 were found later by runs on
-the first transistor-level mixer, and R13 to R17 by a review of the revised
-plan, and were handled in the same way. Every test and row named here is run
+the first transistor-level mixer, R13 to R17 by a review of the revised
+plan, and R18 to R27 by a review of the drawn core and of the plan that
+followed it, and were handled in the same way. Every test and row named here is run
 by ``make test``, except the make targets ``trim-sweep``, ``crossings`` and
 ``model-sweeps``, which run outside CI and whose results are recorded in the
 documents named. The failing cases are the reviewers' hand figures. In the
@@ -183,6 +184,99 @@ doc/design_notes.rst.
        samples), the layout fault at lvs. The trim_dac bench stays in
        operating-point form.
      - the CI duration recorded in the README
+   * - R18
+     - The LO window of 0.21 to 0.25 V a side had almost no margin. At
+       0.21 V the gain with ss MOS and bcs passives at 85 C, 1.08 V was
+       6.12 dB, and at 0.25 V the on-switch margin at fast, 85 C, 1.08 V
+       was 12 mV, which a 45/55 duty cycle or 10 ps of skew uses up. A
+       generator set into 50 ohm puts twice its setting on the
+       unterminated pin.
+     - costs margin
+     - Switches twice as wide at half the current density and two more vlo
+       lift segments, so the x node clears the pair at the LO crossing.
+       The window is stated as 0.19 to 0.38 V a side at the pin and as
+       available power, with the pin impedance and the duty and skew
+       tolerances (``doc/notes/lo_window.rst``).
+     - own rows lo_window_gain, lo_window_top_gain and lo_window_p1db, and
+       the printed lo_window_margin_bottom and lo_window_margin_top, in
+       ``signoff/huamix.toml`` and ``signoff/huamix_window.toml``;
+       ``make lo-window`` over the whole grid
+   * - R19
+     - The model agreement row cannot fail, because the model's gm is
+       fitted from the gain record that the row compares with.
+     - blocks the specification
+     - Not fixed yet. The fit from block runs that the compared record
+       never saw is the next piece of work on the model.
+     - not covered yet; model_gain_agreement still compares with the
+       fitted record
+   * - R20
+     - The noise figure estimate is not an upper bound. It refers the held
+       noise through 2/π of the held gain, holds the quad only at the LO
+       peak through holders that short the gate resistors, and does not
+       run at 85 C, 1.08 V.
+     - costs coverage of a stretch row
+     - Not fixed yet. The cycle-averaged held noise comes with the model
+       work.
+     - not covered yet
+   * - R21
+     - The datasheet's minimum and maximum did not cover the crossings
+       (6.76 dB at ss MOS with bcs passives, 85 C, 1.08 V against the
+       7.07 dB quoted).
+     - costs coverage
+     - The datasheet's minimum and maximum now cover the recorded
+       crossings, marked as such, and the window rows and the nominal
+       gain run at the two hot, low-supply crossings in CI.
+     - ``signoff/huamix_window.toml``; the datasheet against
+       ``doc/crossings.rst`` and ``doc/notes/lo_window.rst``
+   * - R22
+     - The DAC reference's noise reaches the IF in proportion to the
+       code's distance from 32, and nothing is simulated below 10 MHz.
+     - unmeasured
+     - Not fixed yet. The baseband record at the trim codes comes with the
+       noise work.
+     - not covered yet
+   * - R23
+     - A 2:1 window does not fit the headroom at 1.08 V if the top is held
+       to 30 mV of on-switch margin.
+     - blocks the plan's target
+     - The top is judged by the gain and P1dB rows that headroom feeds,
+       with the margin printed at both ends. The budget was written
+       before the first attempt.
+     - the window rows; the budget in ``doc/notes/lo_window.rst``
+   * - R24
+     - The window's gain row cannot reach its binding point, ss MOS with
+       bcs passives at 85 C, 1.08 V, because a row's ``at`` cannot set a
+       process or passive corner.
+     - costs coverage
+     - A configuration of kind models with the two hot, low-supply
+       crossings runs the window rows and the nominal gain, and CI runs
+       it beside the others.
+     - ``signoff/huamix_window.toml`` in CI; ``tests/test_configs.py``
+       holds its cells, benches and window equal to the mixer's
+   * - R25
+     - Held noise averaged over the LO cycle is wrong at baseband, where a
+       held quad passes the pair's slow noise straight through.
+     - costs coverage
+     - Not fixed yet. It comes with the noise work.
+     - not covered yet
+   * - R26
+     - The macro's gain row would simulate the leaf schematics, the
+       fixture test would fail once the estimated loads leave the top
+       level, and a DAC fault in the generated netlist alone breaks LVS.
+     - blocks the macro's sign-off
+     - Not fixed yet. It comes with the drawn bias, DAC and macro.
+     - not covered yet; the macro is not drawn
+   * - R27
+     - CI was over its 30-minute aim before any new row (2133 s for 201 CPU
+       minutes).
+     - costs margin
+     - p1db runs at a 40 MHz IF with levels 3.7 times shorter, within
+       0.001 dB of the 10 MHz figure at the slow corner. The trim bench
+       reads each code over its 15th LO period and the trim_dac switching
+       runs over their 16th, within 0.003 mV of the 10 ns runs at three
+       corners. The configurations run side by side, and the new window
+       rows are aimed where they bind. No row lost a corner or a sample.
+     - the CI duration and the CPU table in the README
    * - C1
      - The start-up row reads about 0 us when the loop never starts,
        because a dead bias is within 1% of its own final value at once.

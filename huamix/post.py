@@ -13,6 +13,12 @@ from .trim import dac_in_use
 from .waveform import TableError, column, read_table
 
 
+# Switching runs of the trim DAC are read over their 16th LO period
+LO_FREQUENCY = 2.44e9
+SWITCHING_SETTLE = 15 / LO_FREQUENCY
+SWITCHING_STOP = 16 / LO_FREQUENCY
+
+
 def format_figure(value):
     """Plain decimal text with six significant digits."""
     if not math.isfinite(value):
@@ -121,6 +127,8 @@ def build_parser():
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--dir", default=None,
                         help="bench work folder (default $SIGNOFF_DIR, else .)")
+    common.add_argument("--prefix", default="",
+                        help="put before every figure name, for a bench that reuses a deck")
 
     parser = argparse.ArgumentParser(prog="python3 -m huamix.post")
     kinds = parser.add_subparsers(dest="kind", required=True, metavar="KIND")
@@ -141,9 +149,9 @@ def build_parser():
 
     sub = kinds.add_parser("trim_dac", parents=[common], help="trim DAC range and steps in use")
     sub.add_argument("--switching-codes", default="0,31,32,63")
-    sub.add_argument("--f-lo", type=float, default=2.44e9)
-    sub.add_argument("--settle", type=float, default=4e-9)
-    sub.add_argument("--tstop", type=float, default=10e-9)
+    sub.add_argument("--f-lo", type=float, default=LO_FREQUENCY)
+    sub.add_argument("--settle", type=float, default=SWITCHING_SETTLE)
+    sub.add_argument("--tstop", type=float, default=SWITCHING_STOP)
     sub.set_defaults(handler=trim_dac)
 
     sub = kinds.add_parser("startup", parents=[common], help="bias settling")
@@ -159,7 +167,8 @@ def main(argv=None):
     options = build_parser().parse_args(argv)
     directory = Path(options.dir or os.environ.get("SIGNOFF_DIR") or ".")
     try:
-        print_figures(options.handler(directory, options))
+        figures = options.handler(directory, options)
+        print_figures([(options.prefix + name, value) for name, value in figures])
     except (ValueError, OSError) as error:
         print(f"huamix.post {options.kind}: {error}", file=sys.stderr)
         return 1

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .measure import mean_offset
 from .ngspice import Session
-from .post import print_figures
+from .post import LO_FREQUENCY, print_figures
 from .trim import sar_trim
 
 TRIM_BITS = 6
@@ -19,6 +19,11 @@ ENDS = [(1.08, -20.0), (1.08, 85.0), (1.32, -20.0), (1.32, 85.0)]
 NOMINAL = (1.2, 27.0)
 MIDDLE_CODE = 1 << (TRIM_BITS - 1)
 REPEAT_LIMIT_MV = 0.02
+
+# Read the offset over the 15th LO period. The LO coupling (about 1 ns)
+# still leaves up to 0.02 mV there, which is small against a 2 mV trim step.
+SETTLE_PERIODS = 14
+STOP_PERIODS = 15
 
 
 class BenchError(RuntimeError):
@@ -162,9 +167,9 @@ def run(bench, vdd, temperature):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m huamix.trimbench")
     parser.add_argument("--deck", required=True)
-    parser.add_argument("--f-lo", type=float, default=2.44e9)
-    parser.add_argument("--tstop", type=float, default=10e-9)
-    parser.add_argument("--settle", type=float, default=4e-9)
+    parser.add_argument("--f-lo", type=float, default=LO_FREQUENCY)
+    parser.add_argument("--tstop", type=float, default=STOP_PERIODS / LO_FREQUENCY)
+    parser.add_argument("--settle", type=float, default=SETTLE_PERIODS / LO_FREQUENCY)
     options = parser.parse_args(argv)
 
     try:

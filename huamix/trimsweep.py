@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from .measure import mean_offset
+from .post import LO_FREQUENCY, SWITCHING_SETTLE, SWITCHING_STOP
 from .trim import TrimError, dac_figures, dac_in_use
 from .waveform import TableError, column, read_table
 
@@ -97,9 +98,9 @@ def main(argv=None):
     parser.add_argument("--bench", required=True, help="folder of the trim_dac bench's runs")
     parser.add_argument("--case", action="append", required=True,
                         help="run to compare, tt or tt_sample_N; repeat for more")
-    parser.add_argument("--f-lo", type=float, default=2.44e9)
-    parser.add_argument("--settle", type=float, default=4e-9)
-    parser.add_argument("--tstop", type=float, default=10e-9)
+    parser.add_argument("--f-lo", type=float, default=LO_FREQUENCY)
+    parser.add_argument("--settle", type=float, default=SWITCHING_SETTLE)
+    parser.add_argument("--tstop", type=float, default=SWITCHING_STOP)
     parser.add_argument("--agree-pct", type=float, default=2.0)
     parser.add_argument("--noise-mv", type=float, default=0.01)
     options = parser.parse_args(argv)

@@ -249,11 +249,11 @@ crossing("m5", "m4", X_LOW, X_HIGH, X_SPAN, X_SPAN)
 # Place the quad with ifp on one diagonal and ifn on the other, gp on the top row and gn on the bottom row
 # Each output then has one switch in each column and each row, so a linear gradient cancels in its offset.
 QUAD_Y = 20.0
-QUAD_ROW = 4.8
+QUAD_ROW = 7.8
 SOURCE_BUS = (0.25, 1.15)
 DRAIN_BUS = (1.85, 2.75)
-bottom_row = mos_pair(0.5, QUAD_Y, 30, 0.13, 10)
-top_row = mos_pair(0.5, QUAD_Y + QUAD_ROW, 30, 0.13, 10)
+bottom_row = mos_pair(0.5, QUAD_Y, 60, 0.13, 10)
+top_row = mos_pair(0.5, QUAD_Y + QUAD_ROW, 60, 0.13, 10)
 for device in bottom_row + top_row:
     device.to_bus("source", device.y + SOURCE_BUS[0], device.y + SOURCE_BUS[1])
     device.to_bus("drain", device.y + DRAIN_BUS[0], device.y + DRAIN_BUS[1])
@@ -264,7 +264,7 @@ top_row[1].gate("bottom", left=1.0)
 
 # Place a dummy switch at each end of both rows, gate, source and drain on vss
 for row, side in ((bottom_row, "bottom"), (top_row, "top")):
-    for dummy in mos_pair(6.15, row[0].y, 6, 0.13, 2):
+    for dummy in mos_pair(6.15, row[0].y, 12, 0.13, 2):
         bar = dummy.gate(side, left=0.4, right=0.4)
         dummy.strap("all", quad_tie[1] - 0.1 if side == "bottom" else bar[1])
         # Take the top dummies down to the quad tie on Metal2, across the LO feeds
@@ -286,9 +286,9 @@ for s in SIDES:
 
 # Run the near IF risers on to the loads and the far ones to the low track, crossing ifp and ifn at the centre
 IF_NEAR, IF_FAR = 3.0, 4.9
-IF_LOW = (28.4, 28.8)
-IF_HIGH = (29.9, 30.3)
-LOAD_Y = 32.0
+IF_LOW = (34.4, 34.8)
+IF_HIGH = (35.9, 36.3)
+LOAD_Y = 38.0
 for s in SIDES:
     near, far = s * IF_NEAR, s * IF_FAR
     row_y = top_row[0].y
@@ -342,7 +342,7 @@ for start, end, metal in (("p1", "p2", "m3"), ("n1", "n2", "m2")):
     rect(metal, run - 0.2, MID_Y - 0.2, run + 0.2, upper.top)
     rect(metal, run, upper.bottom, (upper.left + upper.right) / 2, upper.top)
 
-# Place the LO capacitors and gate resistors and feed the gate bars
+# Place the LO capacitors and feed the gate bars
 CAP_INNER = 12.0
 CAP_Y = 17.6
 GATE_MID = (gn_bar[1] + gp_bar[0]) / 2
@@ -359,11 +359,15 @@ for s in SIDES:
     rect("tm1", s * (CAP_INNER + 17.0), y + 7.0, pin_x, y + 11.0)
     label("tm1", "lop" if s < 0 else "lon", pin_x - s * 2.0, y + 7.0, pin_x, y + 11.0)
 
-GATE_RES_Y = GATE_FEED[0] - 7.63
-gate_res = resistor_pair("rppd", 8.0, GATE_RES_Y, 1, 7.5)
+# Hang the gate resistors from the vlo bar
+# Their upper heads reach the feed on Metal1, because a resistor hung from the feed itself
+# would put its lower head on the vss bar of the quad tie.
 VLO_LINE = (16.1, 16.6)
+GATE_RES_Y = 16.12
+gate_res = resistor_pair("rppd", 8.0, GATE_RES_Y, 1, 7.5)
 for s, (lower, upper) in zip(SIDES, gate_res):
     stack("m1", "m2", lower.left, lower.bottom, lower.right, lower.top)
+    rect("m1", upper.left, upper.bottom, upper.right, GATE_FEED[1])
     rect("m1", s * 10.0, GATE_FEED[0], s * 6.4, GATE_FEED[1])
 rect("m2", -9.0, min(VLO_LINE[0], gate_res[0][0].bottom), 9.0, max(VLO_LINE[1], gate_res[0][0].top))
 label("m2", "vlo", -0.5, VLO_LINE[0], 0.5, VLO_LINE[1])

@@ -1,5 +1,6 @@
 """The core's own configuration against the locked corners and the mixer's cell"""
 
+import re
 import tomllib
 from pathlib import Path
 
@@ -21,3 +22,39 @@ def test_core_library_is_the_mixer_core_cell():
     assert library["cells"] == ["huamix_core"]
     assert library["schematic"] == cells["huamix_core"]["schematic"]
     assert library["layout"] == cells["huamix_core"]["layout"]
+
+
+def test_window_config_matches_the_mixer():
+    window = load("huamix_window.toml")
+    mixer = load("huamix.toml")
+    benches = {bench["name"]: bench for bench in mixer["bench"]}
+    assert window["library"] == mixer["library"]
+    assert window["cell"] == mixer["cell"]
+    assert window["spice"] == mixer["spice"]
+    for bench in window["bench"]:
+        assert bench == benches[bench["name"]]
+
+
+def test_window_corners_are_the_hot_low_supply_crossings():
+    crossings = {corner["name"]: corner for corner in load("../crossings/huamix.toml")["corner"]}
+    window = {corner["name"]: corner for corner in load("huamix_window.toml")["corner"]}
+    assert window["ss_bcs"] == crossings["ss_bcs"]
+    assert {**window["ff_bcs"], "name": "fast_low"} == crossings["fast_low"]
+
+
+def test_window_rows_use_the_mixer_window():
+    window = {row["name"]: row for row in load("huamix_window.toml")["spec"]}
+    mixer = {row["name"]: row for row in load("huamix.toml")["spec"]}
+    for name in ("lo_window_gain", "lo_window_top_gain", "lo_window_p1db"):
+        shared = {key: value for key, value in mixer[name]["at"].items() if key not in ("vdd", "temp")}
+        assert window[name]["at"] == shared
+        assert window[name]["min"] == mixer[name]["min"]
+
+
+def test_makefile_window_is_the_rows_window():
+    text = (ROOT / "Makefile").read_text()
+    ends = dict(re.findall(r"^LO_(BOTTOM|TOP) := (\S+)$", text, re.MULTILINE))
+    mixer = {row["name"]: row for row in load("huamix.toml")["spec"]}
+    assert float(ends["BOTTOM"]) == mixer["lo_window_gain"]["at"]["alo"]
+    assert float(ends["TOP"]) == mixer["lo_window_p1db"]["at"]["alo"]
+    assert float(ends["TOP"]) == mixer["lo_window_top_gain"]["at"]["alo"]

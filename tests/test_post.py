@@ -62,6 +62,14 @@ def test_gain(tmp_path, capsys, amplitude_if, amplitude_rf):
     assert values["power_mw"] == pytest.approx(6.0, abs=0.01)
 
 
+def test_gain_prefix_renames_every_figure(tmp_path, capsys):
+    gain_record(tmp_path, 0.02, 0.01)
+    status, values, _ = figures(capsys, ["gain", "--dir", str(tmp_path), "--prefix", "lo_window_"])
+    assert status == 0
+    assert sorted(values) == ["lo_window_gain_db", "lo_window_power_mw"]
+    assert values["lo_window_gain_db"] == pytest.approx(20 * math.log10(2.0), abs=0.01)
+
+
 def test_gain_missing_column(tmp_path, capsys):
     t = np.linspace(0.0, 150e-9, 3001)
     write_table(tmp_path / "gain.txt", {"time": t, "vif": t, "vrf": t, "ivdd": t})
@@ -76,23 +84,25 @@ LEVELS = [-30, -18, -15, -12, -9, -6, -3]
 DROPS = [0.0, 0.05, 0.15, 0.4, 1.6, 3.0, 5.0]
 
 
-def p1db_record(path, drops):
+def p1db_record(path, drops, f_if=1e7, segment=110e-9, settle=10e-9):
     # Put time points on the segment edges, as source breakpoints do in ngspice
-    edges = 10e-9 + 110e-9 * np.arange(8)
-    t = np.union1d(uneven_grid(edges[-1], 0.5e-9), edges)
+    edges = 10e-9 + segment * np.arange(8)
+    t = np.union1d(uneven_grid(edges[-1], 1 / (200 * f_if)), edges)
     vif = np.zeros_like(t)
     for index, (level, drop) in enumerate(zip(LEVELS, drops)):
-        begin = 10e-9 + index * 110e-9
-        inside = (t > begin) & (t <= begin + 110e-9)
+        begin = 10e-9 + index * segment
+        inside = (t > begin) & (t <= begin + segment)
         amplitude = 10 ** ((level + 4.0 - drop) / 20)
-        settling = np.where(t < begin + 9e-9, 0.3, 0.0)
-        vif[inside] = (amplitude * np.cos(2 * np.pi * 1e7 * t) + settling)[inside]
+        settling = np.where(t < begin + settle - 1e-9, 0.3, 0.0)
+        vif[inside] = (amplitude * np.cos(2 * np.pi * f_if * t) + settling)[inside]
     write_table(path / "p1db.txt", {"time": t, "vif": vif})
 
 
-def test_p1db(tmp_path, capsys):
-    p1db_record(tmp_path, DROPS)
-    status, values, error = figures(capsys, ["p1db", "--dir", str(tmp_path)])
+@pytest.mark.parametrize("f_if, segment, settle", [(1e7, 110e-9, 10e-9), (4e7, 30e-9, 5e-9)])
+def test_p1db(tmp_path, capsys, f_if, segment, settle):
+    p1db_record(tmp_path, DROPS, f_if, segment, settle)
+    timing = [f"--f-if={f_if}", f"--segment={segment}", f"--settle={settle}"]
+    status, values, error = figures(capsys, ["p1db", "--dir", str(tmp_path)] + timing)
     assert status == 0
     assert values["p1db_dbm"] == pytest.approx(-10.5, abs=0.02)
     assert values["ifgain_rel_db"] == pytest.approx(4.0, abs=0.01)
@@ -133,8 +143,9 @@ def dac_record(path, step_mv=2.0, scale=0.9, carry_mv=0.0, stop=10e-9, drop=None
         write_table(path / f"trim_dac_lo{code}.txt", {"time": t, "vdiff": vdiff})
 
 
-def test_trim_dac(tmp_path, capsys):
-    dac_record(tmp_path)
+@pytest.mark.parametrize("stop", [10e-9, 16 / 2.44e9])
+def test_trim_dac(tmp_path, capsys, stop):
+    dac_record(tmp_path, stop=stop)
     status, values, error = figures(capsys, ["trim_dac", "--dir", str(tmp_path)])
     assert status == 0, error
     assert values["scale"] == pytest.approx(0.9, abs=1e-4)

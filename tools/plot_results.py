@@ -14,10 +14,17 @@ import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from huamix.measure import mean_offset, tone  # noqa: E402
+from huamix.post import LO_FREQUENCY, SWITCHING_SETTLE  # noqa: E402
 from huamix.post import build_parser, gain  # noqa: E402
 from huamix.waveform import read_table  # noqa: E402
 
 LEVELS = [-30.0, -15.0, -12.0, -9.0, -6.0]
+
+# Level steps of the p1db bench, as in its post line
+P1DB_START = 10e-9
+P1DB_SEGMENT = 30e-9
+P1DB_SETTLE = 5e-9
+P1DB_IF = 4e7
 SOURCE = "extracted core, schematic bias and trim"
 RUN = "sign-off run"
 
@@ -61,7 +68,7 @@ def trim_dac(spec, output):
 
 def switching_reading(folder, code):
     table = read_table(folder / f"trim_dac_lo{code}.txt")
-    return mean_offset(table["time"], table["vdiff"], 2.44e9, 4e-9, table["time"][-1])
+    return mean_offset(table["time"], table["vdiff"], LO_FREQUENCY, SWITCHING_SETTLE, table["time"][-1])
 
 
 def startup(spec, output):
@@ -79,8 +86,8 @@ def p1db(spec, output):
         table = read_table(folder / "p1db.txt")
         gains = []
         for index, level in enumerate(LEVELS):
-            begin = 10e-9 + index * 110e-9
-            amplitude, _ = tone(table["time"], table["vif"], 1e7, begin + 10e-9, begin + 110e-9)
+            begin = P1DB_START + index * P1DB_SEGMENT
+            amplitude, _ = tone(table["time"], table["vif"], P1DB_IF, begin + P1DB_SETTLE, begin + P1DB_SEGMENT)
             gains.append(20 * math.log10(amplitude) - level)
         offset = gain_at(spec, folder.name) - gains[0]
         axes.plot(LEVELS, [gain + offset for gain in gains], marker="o", label=folder.name)

@@ -151,9 +151,9 @@ session a sample:
 1. Every code is solved as an operating point with the quad gates held
    through 50 ohm at vlo ± 0.23 V, once in each switching state. The held
    transfer is the mean of the two states.
-2. The holders are released and codes 0, 31, 32 and 63 are run for 10 ns
-   with the LO switching. The output is the mean of ``ifp`` minus ``ifn``
-   over the whole LO periods after 4 ns.
+2. The holders are released and codes 0, 31, 32 and 63 are run for 16 LO
+   periods (6.56 ns) with the LO switching. The output is the mean of
+   ``ifp`` minus ``ifn`` over the last period.
 3. ``python3 -m huamix.post trim_dac`` scales the held transfer by the ratio
    of the full-scale swing with the LO switching to the held one (0.92 to
    0.96 over the corners), and reports for each row the worse of the scaled

@@ -99,12 +99,14 @@ of `SIGNOFF OPEN` means that every failure is on the pending list.
 ## Use
 
 `make test` runs the pytest cases, measures the layout rule figures and
-then runs `signoff run` on each configuration in `signoff/`:
+then runs `signoff run` on each configuration in `signoff/`, side by side:
 `huamix.toml` (the locked rows on the whole mixer with the extracted core,
-the model bench and two planted circuit faults) and `huamix_core.toml`
-(DRC, LVS, the core's own gain row and the planted layout fault).
-`.ci/run` does the same on a fresh machine and prints `signoff/pending`
-and its own duration.
+the LO window rows, the model bench and two planted circuit faults),
+`huamix_core.toml` (DRC, LVS, the core's own gain row and the planted
+layout fault) and `huamix_window.toml` (the LO window rows and the nominal
+gain at the two hot, low-supply crossings of ss and ff MOS with bcs
+passives). `.ci/run` does the same on a fresh machine and prints the CPU
+minutes of each bench, `signoff/pending` and its own duration.
 
 | Target | What it does |
 |---|---|
@@ -116,9 +118,10 @@ and its own duration.
 | `make coupling` | start-up with 10 to 50 pF RF coupling a side (`doc/datasheet.rst`) |
 | `make trim-sweep` | compares the trim_dac bench with a 64-code sweep with the LO switching (`doc/notes/trim.rst`) |
 | `make crossings`, `make crossings-trim` | the shortest benches at the corner crossings (`doc/crossings.rst`) |
+| `make lo-window` | the LO window's ends over the whole grid and the crossings, slower LO edges, a sine LO and the LO pin impedance (`doc/notes/lo_window.rst`) |
 
 `make rules` reports a figure over its limit and does not stop, because the
-kit's DRC deck in `signoff run` remains the check. The last four targets
+kit's DRC deck in `signoff run` remains the check. The last five targets
 run outside CI, and their results are recorded in the documents named,
 failures too.
 
@@ -130,7 +133,7 @@ failures too.
 | benches/ | ngspice decks: gain, p1db, trim_dac, startup, noise, the trim circuit, the trim sweep, the model's blocks and fixture, the fixture that places the three leaf cells, and the source and control impedances that both fixtures include |
 | huamix/ | tone and offset measurement, P1dB, settling, the SAR trim, the trim and model bench drivers, the model fit and sweeps, the sweep comparison |
 | tests/ | pytest cases, inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| signoff/ | `huamix.toml`, `huamix_core.toml`, the locked limits, the pending list |
-| crossings/, sweeps/ | configurations for `make crossings` and `make trim-sweep`, which include `signoff/huamix.toml` |
-| tools/ | the trim DAC generator and the plot script |
+| signoff/ | `huamix.toml`, `huamix_core.toml`, `huamix_window.toml`, the locked limits, the pending list |
+| crossings/, sweeps/ | configurations for `make crossings`, `make trim-sweep` and `make lo-window`, which include `signoff/huamix.toml` |
+| tools/ | the trim DAC generator, the plot script and the CPU table |
 | doc/ | datasheet, design review, design notes, block and model notes, crossings, plots |
