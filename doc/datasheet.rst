@@ -21,10 +21,12 @@ Every figure below names its source. *Extracted* means the core as Magic
 extracts it from the drawn layout, with the bias and trim cells as
 schematics, which are not drawn. *Schematic* means all three cells as
 schematics. *Model* means the Verilog-A model fitted at that corner. The
-CI run is ``.ci/run`` on a clean clone of commit 5f5c381, which
+CI run is ``.ci/run`` on a clean clone of commit f9bce20, which
 simulates every row at the locked corners: tt; slow (ss, -20 C, 1.08 V,
-passives wcs); fast (ff, 85 C, 1.32 V, passives bcs). The CI runs of
-commits 849bbad and 7ad5ff2 gave the same values.
+passives wcs); fast (ff, 85 C, 1.32 V, passives bcs). Figures marked as
+crossings come from ``make crossings``, ``make crossings-trim`` and
+``make lo-window`` on the same design (``doc/crossings.rst``,
+``doc/notes/lo_window.rst``).
 
 Pinout
 ------
@@ -64,8 +66,9 @@ IF load                          1 pF a pin                         the next sta
 The RF pins are biased at vcm through the 50 ohm halves of the
 termination, so your coupling capacitors are charged by the vcm replica at
 start-up. ``make coupling`` runs the startup bench with 10, 20, 30 and
-50 pF a side at every corner and both temperature ends (extracted core,
-commit 5f5c381). The settling time after en grows by about 0.053 us a
+50 pF a side at every corner and both temperature ends (extracted core of
+commit 5f5c381, before the quad was widened; the vcm replica that charges
+the coupling is unchanged). The settling time after en grows by about 0.053 us a
 picofarad at slow, 85 C: 1.72 us at 30 pF and 2.78 us at 50 pF, which
 misses the 2 us of the specification. Keep the coupling at 30 pF a side or
 less.
@@ -75,12 +78,14 @@ LO drive
 
 The LO reaches the switch gates through the on-chip coupling capacitors,
 so only its amplitude matters, not its common mode. The mixer meets every
-row from 0.19 to 0.38 V a side, a window of 6 dB. The amplitude is the
-one on the pin. The pins are not terminated, so a generator whose level is
+row from 0.19 to 0.38 V a side, a window of 6 dB. The specification's rows
+run at the nominal 0.25 V, and rows of the project's own hold the gain at
+both ends of the window and P1dB at its top. The amplitude is the one on
+the pin. The pins are not terminated, so a generator whose level is
 set for a 50 ohm load puts twice that level on them. As available power
 from a 50 ohm source, the fundamental of a 0.19 V trapezoid with 60 ps
 ramps is -8.7 dBm a side, that of 0.25 V -6.3 dBm and that of 0.38 V
--2.6 dBm (1.229 times the amplitude, into 50 ohm).
+-2.6 dBm, since the fundamental is 1.229 times the amplitude.
 
 Each LO pin presents 88 ohm in series with 121 fF at 2.44 GHz, about
 540 ohm in magnitude (``make lo-window``, extracted core at tt, small
@@ -147,37 +152,54 @@ Electrical characteristics
 --------------------------
 
 Conversion gain is the IF amplitude over the RF amplitude at the pins, for
-a 2.45 GHz tone at -30 dBm available and the 2.44 GHz LO, so 10 MHz IF.
-Minimum and maximum are over the locked corners and, where marked, over
-1.08 and 1.32 V and -20 and 85 C at each corner (13 runs). Typical is
-tt at 27 C and 1.2 V.
+a 2.45 GHz tone at -30 dBm available and the 2.44 GHz LO at 0.25 V a side,
+so 10 MHz IF. Minimum and maximum are over the locked corners at 1.08 and
+1.32 V and -20 and 85 C where marked (13 runs with tt), and over the
+crossings where a second line is marked so. Typical is tt at 27 C and
+1.2 V.
 
 ================================= ====== ====== ====== ====== ============================== ==========
 Parameter                         Min    Typ    Max    Unit   Conditions                     Source
 ================================= ====== ====== ====== ====== ============================== ==========
-Conversion gain                   7.07   7.73   7.93   dB     13 runs; min at fast, 85 C,    extracted
+Conversion gain                   7.20   7.67   7.95   dB     13 runs; min at tt, 85 C,      extracted
                                                               1.08 V
-Input P1dB (available power)      -11.6  -10.0  -8.2   dBm    3 corners; min at slow         extracted
+Conversion gain, crossings        7.04                 dB     ss MOS, bcs passives, 85 C,    extracted
+                                                              1.08 V
+Input P1dB (available power)      -11.6  -9.9   -7.9   dBm    3 corners; min at slow         extracted
+Input P1dB, crossing              -8.6                 dBm    ff MOS, bcs passives, 85 C,    extracted
+                                                              1.08 V
 Supply power, LO switching        1.27   1.75   2.48   mW     13 runs                        extracted
-Offset before trim (code 32)      -0.97         2.83   mV     3 corners, 8 seeds each        extracted
-Offset after trim                 -1.03         1.25   mV     trimmed at 27 C and 1.2 V,     extracted
+Offset before trim (code 32)      -1.95         2.99   mV     3 corners, 8 seeds each        extracted
+Offset after trim                 -1.29         1.18   mV     trimmed at 27 C and 1.2 V,     extracted
                                                               worst supply and temperature
                                                               end, 24 parts
-Trim range in use                 53.7          63.2   mV     smaller excursion from code    extracted
+Trim range in use                 52.8          62.3   mV     smaller excursion from code    extracted
                                                               32, 24 parts
-Trim step in use                  1.60   1.87   2.21   mV     24 parts; typ at tt without    extracted
+Trim range in use, crossings      53.9                 mV     sf and fs, 8 seeds each        extracted
+Trim step in use                  1.42   1.83   2.14   mV     24 parts; typ at tt without    extracted
                                                               mismatch
-Bias start-up                                   0.39   us     after the ramp or en, 3        extracted
-                                                              corners at -20 and 85 C
-Supply current, 1.08 V vs 1.2 V   -1.26         -1.00  %      LO static, 6 runs              extracted
-Supply current, 1.32 V vs 1.2 V   0.79          0.98   %      LO static, 6 runs              extracted
-On-switch margin                  0.012         0.48   V      13 runs                        extracted
-DSB noise figure                  12.85  13.21  13.63  dB     ``.noise`` with the quad held, extracted
+Trim step in use, crossings       1.42          2.08   mV     sf and fs, 8 seeds each        extracted
+Bias start-up                                   0.38   us     after the ramp or en, 3        extracted
+                                                              corners and 4 crossings at
+                                                              -20 and 85 C
+Supply current, 1.08 V vs 1.2 V   -1.08         -0.87  %      LO static, 6 runs              extracted
+Supply current, 1.08 V vs 1.2 V,  -1.59                %      ss MOS, bcs passives, 85 C     extracted
+crossings
+Supply current, 1.32 V vs 1.2 V   0.71          0.86   %      LO static, 6 runs              extracted
+Supply current, 1.32 V vs 1.2 V,                0.94   %      ss MOS, bcs passives, 85 C     extracted
+crossings
+On-switch margin                  0.055         0.52   V      13 runs; min at fast, 85 C,    extracted
+                                                              1.08 V, also the lowest of
+                                                              the crossings
+DSB noise figure                  12.82  13.18  13.59  dB     ``.noise`` with the quad held, extracted
                                                               an estimate
-Two-tone IIP3                     -2.18  -0.48  1.55   dBm    3 corners, tones 1 MHz apart,  model
+Two-tone IIP3                     -2.20  -0.43  1.68   dBm    3 corners, tones 1 MHz apart,  model
                                                               -20 dBm each
-Model gain against transistors                  0.038  dB     3 corners, absolute            model
+Model gain against transistors                  0.037  dB     3 corners, absolute            model
 ================================= ====== ====== ====== ====== ============================== ==========
+
+The conversion gain at the LO window's ends is in the LO drive section
+above.
 
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the noise figure is an estimate from ``.noise`` with the
@@ -208,7 +230,7 @@ Supply current through the 10 us supply ramp and the en pulse from 14 to
 17 us, every start-up run.
 
 Every plot is made from the CI run's tables by
-``python3 tools/plot_results.py build/signoff/huamix/spec --run "CI run of 5f5c381"``.
+``python3 tools/plot_results.py build/signoff/huamix/spec --run "CI run of f9bce20"``.
 
 Offset trim
 -----------
@@ -247,14 +269,16 @@ equations, the fit and the parameters of the CI run.
 =================================== ======= ======= ======= ======
 Model figure, CI run                tt      slow    fast    Unit
 =================================== ======= ======= ======= ======
-Conversion gain of the model        7.69    7.72    7.55    dB
+Conversion gain of the model        7.64    7.68    7.59    dB
 Input P1dB of the model             -10.0   -11.6   -9.2    dBm
 IF bandwidth, 3 dB                  211     214     212     MHz
 =================================== ======= ======= ======= ======
 
-The P1dB and the bandwidth come from ``make model-sweeps`` at commit
-5f5c381, whose fits equal those of the CI run. The model's P1dB is within
-0.1 dB of the transistors at tt and slow and 1.0 dB low at fast.
+The gains come from the CI run. The P1dB and the bandwidth come from
+``make model-sweeps`` at commit 5f5c381, on the first drawn core with
+switches of half the width, and have not been run again on this design.
+There the model's P1dB was within 0.1 dB of the transistors at tt and slow
+and 1.0 dB low at fast.
 
 Layout
 ------
@@ -262,7 +286,7 @@ Layout
 .. image:: plots/layout.png
 
 The drawn core (``huamix_core``: termination, RF pair, quad and loads)
-measures 84.66 by 78.93 um, 6682 um². It is drawn from the kit's PCells by
+measures 84.66 by 84.93 um, 7190 um². It is drawn from the kit's PCells by
 ``layout/huamix_core.py`` (``make gds``). The kit's DRC deck reports no
 error and LVS matches it to ``cells/huamix_core.spice`` in the CI run.
 ``make rules`` measures two of the kit's rules on the GDS:
@@ -270,8 +294,8 @@ error and LVS matches it to ``cells/huamix_core.spice`` in the CI run.
 ====================================================== ========= ====== ============
 Rule                                                   Measured  Limit  Unit
 ====================================================== ========= ====== ============
-LU.b, farthest N+ active from a substrate tie          8.63      20     um
-M1.e, space beside Metal1 wider than 0.3 um            0.73      0.22   um
+LU.b, farthest N+ active from a substrate tie          14.63     20     um
+M1.e, space beside Metal1 wider than 0.3 um            0.62      0.22   um
 M2.e to M5.e, space beside lines wider than 0.39 um    0.60      0.24   um
 M1.f to M5.f, width and run above 10 um                none      0.60   no such pair
 TM2.bR, TopMetal2 wider than 5 um                      none      5      no TopMetal2

@@ -8,12 +8,14 @@ in this project now covers the case. R8 to R12 were found later by runs on
 the first transistor-level mixer, R13 to R17 by a review of the revised
 plan, and R18 to R27 by a review of the drawn core and of the plan that
 followed it, and were handled in the same way. Every test and row named here is run
-by ``make test``, except the make targets ``trim-sweep``, ``crossings`` and
-``model-sweeps``, which run outside CI and whose results are recorded in the
-documents named. The failing cases are the reviewers' hand figures. In the
-Fix column, figures with the extracted core come from the CI run of commit
-5f5c381, and figures on the schematic from the runs named in
-doc/design_notes.rst.
+by ``make test``, except the make targets ``trim-sweep``, ``crossings``,
+``lo-window`` and ``model-sweeps``, which run outside CI and whose results
+are recorded in the documents named. The failing cases are the reviewers'
+hand figures and recorded figures, except R18, which comes from gain runs
+on the first drawn core. In the Fix column, figures with the extracted core come
+from the CI run of commit 5f5c381 for R1 to R17 and from the runs of
+commit f9bce20 named in ``doc/notes/lo_window.rst`` for R18 to R27, and
+figures on the schematic from the runs named in doc/design_notes.rst.
 
 .. list-table::
    :header-rows: 1

@@ -128,9 +128,29 @@ not needed. The first would have added PMOS noise in the RF band and
 taken headroom from the trim DAC, and the second a new loop with its own
 stability and start-up cases.
 
-The wider switches change neither the load, the trim DAC nor the pair, so
-the trim window and the offset after trim are judged again by their rows
-in CI, as is the noise estimate, and the results are in the README.
+The wider switches change neither the load, the trim DAC nor the pair, but
+they add capacitance at the x nodes and the IF nodes. The CI runs before and after (commit
+5f5c381, the first drawn core, and commit f9bce20, this design, both
+extracted) compare as follows:
+
+=====================================  ==========  ==========
+Figure, worst over its runs            Before      After
+=====================================  ==========  ==========
+Conversion gain, 12 grid points        7.07 dB     7.20 dB
+On-switch margin at 0.25 V             0.012 V     0.055 V
+Input P1dB                             -11.6 dBm   -11.6 dBm
+Trim range in use                      53.7 mV     52.8 mV
+Trim step in use, largest              2.21 mV     2.14 mV
+Trim step in use, smallest             1.60 mV     1.42 mV
+Offset before trim                     2.83 mV     2.99 mV
+Offset after trim                      1.25 mV     1.29 mV
+DSB noise figure estimate              13.63 dB    13.59 dB
+Power at tt                            1.75 mW     1.75 mW
+=====================================  ==========  ==========
+
+The trim window keeps its margins, the offset after trim moves by 40 uV,
+and the noise estimate does not move. The smallest step falls by 0.18 mV
+and stays well above zero.
 
 Records
 -------
@@ -138,7 +158,7 @@ Records
 ``make lo-window`` runs both ends of the window over the locked grid and
 the two hot, low-supply crossings, slower LO edges at the bottom, a sine
 at the top and the LO pin impedance. Its figures below come from the run
-on the extracted core of this design, before commit. signoff sim runs a
+on the extracted core of the circuit and layout of commit f9bce20. signoff sim runs a
 bench at the points of every row that reads it, so the bottom was also run
 with the top's duty and skew, and the crossings at -20 C as well as at
 their own 85 C. The target exits non-zero, because the printed margin at

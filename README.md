@@ -35,55 +35,99 @@ resistance.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of
-commit 5f5c381, which built the core's GDS and the model and called
-`signoff run` on both configurations (2160 s on 8 cores). A second run on
-a clean clone of commit 849bbad, which dropped an unused saved vector from
-the model bench and added a test, gave the same `values.csv` for both
-configurations in 1988 s, and so did a third on commit 7ad5ff2, which
-shared the source and control impedances between the transistor and model
-fixtures (2559 s). In
-`signoff/huamix.toml` every bench simulates the core as Magic extracts it
-from the drawn layout (devices and wiring capacitance), with the bias and
-trim cells as schematics, since they are not drawn; `signoff` therefore
-labels the rows "met on the schematic". The model rows come from the
-Verilog-A model fitted to those blocks at each corner. The corners are
-tt; slow: ss, -20 C, 1.08 V, resistors and capacitors wcs; fast: ff,
-85 C, 1.32 V, bcs. Both configurations ended `SIGNOFF PASS` with an empty
-pending list.
+commit f9bce20 with an empty HOME, which built the core's GDS and the
+model and called `signoff run` on the three configurations side by side
+(2920 s on 8 cores). In `signoff/huamix.toml` every bench simulates the
+core as Magic extracts it from the drawn layout (devices and wiring
+capacitance), with the bias and trim cells as schematics, since they are
+not drawn; `signoff` therefore labels the rows "met on the schematic".
+The model rows come from the Verilog-A model fitted to those blocks at
+each corner. The corners are tt; slow: ss, -20 C, 1.08 V, resistors and
+capacitors wcs; fast: ff, 85 C, 1.32 V, bcs. All three configurations
+ended `SIGNOFF PASS` with an empty pending list.
 
 | Figure | Limit | Worst value | Where |
 |---|---|---|---|
-| Conversion gain, tt alone | at least 6 dB | 7.73 dB | tt |
-| Conversion gain, every corner at the supply and temperature ends | at least 6 dB | 7.07 dB | fast, 85 C, 1.08 V |
-| Conversion gain spread (goal) | at most 3 dB | 0.86 dB | 7.07 to 7.93 dB |
+| Conversion gain, tt alone | at least 6 dB | 7.67 dB | tt |
+| Conversion gain, every corner at the supply and temperature ends | at least 6 dB | 7.20 dB | tt, 85 C, 1.08 V |
+| Conversion gain spread (goal) | at most 3 dB | 0.75 dB | 7.20 to 7.95 dB |
 | Power with the LO switching | at most 3.2 mW | 1.75 mW | tt |
 | Input P1dB, available power | at least -15 dBm | -11.6 dBm | slow |
-| Offset before trim, 8 seeds a corner | within 40 mV | 2.83 mV | slow, seed 1 |
-| Offset after trim, worst supply and temperature end | within 8 mV | 1.25 mV | slow, seed 1 |
-| Trim range in use | at least 40 mV | 53.7 mV | fast, seed 1 |
-| Trim step in use, largest | at most 3 mV | 2.21 mV | slow, seed 8 |
-| Trim step in use, smallest | at least 0 mV | 1.60 mV | fast, seed 5 |
-| Bias start-up, worse of supply ramp and en | at most 2 us | 0.39 us | slow, 85 C |
-| Model gain against the transistors | at most 1 dB | 0.038 dB | slow |
-| Two-tone IIP3, model (stretch) | at least -5 dBm | -2.18 dBm | slow |
-| DSB noise figure, `.noise` estimate with the quad held (stretch) | at most 14 dB | 13.63 dB | fast |
-| Supply current at 1.08 V and 1.32 V against 1.2 V (own rows) | within 2% | -1.26% | slow, 85 C |
-| On-switch margin, every corner at the supply and temperature ends (own row) | at least 0 V | 0.012 V | fast, 85 C, 1.08 V |
-| Model gain at tt (own row, aimed at by the bias fault) | 7.0 to 8.5 dB | 7.69 dB | tt |
+| Offset before trim, 8 seeds a corner | within 40 mV | 2.99 mV | slow, seed 4 |
+| Offset after trim, worst supply and temperature end | within 8 mV | 1.29 mV | tt, seed 4 |
+| Trim range in use | at least 40 mV | 52.8 mV | fast, seed 2 |
+| Trim step in use, largest | at most 3 mV | 2.14 mV | slow, seed 8 |
+| Trim step in use, smallest | at least 0 mV | 1.42 mV | fast, seed 1 |
+| Bias start-up, worse of supply ramp and en | at most 2 us | 0.38 us | slow, 85 C |
+| Model gain against the transistors | at most 1 dB | 0.037 dB | slow |
+| Two-tone IIP3, model (stretch) | at least -5 dBm | -2.20 dBm | slow |
+| DSB noise figure, `.noise` estimate with the quad held (stretch) | at most 14 dB | 13.59 dB | fast |
+| Supply current at 1.08 V and 1.32 V against 1.2 V (own rows) | within 2% | -1.08% | slow, 85 C |
+| On-switch margin at the nominal LO, every corner at the supply and temperature ends (own row) | at least 0 V | 0.055 V | fast, 85 C, 1.08 V |
+| Conversion gain at the nominal LO of 0.25 V (own row) | at least 7 dB | 7.20 dB | tt, 85 C, 1.08 V |
+| Conversion gain at the LO window's bottom, 0.19 V (own row) | at least 6 dB | 6.68 dB | fast, 85 C, 1.08 V |
+| Conversion gain at the LO window's top, 0.38 V, 45/55 duty, 10 ps skew (own row) | at least 6 dB | 7.11 dB | slow, 85 C, 1.08 V |
+| Input P1dB at the LO window's top, 45/55 duty, 10 ps skew (own row) | at least -15 dBm | -11.4 dBm | slow, -20 C, 1.08 V |
+| On-switch margin at the window's bottom and top (printed, stretch) | at least 0 V | 0.106 V and -0.082 V | fast, 85 C, 1.08 V |
+| Model gain at tt (own row, aimed at by the bias fault) | 7.0 to 8.5 dB | 7.64 dB | tt |
+
+`signoff/huamix_window.toml` runs the window's rows and the nominal gain
+at the two hot, low-supply crossings (ss and ff MOS with bcs passives,
+85 C, 1.08 V, extracted core): nominal gain 7.04 dB (at least 6.5 dB),
+on-switch margin 0.055 V, gain at the window's bottom 6.51 dB and at its
+top 7.03 dB (at least 6 dB), and P1dB at its top -8.94 dBm. The on-switch
+margin at the top, -0.082 V, is printed as a stretch row, since the
+margin is a proxy and the gain and P1dB rows that it feeds hold.
 
 `signoff/huamix_core.toml` judges the drawn core alone: the kit's DRC deck
 reports no error, LVS matches the extracted core to
-`cells/huamix_core.spice`, and the row core_conversion_gain reads 7.59 to
-7.76 dB over the three corners. The core measures 84.66 x 78.93 um
-(6682 um2). The three planted faults were caught: the swapped DAC MSB by
-trim_monotonic_typ, the shortened RB by model_gain_typ (8.88 dB) and a
-quad gate on the wrong LO phase in the layout by LVS. The spec check of
-`huamix.toml` took 1657 s and its two fault runs 341 s.
+`cells/huamix_core.spice`, and the row core_conversion_gain reads 7.62 to
+7.71 dB over the three corners. The core measures 84.66 x 84.93 um
+(7190 um2). The three planted faults were caught: the swapped DAC MSB by
+trim_monotonic_typ, the shortened RB by model_gain_typ and a quad gate on
+the wrong LO phase in the layout by LVS.
 
-The datasheet, `doc/datasheet.rst`, gives the pinout, the operating
-conditions (RF coupling, LO amplitude range, vcm and vlo), the electrical
-table with minimum, typical and maximum, the trim procedure, the model, the
-layout with its rule figures, and the main curves.
+### CI time
+
+The run took 2920 s, against an aim of 30 minutes. The spec check of
+`huamix.toml` took 2458 s and its two fault runs 420 s, one after the
+other; `huamix_window.toml` (1453 s) and `huamix_core.toml` (about
+740 s) ran beside it. The table gives the minutes of each bench's runs,
+from the first file that signoff writes in a run folder to its last
+(`python3 tools/cpu_table.py build/signoff/*/spec`, printed by `.ci/run`).
+Each run is one ngspice thread, but 12 runs were asked of 8 cores while
+all three configurations ran, so these minutes overstate the CPU time.
+
+| Configuration | Bench | Runs | Run minutes | Longest run (min) |
+|---|---|---|---|---|
+| huamix | gain | 13 | 72.6 | 6.2 |
+| huamix | lo_window_gain | 6 | 20.9 | 3.9 |
+| huamix | lo_window_p1db | 3 | 14.8 | 5.2 |
+| huamix | model | 3 | 30.1 | 13.4 |
+| huamix | noise | 3 | 0.3 | 0.2 |
+| huamix | p1db | 3 | 13.5 | 4.8 |
+| huamix | startup | 6 | 2.1 | 0.5 |
+| huamix | trim | 24 | 89.8 | 4.9 |
+| huamix | trim_dac | 25 | 53.5 | 3.1 |
+| huamix_core | gain | 3 | 17.3 | 6.2 |
+| huamix_window | gain | 2 | 10.3 | 5.2 |
+| huamix_window | lo_window_gain | 4 | 22.4 | 6.5 |
+| huamix_window | lo_window_p1db | 2 | 15.1 | 7.6 |
+| all | | | 362.9 | |
+
+Two cuts made room for the window rows. p1db runs at a 40 MHz IF with
+30 ns level steps, so a run is 160 ns of transient instead of 560 ns. At
+the slow corner it reads -11.5925 dBm against -11.5929 dBm at 10 MHz,
+and one run took 200 s of CPU against 662 s (`signoff sim
+signoff/huamix.toml p1db --corner slow`, on commit b7b2470 with and
+without the change). The trim bench reads each code over its 15th LO
+period instead of from 4 to 10 ns, and the trim_dac switching runs over
+their 16th. Over two seeds at tt, slow and fast every reading moved by at
+most 0.0023 mV and every trim_dac figure by at most 0.0019 mV, and a trim
+sample took 113 s of CPU against 181 s. The window rows add 9 runs to
+`huamix.toml` and 8 in `huamix_window.toml`, so the run is still over its
+aim. The fault runs rerun the model bench and the trim_dac bench one
+after the other at the end.
 
 ## Tools
 
