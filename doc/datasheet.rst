@@ -145,8 +145,9 @@ temperature ends and the two hot, low-supply crossings (``make
 lo-window``; the 0.22 V line from the same command's bench at the two
 crossings alone). The window of 0.19 to 0.38 V needs ramps of 60 ps or
 less from one level to the other, about 48 ps from 10 to 90 %. With
-120 ps ramps the bottom rises to 0.22 V, and a sine of 0.38 V a side keeps
-the gain above 6.6 dB.
+120 ps ramps the bottom rises to about 0.22 V, which was run only at the
+two hot, low-supply crossings, where the gain is lowest. A sine of 0.38 V
+a side keeps the gain above 6.6 dB.
 
 Electrical characteristics
 --------------------------
