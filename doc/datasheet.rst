@@ -58,7 +58,7 @@ LO frequency                     2.44 GHz                           IF to 10 MHz
 LO amplitude                     0.19 to 0.38 V a side              0.25 V nominal, at the pin (LO drive, below)
 LO available power               -8.7 to -2.6 dBm a side            fundamental, from 50 ohm, -6.3 dBm nominal
 LO source                        50 ohm a side, 60 ps ramps         trapezoid in every bench
-LO duty cycle and skew           45/55 to 55/45, 10 ps              held at the window's top
+LO duty cycle and skew           45/55, lon 10 ps late              run at the window's top (LO drive, below)
 Switch gate bias vlo             0.78 V at tt                       set on chip, extracted, ``make lo-window``
 IF load                          1 pF a pin                         the next stage
 ================================ ================================== ============================================
@@ -92,9 +92,10 @@ Each LO pin presents 88 ohm in series with 121 fF at 2.44 GHz, about
 signal at the operating point), so a 50 ohm source loses about 2% of its
 EMF on it.
 
-The window holds with 45/55 duty and 10 ps of skew between ``lop`` and
-``lon`` at its top, where a duty error raises the gate peak through the AC
-coupling. At its bottom the gain is lowest at the hot, low-supply end,
+The window holds with 45/55 duty (``lop`` high for 45 % of the period) and
+``lon`` 10 ps late at its top, where a duty error raises the gate peak
+through the AC coupling. The mirror cases, 55/45 and ``lon`` early, were not
+run; the quad and its gate feeds are drawn symmetric about the centre line. At its bottom the gain is lowest at the hot, low-supply end,
 where the RF pair has the least headroom at the LO crossing.
 
 =============================== ======= ======= ====== ============================= ==========

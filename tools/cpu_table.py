@@ -1,4 +1,4 @@
-"""CPU minutes of each bench"""
+"""Run minutes of each bench"""
 
 import argparse
 import sys
@@ -40,8 +40,8 @@ def main(argv=None):
     parser.add_argument("spec", nargs="+", help="spec folders of signoff runs")
     options = parser.parse_args(argv)
 
-    # Each ngspice run has one thread, so its wall time is its CPU time
-    lines = ["| Configuration | Bench | Runs | CPU minutes | Longest run (min) |",
+    # Sum wall times of one-thread runs, which exceed their CPU time on a loaded machine
+    lines = ["| Configuration | Bench | Runs | Run minutes | Longest run (min) |",
              "|---|---|---|---|---|"]
     total = 0.0
     try:

@@ -149,7 +149,7 @@ the LO window rows, the model bench and two planted circuit faults),
 `huamix_core.toml` (DRC, LVS, the core's own gain row and the planted
 layout fault) and `huamix_window.toml` (the LO window rows and the nominal
 gain at the two hot, low-supply crossings of ss and ff MOS with bcs
-passives). `.ci/run` does the same on a fresh machine and prints the CPU
+passives). `.ci/run` does the same on a fresh machine and prints the run
 minutes of each bench, `signoff/pending` and its own duration.
 
 | Target | What it does |
@@ -179,5 +179,5 @@ failures too.
 | tests/ | pytest cases, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | signoff/ | `huamix.toml`, `huamix_core.toml`, `huamix_window.toml`, the locked limits, the pending list |
 | crossings/, sweeps/ | configurations for `make crossings`, `make trim-sweep` and `make lo-window`, which include `signoff/huamix.toml` |
-| tools/ | the trim DAC generator, the plot script and the CPU table |
+| tools/ | the trim DAC generator, the plot script and the table of run minutes |
 | doc/ | datasheet, design review, design notes, block and model notes, crossings, plots |
