@@ -89,10 +89,13 @@ the wrong LO phase in the layout by LVS.
 
 ### CI time
 
-The run took 2920 s, against an aim of 30 minutes. The spec check of
-`huamix.toml` took 2458 s and its two fault runs 420 s, one after the
-other; `huamix_window.toml` (1453 s) and `huamix_core.toml` (about
-740 s) ran beside it. The table gives the minutes of each bench's runs,
+A run of `.ci/run` on a clean clone of commit 2e0fee5 (whose circuit,
+layout, benches and configurations are those of f9bce20), with an empty
+HOME, took 1626 s on 8 cores, within the aim of 30 minutes, and printed
+the same figures as the f9bce20 run above. The spec check of `huamix.toml`
+took 1337 s and its two fault runs 258 s, one after the other;
+`huamix_window.toml` (785 s) and `huamix_core.toml` (about 375 s) ran
+beside it. The table gives the minutes of each bench's runs in that run,
 from the first file that signoff writes in a run folder to its last
 (`python3 tools/cpu_table.py build/signoff/*/spec`, printed by `.ci/run`).
 Each run is one ngspice thread, but 12 runs were asked of 8 cores while
@@ -100,20 +103,25 @@ all three configurations ran, so these minutes overstate the CPU time.
 
 | Configuration | Bench | Runs | Run minutes | Longest run (min) |
 |---|---|---|---|---|
-| huamix | gain | 13 | 72.6 | 6.2 |
-| huamix | lo_window_gain | 6 | 20.9 | 3.9 |
-| huamix | lo_window_p1db | 3 | 14.8 | 5.2 |
-| huamix | model | 3 | 30.1 | 13.4 |
-| huamix | noise | 3 | 0.3 | 0.2 |
-| huamix | p1db | 3 | 13.5 | 4.8 |
-| huamix | startup | 6 | 2.1 | 0.5 |
-| huamix | trim | 24 | 89.8 | 4.9 |
-| huamix | trim_dac | 25 | 53.5 | 3.1 |
-| huamix_core | gain | 3 | 17.3 | 6.2 |
-| huamix_window | gain | 2 | 10.3 | 5.2 |
-| huamix_window | lo_window_gain | 4 | 22.4 | 6.5 |
-| huamix_window | lo_window_p1db | 2 | 15.1 | 7.6 |
-| all | | | 362.9 | |
+| huamix | gain | 13 | 35.4 | 3.2 |
+| huamix | lo_window_gain | 6 | 11.3 | 2.1 |
+| huamix | lo_window_p1db | 3 | 8.3 | 2.8 |
+| huamix | model | 3 | 17.2 | 7.7 |
+| huamix | noise | 3 | 0.2 | 0.1 |
+| huamix | p1db | 3 | 7.5 | 2.6 |
+| huamix | startup | 6 | 1.2 | 0.2 |
+| huamix | trim | 24 | 48.6 | 2.7 |
+| huamix | trim_dac | 25 | 30.3 | 1.8 |
+| huamix_core | gain | 3 | 8.6 | 3.0 |
+| huamix_window | gain | 2 | 5.1 | 2.6 |
+| huamix_window | lo_window_gain | 4 | 12.3 | 3.6 |
+| huamix_window | lo_window_p1db | 2 | 8.4 | 4.2 |
+| all | | | 194.4 | |
+
+The clean-clone run of f9bce20 did the same runs in 2920 s, with 362.9
+run minutes, 1.9 times these, bench by bench; the machine ran every
+bench slower in that run, and the cause was not found. The duration is
+therefore read from more than one run before it is trusted.
 
 Two cuts made room for the window rows. p1db runs at a 40 MHz IF with
 30 ns level steps, so a run is 160 ns of transient instead of 560 ns. At
@@ -125,9 +133,10 @@ period instead of from 4 to 10 ns, and the trim_dac switching runs over
 their 16th. Over two seeds at tt, slow and fast every reading moved by at
 most 0.0023 mV and every trim_dac figure by at most 0.0019 mV, and a trim
 sample took 113 s of CPU against 181 s. The window rows add 9 runs to
-`huamix.toml` and 8 in `huamix_window.toml`, so the run is still over its
-aim. The fault runs rerun the model bench and the trim_dac bench one
-after the other at the end.
+`huamix.toml` and 8 in `huamix_window.toml`; with them the run was over
+its aim on the clean clone of f9bce20 and within it on that of 2e0fee5.
+The fault runs rerun the model bench and the trim_dac bench one after
+the other at the end.
 
 ## Tools
 
