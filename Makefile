@@ -165,7 +165,7 @@ lo-window: $(SETUP) gds
 	  --at alo=$(LO_BOTTOM) --at tedge=120p $(LO_SQUARE) -j $(JOBS) --out $(LO_WINDOW_OUT)/slow-edges || status=1; \
 	signoff sim $(LO_WINDOW) lo_window_gain --corner tt,slow,fast,ss_bcs,fast_low \
 	  --at alo=$(LO_TOP) --at lsine=1 $(LO_SQUARE) -j $(JOBS) --out $(LO_WINDOW_OUT)/sine || status=1; \
-	signoff sim $(LO_WINDOW) lo_pin --corner tt --out $(LO_WINDOW_OUT)/pin || status=1; \
+	signoff sim $(LO_WINDOW) lo_pin --corner tt --at alo=$(LO_BOTTOM),0.25,$(LO_TOP) --out $(LO_WINDOW_OUT)/pin || status=1; \
 	if [ $$status -ne 0 ]; then echo "a window point missed a row or failed to run" >&2; fi; \
 	exit $$status
 

@@ -87,10 +87,13 @@ from a 50 ohm source, the fundamental of a 0.19 V trapezoid with 60 ps
 ramps is -8.7 dBm a side, that of 0.25 V -6.3 dBm and that of 0.38 V
 -2.6 dBm, since the fundamental is 1.229 times the amplitude.
 
-Each LO pin presents 88 ohm in series with 121 fF at 2.44 GHz, about
-540 ohm in magnitude (``make lo-window``, extracted core at tt, small
-signal at the operating point), so a 50 ohm source loses about 2% of its
-EMF on it.
+With the LO switching at 0.25 V a side, each LO pin presents 95 ohm in
+series with 117 fF at 2.44 GHz, about 570 ohm in magnitude (94 ohm and
+117 fF at 0.19 V, 97 ohm and 116 fF at 0.38 V), so a 50 ohm source loses
+about 2% of its EMF on it. These are the fundamentals of the pin voltage
+and current over LO periods 11 to 20; the small-signal reading at the
+operating point in the same run is 88 ohm and 121 fF (``make lo-window``,
+bench ``lo_pin``, extracted core of the f9bce20 layout at tt).
 
 The window holds with 45/55 duty (``lop`` high for 45 % of the period) and
 ``lon`` 10 ps late at its top, where a duty error raises the gate peak

@@ -238,8 +238,13 @@ sweeps/lo_window.toml lo_window_gain --corner ss_bcs,fast_low --at
 vdd=1.08 --at temp=85 --at duty=0.5 --at skew=0 --at tedge=120p --at
 alo=0.22,0.25``). A sine of the top amplitude holds 6.65 dB at its worst.
 
-The LO pin presents 88 ohm in series with 121 fF a side at 2.44 GHz, from
-an AC run at the operating point at tt (``benches/lo_pin.sp``). Taking
-0.49 pF for the coupling capacitor, the gate side is about 0.16 pF, so
-about 75 % of the pin amplitude reaches the gate, against 90 % with the
-switches of half the width.
+The LO pin presents 95 ohm in series with 117 fF a side at 2.44 GHz with
+the LO switching at 0.25 V a side, 94 ohm and 117 fF at 0.19 V and 97 ohm
+and 116 fF at 0.38 V, from the fundamentals of the pin voltage and current
+over LO periods 11 to 20 at tt (``benches/lo_pin.sp``, ``signoff sim
+sweeps/lo_window.toml lo_pin --corner tt --at alo=0.19,0.25,0.38``,
+extracted core of the f9bce20 layout). The same run reads 88 ohm and
+121 fF as a small signal at the operating point, where the quad sits at
+its crossing. Taking 0.49 pF for the coupling capacitor, the gate side is
+about 0.15 pF, so about 75 % of the pin amplitude reaches the gate,
+against 90 % with the switches of half the width.
