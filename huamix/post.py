@@ -18,6 +18,14 @@ LO_FREQUENCY = 2.44e9
 SWITCHING_SETTLE = 15 / LO_FREQUENCY
 SWITCHING_STOP = 16 / LO_FREQUENCY
 
+# RF levels of benches/p1db.sp, each held for one segment from P1DB_START on
+# and read over whole periods of a 40 MHz IF after its settling time
+P1DB_LEVELS = "-30,-15,-12,-9,-6"
+P1DB_START = 10e-9
+P1DB_SEGMENT = 30e-9
+P1DB_SETTLE = 5e-9
+P1DB_IF = 4e7
+
 
 def format_figure(value):
     """Plain decimal text with six significant digits."""
@@ -140,11 +148,11 @@ def build_parser():
     sub.set_defaults(handler=gain)
 
     sub = kinds.add_parser("p1db", parents=[common], help="input 1 dB compression")
-    sub.add_argument("--levels", default="-30,-18,-15,-12,-9,-6,-3")
-    sub.add_argument("--start", type=float, default=10e-9)
-    sub.add_argument("--segment", type=float, default=110e-9)
-    sub.add_argument("--settle", type=float, default=10e-9)
-    sub.add_argument("--f-if", type=float, default=1e7)
+    sub.add_argument("--levels", default=P1DB_LEVELS)
+    sub.add_argument("--start", type=float, default=P1DB_START)
+    sub.add_argument("--segment", type=float, default=P1DB_SEGMENT)
+    sub.add_argument("--settle", type=float, default=P1DB_SETTLE)
+    sub.add_argument("--f-if", type=float, default=P1DB_IF)
     sub.set_defaults(handler=p1db_figures)
 
     sub = kinds.add_parser("trim_dac", parents=[common], help="trim DAC range and steps in use")

@@ -82,9 +82,10 @@ def test_gain_missing_column(tmp_path, capsys):
 
 LEVELS = [-30, -18, -15, -12, -9, -6, -3]
 DROPS = [0.0, 0.05, 0.15, 0.4, 1.6, 3.0, 5.0]
+SEVEN_LEVELS = "--levels=" + ",".join(str(level) for level in LEVELS)
 
 
-def p1db_record(path, drops, f_if=1e7, segment=110e-9, settle=10e-9):
+def p1db_record(path, drops, f_if=4e7, segment=30e-9, settle=5e-9):
     # Put time points on the segment edges, as source breakpoints do in ngspice
     edges = 10e-9 + segment * np.arange(8)
     t = np.union1d(uneven_grid(edges[-1], 1 / (200 * f_if)), edges)
@@ -101,7 +102,7 @@ def p1db_record(path, drops, f_if=1e7, segment=110e-9, settle=10e-9):
 @pytest.mark.parametrize("f_if, segment, settle", [(1e7, 110e-9, 10e-9), (4e7, 30e-9, 5e-9)])
 def test_p1db(tmp_path, capsys, f_if, segment, settle):
     p1db_record(tmp_path, DROPS, f_if, segment, settle)
-    timing = [f"--f-if={f_if}", f"--segment={segment}", f"--settle={settle}"]
+    timing = [SEVEN_LEVELS, f"--f-if={f_if}", f"--segment={segment}", f"--settle={settle}"]
     status, values, error = figures(capsys, ["p1db", "--dir", str(tmp_path)] + timing)
     assert status == 0
     assert values["p1db_dbm"] == pytest.approx(-10.5, abs=0.02)
@@ -111,17 +112,29 @@ def test_p1db(tmp_path, capsys, f_if, segment, settle):
 
 def test_p1db_never_compresses(tmp_path, capsys):
     p1db_record(tmp_path, [0.0] * 7)
-    status, values, error = figures(capsys, ["p1db", "--dir", str(tmp_path)])
+    status, values, error = figures(capsys, ["p1db", "--dir", str(tmp_path), SEVEN_LEVELS])
     assert status == 1 and not values
     assert "never falls" in error
 
 
 def test_p1db_short_record(tmp_path, capsys):
-    t = np.linspace(0.0, 300e-9, 601)
-    write_table(tmp_path / "p1db.txt", {"time": t, "vif": np.cos(2 * np.pi * 1e7 * t)})
+    # The deck's five levels end at 160 ns
+    t = np.linspace(0.0, 150e-9, 3001)
+    write_table(tmp_path / "p1db.txt", {"time": t, "vif": np.cos(2 * np.pi * 4e7 * t)})
     status, values, error = figures(capsys, ["p1db", "--dir", str(tmp_path)])
     assert status == 1 and not values
     assert "does not cover" in error
+
+
+def test_p1db_defaults_are_the_deck(tmp_path):
+    deck = (ROOT / "benches" / "p1db.sp").read_text()
+    params = dict(re.findall(r"^\.param (\w+)=(\S+)", deck, re.MULTILINE))
+    levels = re.findall(r"^\.param a\d=\{sqrt\(8\*100\*1e-3\*10\*\*\((-?\d+)/10\)\)\}", deck, re.MULTILINE)
+    options = post.build_parser().parse_args(["p1db"])
+    assert options.levels == ",".join(levels)
+    assert options.segment == pytest.approx(float(params["tseg"].rstrip("n")) * 1e-9)
+    assert options.f_if == pytest.approx(float(params["frf"]) - post.LO_FREQUENCY)
+    assert f"{{{options.start * 1e9:.0f}n+tseg}}" in deck
 
 
 # Check trim DAC figures in use

@@ -18,13 +18,6 @@ from huamix.post import LO_FREQUENCY, SWITCHING_SETTLE  # noqa: E402
 from huamix.post import build_parser, gain  # noqa: E402
 from huamix.waveform import read_table  # noqa: E402
 
-LEVELS = [-30.0, -15.0, -12.0, -9.0, -6.0]
-
-# Level steps of the p1db bench, as in its post line
-P1DB_START = 10e-9
-P1DB_SEGMENT = 30e-9
-P1DB_SETTLE = 5e-9
-P1DB_IF = 4e7
 SOURCE = "extracted core, schematic bias and trim"
 RUN = "sign-off run"
 
@@ -81,16 +74,20 @@ def startup(spec, output):
 
 
 def p1db(spec, output):
+    # Read the levels as the p1db bench's post does
+    options = build_parser().parse_args(["p1db"])
+    levels = [float(level) for level in options.levels.split(",")]
     figure, axes = plt.subplots(figsize=(5, 3.2))
     for folder in folders(spec, "p1db", "*"):
         table = read_table(folder / "p1db.txt")
         gains = []
-        for index, level in enumerate(LEVELS):
-            begin = P1DB_START + index * P1DB_SEGMENT
-            amplitude, _ = tone(table["time"], table["vif"], P1DB_IF, begin + P1DB_SETTLE, begin + P1DB_SEGMENT)
+        for index, level in enumerate(levels):
+            begin = options.start + index * options.segment
+            amplitude, _ = tone(table["time"], table["vif"], options.f_if, begin + options.settle,
+                                begin + options.segment)
             gains.append(20 * math.log10(amplitude) - level)
         offset = gain_at(spec, folder.name) - gains[0]
-        axes.plot(LEVELS, [gain + offset for gain in gains], marker="o", label=folder.name)
+        axes.plot(levels, [gain + offset for gain in gains], marker="o", label=folder.name)
     finish(figure, axes, output / "p1db.png", "available RF power (dBm)", "gain from RF pins (dB)",
            "Conversion gain against RF level")
 
