@@ -44,7 +44,10 @@ not drawn; `signoff` therefore labels the rows "met on the schematic".
 The model rows come from the Verilog-A model fitted to those blocks at
 each corner. The corners are tt; slow: ss, -20 C, 1.08 V, resistors and
 capacitors wcs; fast: ff, 85 C, 1.32 V, bcs. All three configurations
-ended `SIGNOFF PASS` with an empty pending list.
+ended `SIGNOFF PASS` with an empty pending list. `signoff/pending` has
+since gained one row of the project's own, which signoff does not judge:
+the stretch row lo_window_margin_top, missed at -0.082 V, listed so that
+the miss stands in the list that CI prints.
 
 | Figure | Limit | Worst value | Where |
 |---|---|---|---|
