@@ -209,7 +209,15 @@ above.
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the noise figure is an estimate from ``.noise`` with the
 quad held in each switching state, and it is a stretch row of the
-specification.
+specification. It is not an upper bound: the quad is held only at the LO
+peak, through holders that short the gate-bias resistors, the held noise
+is referred to the input through 2/π of the held gain, and it was not run
+at 85 C and 1.08 V, where the gain is lowest. Noise below 10 MHz, where
+the zero-IF baseband lies, is not estimated.
+
+The model's agreement with the transistors, 0.037 dB, compares the model
+with the gain record from which its gm was fitted, so it shows the fit's
+round-off and not the model's accuracy. ``signoff/pending`` lists both.
 
 Main curves
 -----------

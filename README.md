@@ -45,9 +45,12 @@ The model rows come from the Verilog-A model fitted to those blocks at
 each corner. The corners are tt; slow: ss, -20 C, 1.08 V, resistors and
 capacitors wcs; fast: ff, 85 C, 1.32 V, bcs. All three configurations
 ended `SIGNOFF PASS` with an empty pending list. `signoff/pending` has
-since gained one row of the project's own, which signoff does not judge:
-the stretch row lo_window_margin_top, missed at -0.082 V, listed so that
-the miss stands in the list that CI prints.
+since gained three rows of the project's own, which signoff does not
+judge, so that they stand in the list that CI prints: the stretch row
+lo_window_margin_top, missed at -0.082 V; the model's agreement, whose
+0.037 dB compares the model with the gain record that fitted its gm, so
+that the row cannot fail yet; and the noise estimate, which is not an
+upper bound (`doc/design_review.rst`, R19 and R20).
 
 | Figure | Limit | Worst value | Where |
 |---|---|---|---|
@@ -62,9 +65,9 @@ the miss stands in the list that CI prints.
 | Trim step in use, largest | at most 3 mV | 2.14 mV | slow, seed 8 |
 | Trim step in use, smallest | at least 0 mV | 1.42 mV | fast, seed 1 |
 | Bias start-up, worse of supply ramp and en | at most 2 us | 0.38 us | slow, 85 C |
-| Model gain against the transistors | at most 1 dB | 0.037 dB | slow |
+| Model gain against the transistors (compared with the record that fitted gm, so it cannot fail yet; pending) | at most 1 dB | 0.037 dB | slow |
 | Two-tone IIP3, model (stretch) | at least -5 dBm | -2.20 dBm | slow |
-| DSB noise figure, `.noise` estimate with the quad held (stretch) | at most 14 dB | 13.59 dB | fast |
+| DSB noise figure, `.noise` estimate with the quad held, not an upper bound (stretch; pending) | at most 14 dB | 13.59 dB | fast |
 | Supply current at 1.08 V and 1.32 V against 1.2 V (own rows) | within 2% | -1.08% | slow, 85 C |
 | On-switch margin at the nominal LO, every corner at the supply and temperature ends (own row) | at least 0 V | 0.055 V | fast, 85 C, 1.08 V |
 | Conversion gain at the nominal LO of 0.25 V (own row) | at least 7 dB | 7.20 dB | tt, 85 C, 1.08 V |
