@@ -6,8 +6,9 @@ specification and the plan. Each finding below was worked as a concrete case
 against the kit's files and then fixed in the plan. The last column names what
 in this project now covers the case. R8 to R12 were found later by runs on
 the first transistor-level mixer, R13 to R17 by a review of the revised
-plan, and R18 to R27 by a review of the drawn core and of the plan that
-followed it, and were handled in the same way. Every test and row named here is run
+plan, R18 to R27 by a review of the drawn core and of the plan that
+followed it, and R28 to R34 by a review of the LO window, and were handled
+in the same way. Every test and row named here is run
 by ``make test``, except the make targets ``trim-sweep``, ``crossings``,
 ``lo-window`` and ``model-sweeps``, which run outside CI and whose results
 are recorded in the documents named. The failing cases are the reviewers'
@@ -279,6 +280,56 @@ figures on the schematic from the runs named in doc/design_notes.rst.
        corners. The configurations run side by side, and the new window
        rows are aimed where they bind. No row lost a corner or a sample.
      - the CI duration and the CPU table in the README
+   * - R28
+     - The start-up bench prints a device current of the bias reference,
+       which an extracted bias renames, so every start-up run would be
+       voided once the bias is drawn.
+     - blocks the specification
+     - Not fixed yet. It comes with the drawn bias and DAC.
+     - not covered yet; the bias is not drawn
+   * - R29
+     - The planned DAC circuit fault, a bit-5 unit given to bit 4 in the bit
+       map, stops in the generator's own count check and catches nothing.
+     - blocks coverage
+     - Not fixed yet. It comes with the drawn bias and DAC, as a slip in a
+       steering table, with the count check kept.
+     - not covered yet; the DAC is not drawn
+   * - R30
+     - The window configuration's ff_bcs corner is the locked fast corner at
+       1.08 V and 85 C, where the mixer's window and nominal gain rows
+       already run, so it repeated three gain-deck runs with equal figures.
+       The core configuration's gain row repeated the mixer's runs at the
+       three corners' own points in the same way.
+     - costs margin
+     - ``signoff/huamix_window.toml`` runs at ff_bcs only the P1dB at the
+       window's top at 85 C, which the mixer's configuration runs at
+       -20 C. The core's gain row runs at tt alone, with that reason.
+     - ``tests/test_configs.py``; the CPU table in the README
+   * - R31
+     - The model has no supply or temperature term, so at the window's
+       bottom at the hot, low-supply end it reads 0.5 to 1 dB high.
+     - costs margin
+     - Not fixed yet. It comes with the model and noise work.
+     - not covered yet
+   * - R32
+     - The tail mirror's reference and its copies in the core sit on
+       grounds that differ by the drop of the tail current, which a
+       capacitance-only extraction cannot see.
+     - costs margin
+     - Not fixed yet. It comes with the macro.
+     - not covered yet; the macro is not drawn
+   * - R33
+     - The held-quad row takes the smallest gate split and fails by
+       construction once splits inside the LO ramps are held.
+     - blocks coverage
+     - Not fixed yet. It comes with the noise work.
+     - not covered yet
+   * - R34
+     - An en low pulse shorter than the discharge of vcm restarts the bias
+       with vcm still high, and no run covers it.
+     - costs margin
+     - Not fixed yet. It comes with the drawn bias and DAC.
+     - not covered yet
    * - C1
      - The start-up row reads about 0 us when the loop never starts,
        because a dead bias is within 1% of its own final value at once.

@@ -58,3 +58,29 @@ def test_makefile_window_is_the_rows_window():
     assert float(ends["BOTTOM"]) == mixer["lo_window_gain"]["at"]["alo"]
     assert float(ends["TOP"]) == mixer["lo_window_p1db"]["at"]["alo"]
     assert float(ends["TOP"]) == mixer["lo_window_top_gain"]["at"]["alo"]
+
+
+def test_window_runs_at_ff_bcs_only_what_the_mixer_does_not():
+    locked = {corner["name"]: corner for corner in load("huamix.limits.toml")["corner"]}
+    window = {corner["name"]: corner for corner in load("huamix_window.toml")["corner"]}
+    assert {**window["ff_bcs"], "name": "fast"} == {**locked["fast"], "vdd": 1.08, "temp": 85}
+
+    mixer = {row["name"]: row for row in load("huamix.toml")["spec"]}
+    assert 1.08 in mixer["conversion_gain_nominal"]["at"]["vdd"]
+    assert 85 in mixer["conversion_gain_nominal"]["at"]["temp"]
+    for name in ("lo_window_gain", "lo_window_top_gain"):
+        assert (mixer[name]["at"]["vdd"], mixer[name]["at"]["temp"]) == (1.08, 85)
+    assert mixer["lo_window_p1db"]["at"]["temp"] != 85
+
+    at_ff_bcs = [row["name"] for row in load("huamix_window.toml")["spec"]
+                 if "ff_bcs" in row.get("corners", window)]
+    assert at_ff_bcs == ["lo_window_p1db"]
+
+
+def test_core_row_runs_once_where_the_mixer_runs_every_corner():
+    row, = load("huamix_core.toml")["spec"]
+    assert row["corners"] == ["tt"]
+    grid = load("huamix.toml")["spec"]
+    nominal = {spec["name"]: spec for spec in grid}["conversion_gain_nominal"]["at"]
+    for corner in load("huamix.limits.toml")["corner"][1:]:
+        assert corner["vdd"] in nominal["vdd"] and corner["temp"] in nominal["temp"]
