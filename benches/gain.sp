@@ -22,7 +22,10 @@ ivth vdd gth 23u
 vxr xr 0 dc 0.4
 xvth gth gth xr 0 sg13_lv_nmos w=30u l=0.13u ng=10
 
-.option method=gear reltol=1e-4
+* An 8 ps step at the default reltol reads within 0.012 dB and 1.3 mV of
+* 5 ps at 1e-4 for a third less CPU; 10 ps misses the window's top by
+* 0.025 dB (doc/notes/ci_budget.rst).
+.option method=gear reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames
@@ -36,7 +39,7 @@ let vth_sw = v(gth) - v(xr)
 set vth_sw = "$&vth_sw"
 
 save v(vdd) v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) v(xcore.xp) v(xcore.xn) v(xcore.xquad.gp) v(xcore.xquad.gn)
-tran 5p 120n 0 5p
+tran 8p 120n 0 8p
 
 * export the record for the tone fit
 let vif = v(ifp) - v(ifn)

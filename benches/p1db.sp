@@ -29,12 +29,13 @@ bsn sn 0 v = -0.5 * v(amp) * sin(2 * pi * frf * time)
 
 .include benches/fixture.inc
 
-.option method=gear reltol=1e-4
+* 8 ps at the default reltol, as in the gain deck (doc/notes/ci_budget.rst)
+.option method=gear reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn)
-tran 5p 160n 0 5p
+tran 8p 160n 0 8p
 let vif = v(ifp) - v(ifn)
 wrdata p1db.txt vif
 .endc

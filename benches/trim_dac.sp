@@ -27,8 +27,10 @@ vhn ghn 0 dc 0.9
 * stepping gives the point on the transfer (doc/design_notes.rst). A 1 Tohm
 * shunt on every node (1 pA at 1 V) lets source stepping start where every
 * transistor is off; without it the first operating point at the slow
-* corner fell back to ngspice's transient op.
-.option method=gear gminsteps=0 rshunt=1e12
+* corner fell back to ngspice's transient op. The direct Newton pass that
+* precedes source stepping failed at every point tried, so noopiter skips
+* its 100 iterations and leaves every reading as it was.
+.option method=gear gminsteps=0 rshunt=1e12 noopiter
 .control
 set wr_singlescale
 set wr_vecnames
@@ -92,7 +94,8 @@ end
 
 * release the gates to the LO and run the codes of the scale
 * A 1 Tohm holder leaves the 2 kohm bias resistors in charge of the gates.
-* Each run lasts 16 LO periods, and the post averages the last of them.
+* Each run lasts 16 LO periods at a 10 ps step, and the post averages the
+* last of them.
 alter rhp = 1e12
 alter rhn = 1e12
 save v(ifp) v(ifn)
@@ -115,7 +118,7 @@ foreach code 0 31 32 63
   alter vtrim3 dc = $&l3
   alter vtrim4 dc = $&l4
   alter vtrim5 dc = $&l5
-  tran 5p 6.557377n 0 5p
+  tran 10p 6.557377n 0 10p
   let vdiff = v(ifp) - v(ifn)
   wrdata trim_dac_lo{$code}.txt vdiff
   destroy

@@ -25,6 +25,10 @@ REPEAT_LIMIT_MV = 0.02
 SETTLE_PERIODS = 14
 STOP_PERIODS = 15
 
+# A 10 ps step with the deck's reltol of 1e-3 reads within 0.012 mV of 5 ps
+# at 1e-4 (doc/notes/ci_budget.rst)
+TIME_STEP = "10p"
+
 
 class BenchError(RuntimeError):
     """The bench setup or one of its checks failed."""
@@ -114,7 +118,7 @@ class TrimBench:
             self.set_code(self.code)
 
     def offset_mv(self):
-        self.session.command(f"tran 5p {self.tstop!r} 0 5p")
+        self.session.command(f"tran {TIME_STEP} {self.tstop!r} 0 {TIME_STEP}")
         time = self.session.vector("time")
         difference = self.session.vector("v(ifp)") - self.session.vector("v(ifn)")
         value = 1e3 * mean_offset(time, difference, self.f_lo, self.settle, self.tstop)
