@@ -47,13 +47,13 @@ rules: gds
 	mv build/rules.tmp build/rules.txt
 	cat build/rules.txt
 
-sim: $(SETUP)
+sim: $(SETUP) gds
 	signoff sim signoff/huamix.toml gain --corner tt
 
 # Sweep every trim code with the LO switching at tt, without mismatch and
 # at two seeds, and hold the trim_dac bench to it; about 6 minutes on 3 cores
 SWEEP_OUT := build/trim_sweep
-trim-sweep: $(SETUP) netlists
+trim-sweep: $(SETUP) netlists gds
 	signoff sim sweeps/trim_sweep.toml trim_sweep --corner tt --at part=0,1,2 -j 3 --out $(SWEEP_OUT)/sweep
 	signoff sim signoff/huamix.toml trim_dac --corner tt --samples 2 -j 3 --out $(SWEEP_OUT)/bench
 	$(PYTHON) -m huamix.trimsweep --sweep $(SWEEP_OUT)/sweep/spec/trim_sweep \
@@ -108,7 +108,7 @@ CROSSINGS_P1DB := fast_low
 CROSSINGS_TRIM := sf,fs
 JOBS ?= 3
 
-crossings: $(SETUP)
+crossings: $(SETUP) gds
 	signoff validate $(CROSSINGS)
 	@status=0; \
 	for point in $(CROSSINGS_CORE); do \
@@ -129,7 +129,7 @@ crossings: $(SETUP)
 	exit $$status
 
 # The trim DAC at the PMOS against NMOS crossings
-crossings-trim: $(SETUP)
+crossings-trim: $(SETUP) gds
 	signoff validate $(CROSSINGS)
 	signoff sim $(CROSSINGS) trim_dac --corner $(CROSSINGS_TRIM) -j $(JOBS) --out $(CROSSINGS_OUT)/trim_dac
 
