@@ -10,7 +10,8 @@ from pathlib import Path
 
 import pytest
 
-db = pytest.importorskip("klayout.db")
+# A Python without klayout fails here rather than skipping the cases
+import klayout.db as db
 
 SCRIPT = Path(__file__).resolve().parents[1] / "layout" / "rules.py"
 
