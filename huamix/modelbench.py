@@ -30,6 +30,11 @@ TRIM_CODES = (0, 31, 32, 63)
 # Current into the core's vdd pin, from the deck's .probe
 CORE_CURRENT = "xcore:vdd#branch"
 
+# The blocks run at the gain deck's step and tolerance. The model keeps 5 ps,
+# because at 8 ps its gain read 0.036 dB lower (doc/notes/ci_budget.rst).
+BLOCK_STEP = "8p"
+MODEL_STEP = "5p"
+
 
 def log(message):
     print(f"modelbench: {message}", file=sys.stderr, flush=True)
@@ -43,8 +48,9 @@ def source_amplitude(level_dbm):
 class Runner:
     """Loads a deck with parameter overrides and runs transients on it."""
 
-    def __init__(self, session, header, netlist, body, extra=()):
+    def __init__(self, session, header, netlist, body, extra=(), step=BLOCK_STEP):
         self.session = session
+        self.step = step
         self.prefix = [f".include {Path(header).resolve()}"]
         if netlist:
             self.prefix.append(f".include {Path(netlist).resolve()}")
@@ -58,7 +64,7 @@ class Runner:
 
     def transient(self, stop, saves):
         self.session.command("save " + " ".join(saves))
-        self.session.command(f"tran 5p {stop!r} 0 5p")
+        self.session.command(f"tran {self.step} {stop!r} 0 {self.step}")
         record = {"time": self.session.vector("time")}
         for name in saves:
             vector = f"{name[2:-1]}#branch" if name.startswith("i(") else name
@@ -205,7 +211,8 @@ def main(argv=None):
 
         log("running the model")
         transistor_db = 20.0 * math.log10(records["gain"][0] / records["gain"][1])
-        model_db, iip3 = model_records(Runner(session, header, None, fixture, [card]))
+        model_db, iip3 = model_records(Runner(session, header, None, fixture, [card],
+                                              step=MODEL_STEP))
     except (RuntimeError, ValueError, OSError) as error:
         print(f"modelbench: {error}", file=sys.stderr)
         return 1
