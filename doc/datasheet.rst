@@ -28,6 +28,13 @@ crossings come from ``make crossings``, ``make crossings-trim`` and
 ``make lo-window`` on the same design (``doc/crossings.rst``,
 ``doc/notes/lo_window.rst``).
 
+The circuit and layout have not changed since. The benches have: from
+commit 6c9c41d the gain and p1db decks step at 8 ps and the trim and
+trim_dac benches at 10 ps, and they read the figures of the f9bce20 decks
+within 0.012 dB of gain, 0.020 dB of P1dB, 1.3 mV of margin and 0.012 mV
+of offset and trim (``doc/notes/ci_budget.rst``). The README gives the
+figures of the CI run of commit dec6dd7 with those benches.
+
 Pinout
 ------
 
@@ -52,7 +59,7 @@ Condition                        Value                              Notes
 Supply vdd                       1.08 to 1.32 V                     1.2 V typical
 Temperature                      -20 to 85 C
 RF source                        100 ohm differential, AC-coupled   the benches couple 5 pF a side
-RF coupling capacitance          at most 30 pF a side               start-up 1.72 us at slow, 85 C (below)
+RF coupling capacitance          at most 30 pF a side               start-up 1.68 us at slow, 85 C (below)
 RF pin bias vcm                  0.57 V at tt                       set on chip, extracted, ``make lo-window``
 LO frequency                     2.44 GHz                           IF to 10 MHz
 LO amplitude                     0.19 to 0.38 V a side              0.25 V nominal, at the pin (LO drive, below)
@@ -66,12 +73,11 @@ IF load                          1 pF a pin                         the next sta
 The RF pins are biased at vcm through the 50 ohm halves of the
 termination, so your coupling capacitors are charged by the vcm replica at
 start-up. ``make coupling`` runs the startup bench with 10, 20, 30 and
-50 pF a side at every corner and both temperature ends (extracted core of
-commit 5f5c381, before the quad was widened; the vcm replica that charges
-the coupling is unchanged). The settling time after en grows by about 0.053 us a
-picofarad at slow, 85 C: 1.72 us at 30 pF and 2.78 us at 50 pF, which
-misses the 2 us of the specification. Keep the coupling at 30 pF a side or
-less.
+50 pF a side at every corner and both temperature ends (extracted core,
+commit dec6dd7). The settling time after en grows by about 0.052 us a
+picofarad at slow, 85 C: 1.68 us at 30 pF and 2.72 us at 50 pF, which
+misses the 2 us of the specification, so the target exits with an error.
+Keep the coupling at 30 pF a side or less.
 
 LO drive
 --------

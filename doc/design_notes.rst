@@ -390,3 +390,15 @@ the stretch target.
 In the redraw, hanging the gate resistors from the taller gate feed would
 have put their lower heads on the vss Metal1 bar of the quad tie. They stay
 on the vlo bar, and a Metal1 riser joins each upper head to the feed.
+
+Simulation targets that found no layout
+---------------------------------------
+
+On a fresh clone ``make sim`` stopped at once: signoff looked for
+``build/gds/huamix_core.gds``, which only ``make gds`` draws, because the
+target depended on the Python setup alone. ``make crossings``,
+``make crossings-trim`` and ``make trim-sweep`` had the same gap, since
+every configuration that they run simulates the extracted core. Each of
+them now depends on ``gds``, like the targets that already did, and each
+command of the README was run alone on a fresh clone of the change
+(``doc/notes/ci_budget.rst``).

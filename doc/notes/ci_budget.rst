@@ -1,0 +1,134 @@
+CI budget
+=========
+
+A landing's CI must finish within 120 minutes on a machine of two cores,
+with room for a machine that runs slow, so the budget is kept in CPU
+minutes: the whole of ``.ci/run`` under 150, aiming at 120. ``.ci/run``
+prints its CPU total, the user and system time of everything it started,
+which the shell reads from its own ``times``, beside the table of run
+minutes of each bench. A run minute is the time from the first to the last
+file that signoff writes in a run folder, so it overstates CPU when more
+runs than cores share the machine, as they do while the three
+configurations run side by side.
+
+On commit b0c6499 ``.ci/run`` took 192 CPU minutes (1920 s on 8 cores, and
+5703 s held to two cores). The cuts below judge every figure at every
+corner, point and sample where it was judged before, by the same limits.
+
+Runs that repeated others
+-------------------------
+
+``signoff/huamix_window.toml`` ran the nominal gain and both window gain
+rows at ff_bcs, which is the locked fast corner at 1.08 V and 85 C. The
+mixer's rows conversion_gain_nominal, onswitch_margin, lo_window_gain and
+lo_window_top_gain already run the same deck on the same netlists there,
+with equal or tighter limits, so three runs repeated each landing (R30).
+The window configuration now runs at ff_bcs only lo_window_p1db at 85 C,
+which the mixer's configuration runs at -20 C. ``signoff/huamix_core.toml``
+ran its gain row at the three corners' own points, which are points of the
+mixer's grid, so it now runs at tt alone, with that reason. Both premises
+are held by ``tests/test_configs.py``.
+
+Leaner benches
+--------------
+
+Each bench was run on commit b0c6499 and again on the change, on the
+extracted core, at every point that its rows run at the corners named, and
+the row figures of the two runs were compared with::
+
+    python3 tools/compare_values.py OLD/spec/values.csv NEW/spec/values.csv
+
+The runs were one thread each on an 8-core machine shared by up to nine
+runs. CPU is the user time that ``/usr/bin/time`` gave for each
+``signoff sim`` command, except for trim, whose figure is the run minutes of
+``tools/cpu_table.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 22 30
+
+   * - Bench
+     - Change
+     - CPU a run
+     - Largest change of a row figure
+   * - gain
+     - 8 ps step (was 5 ps), reltol 1e-3 (was 1e-4)
+     - 132 s to 84 s, 15 runs
+     - gain -0.0043 dB, margin -1.3 mV, power +0.0001 mW
+   * - lo_window_gain (the gain deck)
+     - as gain
+     - 148 s to 93 s, 6 runs
+     - bottom gain +0.003 dB, top gain -0.012 dB, margins -1.0 mV
+   * - p1db and lo_window_p1db
+     - 8 ps step (was 5 ps), reltol 1e-3 (was 1e-4)
+     - 197 s to 129 s, 6 runs
+     - P1dB +0.020 dB, each level's IF amplitude within 0.0041 dB
+   * - trim
+     - 10 ps step (was 5 ps), reltol 1e-3 (was 1e-4)
+     - 95 s to 57 s, 16 runs
+     - offsets +0.0068 mV, every reading within 0.012 mV, the same code
+       chosen in every run
+   * - trim_dac
+     - ``noopiter`` on the operating points, 10 ps step in the switching
+       runs (was 5 ps)
+     - 66 s to 37 s, 18 runs
+     - range -0.0072 mV, steps within 0.0007 mV, held readings unchanged,
+       switching readings within 0.011 mV
+
+The commands, each run once on commit b0c6499 and once on the change:
+
+- ``signoff sim signoff/huamix.toml gain --corner tt`` and ``--corner
+  slow,fast``, which run the tt point and the whole grid of supply and
+  temperature ends at each corner, among them the lowest gain (tt, 85 C,
+  1.08 V) and the smallest margin (fast, 85 C, 1.08 V);
+- ``signoff sim signoff/huamix.toml lo_window_gain --corner tt,slow,fast``;
+- ``signoff sim signoff/huamix.toml p1db lo_window_p1db --corner
+  tt,slow,fast``;
+- ``signoff sim signoff/huamix.toml trim --corner tt,slow``, 8 samples
+  each, where offset_trimmed and offset_untrimmed have their worst parts;
+- ``signoff sim signoff/huamix.toml trim_dac --corner slow,fast``, 8
+  samples and the nominal part each, where trim_step, trim_range and
+  trim_monotonic have their worst parts.
+
+Over all the points, the gain moved by -0.0043 to +0.0003 dB at the
+nominal LO, by +0.0009 to +0.0031 dB at the window's bottom and by -0.008
+to -0.012 dB at its top, and every on-switch margin moved down, by 0.1 to
+1.3 mV. P1dB moved up by 0.007 to 0.020 dB against a margin of 3.4 dB,
+because the -30 dBm level that the 1 dB drop is taken from reads up to
+0.004 dB lower. The limits that the changes were held to are those of a
+lean bench: gain within 0.02 dB, margins within 2 mV and trim readings
+within 0.02 mV. The trim readings were compared reading by reading from
+each run's ``command.log`` and the trim_dac readings from each run's
+tables.
+
+The direct Newton pass that ngspice tries before source stepping took 100
+iterations and failed at every operating point of the trim_dac bench, at
+every corner and sample compared, so ``noopiter`` only skips it and the held
+transfer is the same to the printed digit.
+
+Tried and not taken
+-------------------
+
+All at fast, 85 C, 1.08 V unless named, against 5 ps at 1e-4:
+
+- A 10 ps step in the gain deck read 0.004 dB low at the nominal LO, but
+  the window's top (0.38 V, 45/55 duty, lon 10 ps late) read 0.021 and
+  0.025 dB low at tt and slow, 85 C, 1.08 V, past the 0.02 dB that a lean
+  bench may move. 8 ps reads 0.012 dB low there and 7 ps 0.006 dB, for
+  102 s and 112 s a run.
+- A 20 ps step read the gain 0.078 dB low.
+- A settle of 10 ns in place of 20 ns saved 8% and moved the on-switch
+  margin down by 1.0 mV at 5 ps and 1.9 mV with a 10 ps step, because the
+  gate peak still falls at 20 ns and the margin takes the highest peak in
+  the window.
+- The trim_dac transfer as a dc sweep of a code source, each point started
+  from the last, took 43 s for the 128 points against 55 s of separate
+  operating points, and source stepping failed at some codes on the way,
+  so it was not kept.
+- Reading the trim offsets before the 15th LO period: at codes 0 and 63
+  the reading still moves by about 0.01 mV a period there, so an earlier
+  period moves the far readings by more than 0.02 mV.
+
+Records of these trials are the ``signoff sim`` runs of deck copies with
+only the step, tolerance or window changed; they are not kept in the
+project.
