@@ -30,10 +30,12 @@ crossings come from ``make crossings``, ``make crossings-trim`` and
 
 The circuit and layout have not changed since. The benches have: from
 commit 6c9c41d the gain and p1db decks step at 8 ps and the trim and
-trim_dac benches at 10 ps, and they read the figures of the f9bce20 decks
-within 0.012 dB of gain, 0.020 dB of P1dB, 1.3 mV of margin and 0.012 mV
-of offset and trim (``doc/notes/ci_budget.rst``). The README gives the
-figures of the CI run of commit dec6dd7 with those benches.
+trim_dac benches at 10 ps, and from commit e40125b the model's transistor
+blocks at 8 ps. They read the figures of the f9bce20 benches within
+0.012 dB of gain, 0.020 dB of P1dB, 1.3 mV of margin, 0.012 mV of offset
+and trim and 0.029 dB of the model's IIP3 (``doc/notes/ci_budget.rst``).
+The README gives the figures of the CI run of commit f0b14ac with those
+benches.
 
 Pinout
 ------

@@ -228,7 +228,8 @@ figures on the schematic from the runs named in doc/design_notes.rst.
      - costs coverage
      - The datasheet's minimum and maximum now cover the recorded
        crossings, marked as such, and the window rows and the nominal
-       gain run at the two hot, low-supply crossings in CI.
+       gain run at the two hot, low-supply crossings in CI, with ff MOS
+       through the fast corner of ``signoff/huamix.toml`` (R30).
      - ``signoff/huamix_window.toml``; the datasheet against
        ``doc/crossings.rst`` and ``doc/notes/lo_window.rst``
    * - R22

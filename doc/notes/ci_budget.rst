@@ -74,6 +74,11 @@ runs. CPU is the user time that ``/usr/bin/time`` gave for each
      - 66 s to 37 s, 18 runs
      - range -0.0072 mV, steps within 0.0007 mV, held readings unchanged,
        switching readings within 0.011 mV
+   * - model
+     - 8 ps step and reltol 1e-3 in the transistor blocks (were 5 ps and
+       1e-4); the model's own runs stay at 5 ps
+     - 411 s to 275 s, 3 runs
+     - model gain -0.002 dB, agreement within 0.0001 dB, IIP3 +0.029 dB
 
 The commands, each run once on commit b0c6499 and once on the change:
 
@@ -88,14 +93,16 @@ The commands, each run once on commit b0c6499 and once on the change:
   each, where offset_trimmed and offset_untrimmed have their worst parts;
 - ``signoff sim signoff/huamix.toml trim_dac --corner slow,fast``, 8
   samples and the nominal part each, where trim_step, trim_range and
-  trim_monotonic have their worst parts.
+  trim_monotonic have their worst parts;
+- ``signoff sim signoff/huamix.toml model``, at its three corners.
 
 Over all the points, the gain moved by -0.0043 to +0.0003 dB at the
 nominal LO, by +0.0009 to +0.0031 dB at the window's bottom and by -0.008
 to -0.012 dB at its top, and every on-switch margin moved down, by 0.1 to
 1.3 mV. P1dB moved up by 0.007 to 0.020 dB against a margin of 3.4 dB,
 because the -30 dBm level that the 1 dB drop is taken from reads up to
-0.004 dB lower. The limits that the changes were held to are those of a
+0.004 dB lower. The model's IIP3, a stretch row, moved up by 0.021 to
+0.029 dB through its fitted cubic term. The limits that the changes were held to are those of a
 lean bench: gain within 0.02 dB, margins within 2 mV and trim readings
 within 0.02 mV. The trim readings were compared reading by reading from
 each run's ``command.log`` and the trim_dac readings from each run's
@@ -117,6 +124,9 @@ All at fast, 85 C, 1.08 V unless named, against 5 ps at 1e-4:
   bench may move. 8 ps reads 0.012 dB low there and 7 ps 0.006 dB, for
   102 s and 112 s a run.
 - A 20 ps step read the gain 0.078 dB low.
+- The model's own runs at 8 ps, with the blocks at 8 ps, read the model's
+  gain 0.036 dB lower at tt and raised the agreement figure from 0.033 to
+  0.067 dB. They take seconds, so they keep 5 ps.
 - A settle of 10 ns in place of 20 ns saved 8% and moved the on-switch
   margin down by 1.0 mV at 5 ps and 1.9 mV with a 10 ps step, because the
   gate peak still falls at 20 ns and the margin takes the highest peak in
@@ -132,3 +142,40 @@ All at fast, 85 C, 1.08 V unless named, against 5 ps at 1e-4:
 Records of these trials are the ``signoff sim`` runs of deck copies with
 only the step, tolerance or window changed; they are not kept in the
 project.
+
+Result
+------
+
+``.ci/run`` on a clean clone of commit f0b14ac with an empty HOME, held to
+two cores (``taskset -c 0,1 bash .ci/run``), took 3711 s and printed a CPU
+total of 118.9 minutes, and all three configurations ended ``SIGNOFF
+PASS``. The README gives its figures and its table of run minutes. An
+earlier run on a clean clone of commit dec6dd7, before the model's blocks
+were leaned, took 4080 s and 129.7 CPU minutes while the commands below
+ran on the other six cores of the machine; its row figures equal those of
+the f0b14ac run but for the three model rows.
+
+The README's commands on a fresh clone
+--------------------------------------
+
+Each target that the README gives was run alone in its own fresh clone of
+commit dec6dd7, with the machine's Python and tools and nothing built:
+
+===================== ===== ======== ========================================================================
+Command               Exit  Seconds  Result
+===================== ===== ======== ========================================================================
+make sim              0     174      the tt gain runs, with the core drawn first
+make model            0     0
+make gds              0     1
+make layout-plot      0     1
+make rules            0     2
+make coupling         2     195      50 pF a side misses 2 us at slow, 85 C, as recorded in the datasheet
+make crossings        0     706
+make crossings-trim   0     548
+make trim-sweep       0     763      the trim_dac bench agrees with the sweep
+make model-sweeps     0     914      the model bench of that commit
+make lo-window        2     3121     the recorded misses of doc/notes/lo_window.rst: the printed top margin and the 120 ps ramps at the bottom
+===================== ===== ======== ========================================================================
+
+``make test`` is what ``.ci/run`` calls, and ran in the CI runs of the
+README.

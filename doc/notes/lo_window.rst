@@ -210,8 +210,11 @@ The gain at the bottom binds at 85 C and 1.08 V at every corner, the gain
 at the top at the same point, and P1dB at the top at -20 C and 1.08 V. The
 rows lo_window_gain and lo_window_top_gain in ``signoff/huamix.toml`` are
 aimed at 85 C and 1.08 V, and lo_window_p1db at -20 C and 1.08 V.
-``signoff/huamix_window.toml`` runs all three and the nominal gain at the
-two crossings. The lowest gain at the bottom, 6.51 dB, and the lowest
+``signoff/huamix_window.toml`` runs all three and the nominal gain with ss
+MOS and bcs passives at 85 C and 1.08 V. With ff MOS and bcs passives it
+runs only lo_window_p1db, because that point is the fast corner of
+``signoff/huamix.toml`` at 1.08 V and 85 C, where the other rows already
+run (``doc/design_review.rst``, R30). The lowest gain at the bottom, 6.51 dB, and the lowest
 P1dB at the top, -11.40 dBm, leave 0.51 dB and 3.6 dB to the rows.
 
 LO edges, gain in dB at 1.08 V at each temperature end, and at the two

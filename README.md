@@ -35,18 +35,18 @@ resistance.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of
-commit f9bce20 with an empty HOME, which built the core's GDS and the
-model and called `signoff run` on the three configurations side by side
-(2920 s on 8 cores). In `signoff/huamix.toml` every bench simulates the
-core as Magic extracts it from the drawn layout (devices and wiring
-capacitance), with the bias and trim cells as schematics, since they are
-not drawn; `signoff` therefore labels the rows "met on the schematic".
-The model rows come from the Verilog-A model fitted to those blocks at
-each corner. The corners are tt; slow: ss, -20 C, 1.08 V, resistors and
-capacitors wcs; fast: ff, 85 C, 1.32 V, bcs. All three configurations
-ended `SIGNOFF PASS` with an empty pending list. `signoff/pending` has
-since gained three rows of the project's own, which signoff does not
-judge, so that they stand in the list that CI prints: the stretch row
+commit f0b14ac with an empty HOME, held to two cores (`taskset -c 0,1 bash
+.ci/run`), which built the core's GDS and the model and called `signoff
+run` on the three configurations side by side. In `signoff/huamix.toml`
+every bench simulates the core as Magic extracts it from the drawn layout
+(devices and wiring capacitance), with the bias and trim cells as
+schematics, since they are not drawn; `signoff` therefore labels the rows
+"met on the schematic". The model rows come from the Verilog-A model
+fitted to those blocks at each corner. The corners are tt; slow: ss,
+-20 C, 1.08 V, resistors and capacitors wcs; fast: ff, 85 C, 1.32 V, bcs.
+All three configurations ended `SIGNOFF PASS`. `signoff/pending` holds
+three rows of the project's own, which signoff does not judge, so that
+they stand in the list that CI prints: the stretch row
 lo_window_margin_top, missed at -0.082 V; the model's agreement, whose
 0.037 dB compares the model with the gain record that fitted its gm, so
 that the row cannot fail yet; and the noise estimate, which is not an
@@ -59,90 +59,93 @@ upper bound (`doc/design_review.rst`, R19 and R20).
 | Conversion gain spread (goal) | at most 3 dB | 0.75 dB | 7.20 to 7.95 dB |
 | Power with the LO switching | at most 3.2 mW | 1.75 mW | tt |
 | Input P1dB, available power | at least -15 dBm | -11.6 dBm | slow |
-| Offset before trim, 8 seeds a corner | within 40 mV | 2.99 mV | slow, seed 4 |
+| Offset before trim, 8 seeds a corner | within 40 mV | 3.00 mV | slow, seed 4 |
 | Offset after trim, worst supply and temperature end | within 8 mV | 1.29 mV | tt, seed 4 |
 | Trim range in use | at least 40 mV | 52.8 mV | fast, seed 2 |
 | Trim step in use, largest | at most 3 mV | 2.14 mV | slow, seed 8 |
 | Trim step in use, smallest | at least 0 mV | 1.42 mV | fast, seed 1 |
 | Bias start-up, worse of supply ramp and en | at most 2 us | 0.38 us | slow, 85 C |
 | Model gain against the transistors (compared with the record that fitted gm, so it cannot fail yet; pending) | at most 1 dB | 0.037 dB | slow |
-| Two-tone IIP3, model (stretch) | at least -5 dBm | -2.20 dBm | slow |
+| Two-tone IIP3, model (stretch) | at least -5 dBm | -2.18 dBm | slow |
 | DSB noise figure, `.noise` estimate with the quad held, not an upper bound (stretch; pending) | at most 14 dB | 13.59 dB | fast |
 | Supply current at 1.08 V and 1.32 V against 1.2 V (own rows) | within 2% | -1.08% | slow, 85 C |
-| On-switch margin at the nominal LO, every corner at the supply and temperature ends (own row) | at least 0 V | 0.055 V | fast, 85 C, 1.08 V |
+| On-switch margin at the nominal LO, every corner at the supply and temperature ends (own row) | at least 0 V | 0.054 V | fast, 85 C, 1.08 V |
 | Conversion gain at the nominal LO of 0.25 V (own row) | at least 7 dB | 7.20 dB | tt, 85 C, 1.08 V |
 | Conversion gain at the LO window's bottom, 0.19 V (own row) | at least 6 dB | 6.68 dB | fast, 85 C, 1.08 V |
-| Conversion gain at the LO window's top, 0.38 V, 45/55 duty, 10 ps skew (own row) | at least 6 dB | 7.11 dB | slow, 85 C, 1.08 V |
+| Conversion gain at the LO window's top, 0.38 V, 45/55 duty, 10 ps skew (own row) | at least 6 dB | 7.10 dB | slow, 85 C, 1.08 V |
 | Input P1dB at the LO window's top, 45/55 duty, 10 ps skew (own row) | at least -15 dBm | -11.4 dBm | slow, -20 C, 1.08 V |
-| On-switch margin at the window's bottom and top (printed, stretch) | at least 0 V | 0.106 V and -0.082 V | fast, 85 C, 1.08 V |
+| On-switch margin at the window's bottom and top (printed, stretch) | at least 0 V | 0.105 V and -0.082 V | fast, 85 C, 1.08 V |
 | Model gain at tt (own row, aimed at by the bias fault) | 7.0 to 8.5 dB | 7.64 dB | tt |
 
 `signoff/huamix_window.toml` runs the window's rows and the nominal gain
-at the two hot, low-supply crossings (ss and ff MOS with bcs passives,
-85 C, 1.08 V, extracted core): nominal gain 7.04 dB (at least 6.5 dB),
-on-switch margin 0.055 V, gain at the window's bottom 6.51 dB and at its
-top 7.03 dB (at least 6 dB), and P1dB at its top -8.94 dBm. The on-switch
-margin at the top, -0.082 V, is printed as a stretch row, since the
-margin is a proxy and the gain and P1dB rows that it feeds hold.
+with ss MOS and bcs passives at 85 C and 1.08 V, where the gain is lowest,
+and the P1dB at the window's top there and with ff MOS and bcs passives,
+all on the extracted core. With ff MOS the other rows would repeat runs of
+`huamix.toml`, whose fast corner at 1.08 V and 85 C is that point
+(`doc/design_review.rst`, R30). Nominal gain 7.04 dB (at least 6.5 dB),
+on-switch margin 0.082 V, gain at the window's bottom 6.51 dB and at its
+top 7.02 dB (at least 6 dB), and P1dB at its top at least -8.94 dBm. The
+on-switch margin at the top, -0.055 V there, is printed as a stretch row,
+since the margin is a proxy and the gain and P1dB rows that it feeds hold.
 
 `signoff/huamix_core.toml` judges the drawn core alone: the kit's DRC deck
 reports no error, LVS matches the extracted core to
-`cells/huamix_core.spice`, and the row core_conversion_gain reads 7.62 to
-7.71 dB over the three corners. The core measures 84.66 x 84.93 um
+`cells/huamix_core.spice`, and the row core_conversion_gain reads 7.67 dB
+at tt, the one corner that it runs, since `huamix.toml` runs the same deck
+on the same netlists at every corner. The core measures 84.66 x 84.93 um
 (7190 um2). The three planted faults were caught: the swapped DAC MSB by
 trim_monotonic_typ, the shortened RB by model_gain_typ and a quad gate on
 the wrong LO phase in the layout by LVS.
 
 ### CI time
 
-A run of `.ci/run` on a clean clone of commit 2e0fee5 (whose circuit,
-layout, benches and configurations are those of f9bce20), with an empty
-HOME, took 1626 s on 8 cores, within the aim of 30 minutes, and printed
-the same figures as the f9bce20 run above. The spec check of `huamix.toml`
-took 1337 s and its two fault runs 258 s, one after the other;
-`huamix_window.toml` (785 s) and `huamix_core.toml` (about 375 s) ran
-beside it. The table gives the minutes of each bench's runs in that run,
-from the first file that signoff writes in a run folder to its last
+A landing's CI must finish within 120 minutes on a machine of two cores,
+the least that the machine kind guarantees, with room for a machine that
+runs slow, so the budget is kept in CPU minutes: the whole of `.ci/run`
+under 150, aiming at 120. `.ci/run` prints its CPU total, the user and
+system time of everything that it started, beside the table of run
+minutes of each bench. The run above took 3711 s held to two cores and
+printed a CPU total of 118.9 minutes. On commit b0c6499 `.ci/run` took
+192 CPU minutes (1920 s on 8 cores), and 5703 s held to two cores.
+
+The cuts judge every figure at every corner, point and sample where it was
+judged before, by the same limits (`doc/notes/ci_budget.rst`). The window
+configuration no longer repeats the mixer's runs at ff MOS with bcs
+passives, 85 C and 1.08 V, and the core's gain row runs at tt alone. The
+gain and p1db decks step at 8 ps and the trim and trim_dac benches and the
+model's transistor blocks at 8 or 10 ps, with reltol 1e-3 in place of
+1e-4, and the trim_dac bench skips the direct Newton pass that failed at
+every operating point before source stepping. Each lean bench was run
+once beside the old one at the corners where its rows are worst, and
+reads the same figures within 0.012 dB of gain, 0.020 dB of P1dB, 1.3 mV
+of margin, 0.012 mV of offset and trim, and 0.029 dB of the model's IIP3.
+
+The table gives the minutes of each bench's runs in that run, from the
+first file that signoff writes in a run folder to its last
 (`python3 tools/cpu_table.py build/signoff/*/spec`, printed by `.ci/run`).
-Each run is one ngspice thread, but 12 runs were asked of 8 cores while
-all three configurations ran, so these minutes overstate the CPU time.
+Each run is one ngspice thread, but up to six runs shared the two cores
+while the three configurations ran side by side, so these minutes
+overstate the CPU time, most for the benches that ran first.
 
 | Configuration | Bench | Runs | Run minutes | Longest run (min) |
 |---|---|---|---|---|
-| huamix | gain | 13 | 35.4 | 3.2 |
-| huamix | lo_window_gain | 6 | 11.3 | 2.1 |
-| huamix | lo_window_p1db | 3 | 8.3 | 2.8 |
-| huamix | model | 3 | 17.2 | 7.7 |
-| huamix | noise | 3 | 0.2 | 0.1 |
-| huamix | p1db | 3 | 7.5 | 2.6 |
-| huamix | startup | 6 | 1.2 | 0.2 |
-| huamix | trim | 24 | 48.6 | 2.7 |
-| huamix | trim_dac | 25 | 30.3 | 1.8 |
-| huamix_core | gain | 3 | 8.6 | 3.0 |
-| huamix_window | gain | 2 | 5.1 | 2.6 |
-| huamix_window | lo_window_gain | 4 | 12.3 | 3.6 |
-| huamix_window | lo_window_p1db | 2 | 8.4 | 4.2 |
-| all | | | 194.4 | |
+| huamix | gain | 13 | 31.7 | 5.1 |
+| huamix | lo_window_gain | 6 | 10.3 | 2.2 |
+| huamix | lo_window_p1db | 3 | 8.3 | 2.9 |
+| huamix | model | 3 | 13.8 | 6.2 |
+| huamix | noise | 3 | 0.3 | 0.1 |
+| huamix | p1db | 3 | 6.6 | 2.4 |
+| huamix | startup | 6 | 1.4 | 0.3 |
+| huamix | trim | 24 | 21.9 | 1.2 |
+| huamix | trim_dac | 25 | 19.5 | 1.1 |
+| huamix_core | gain | 1 | 3.6 | 3.6 |
+| huamix_window | gain | 1 | 3.5 | 3.5 |
+| huamix_window | lo_window_gain | 2 | 7.3 | 5.1 |
+| huamix_window | lo_window_p1db | 2 | 10.5 | 5.3 |
+| all | | | 138.6 | |
 
-The clean-clone run of f9bce20 did the same runs in 2920 s, with 362.9
-run minutes, 1.9 times these, bench by bench; the machine ran every
-bench slower in that run, and the cause was not found. The duration is
-therefore read from more than one run before it is trusted.
-
-Two cuts made room for the window rows. p1db runs at a 40 MHz IF with
-30 ns level steps, so a run is 160 ns of transient instead of 560 ns. At
-the slow corner it reads -11.5925 dBm against -11.5929 dBm at 10 MHz,
-and one run took 200 s of CPU against 662 s (`signoff sim
-signoff/huamix.toml p1db --corner slow`, on commit b7b2470 with and
-without the change). The trim bench reads each code over its 15th LO
-period instead of from 4 to 10 ns, and the trim_dac switching runs over
-their 16th. Over two seeds at tt, slow and fast every reading moved by at
-most 0.0023 mV and every trim_dac figure by at most 0.0019 mV, and a trim
-sample took 113 s of CPU against 181 s. The window rows add 9 runs to
-`huamix.toml` and 8 in `huamix_window.toml`; with them the run was over
-its aim on the clean clone of f9bce20 and within it on that of 2e0fee5.
-The fault runs rerun the model bench and the trim_dac bench one after
-the other at the end.
+The fault runs rerun the model bench and the trim_dac bench one after the
+other at the end.
 
 ## Tools
 
@@ -163,9 +166,11 @@ then runs `signoff run` on each configuration in `signoff/`, side by side:
 the LO window rows, the model bench and two planted circuit faults),
 `huamix_core.toml` (DRC, LVS, the core's own gain row and the planted
 layout fault) and `huamix_window.toml` (the LO window rows and the nominal
-gain at the two hot, low-supply crossings of ss and ff MOS with bcs
+gain at the hot, low-supply crossings of ss and ff MOS with bcs
 passives). `.ci/run` does the same on a fresh machine and prints the run
-minutes of each bench, `signoff/pending` and its own duration.
+minutes of each bench, `signoff/pending`, its CPU total and its duration.
+Every target that simulates draws the core first, so each command below
+works alone on a fresh clone.
 
 | Target | What it does |
 |---|---|
@@ -194,5 +199,5 @@ failures too.
 | tests/ | pytest cases, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | signoff/ | `huamix.toml`, `huamix_core.toml`, `huamix_window.toml`, the locked limits, the pending list |
 | crossings/, sweeps/ | configurations for `make crossings`, `make trim-sweep` and `make lo-window`, which include `signoff/huamix.toml` |
-| tools/ | the trim DAC generator, the plot script and the table of run minutes |
-| doc/ | datasheet, design review, design notes, block and model notes, crossings, plots |
+| tools/ | the trim DAC generator, the plot script, the table of run minutes and the side-by-side comparison of two runs' row figures |
+| doc/ | datasheet, design review, design notes, block, model and CI budget notes, crossings, plots |
