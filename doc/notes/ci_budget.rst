@@ -177,5 +177,7 @@ make model-sweeps     0     914      the model bench of that commit
 make lo-window        2     3121     the recorded misses of doc/notes/lo_window.rst: the printed top margin and the 120 ps ramps at the bottom
 ===================== ===== ======== ========================================================================
 
-``make test`` is what ``.ci/run`` calls, and ran in the CI runs of the
-README.
+After the model's blocks were leaned, ``make sim`` and ``make
+model-sweeps`` were run again alone on fresh clones of commit 73bd536 and
+exited 0 after 100 s and 537 s. ``make test`` is what ``.ci/run`` calls,
+and ran in both CI runs above.
