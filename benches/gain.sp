@@ -22,9 +22,8 @@ ivth vdd gth 23u
 vxr xr 0 dc 0.4
 xvth gth gth xr 0 sg13_lv_nmos w=30u l=0.13u ng=10
 
-* An 8 ps step at the default reltol reads within 0.012 dB and 1.3 mV of
-* 5 ps at 1e-4 for a third less CPU; 10 ps misses the window's top by
-* 0.025 dB (doc/notes/ci_budget.rst).
+* 8 ps at the default reltol reads the figures of 5 ps at 1e-4 for a third
+* less CPU, where 10 ps misses the window's top (doc/notes/ci_budget.rst)
 .option method=gear reltol=1e-3
 .control
 set wr_singlescale

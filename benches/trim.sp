@@ -17,7 +17,6 @@ vsn sn 0 dc 0
 
 .include benches/fixture.inc
 
-* reltol 1e-3 with the bench's 10 ps step reads within 0.012 mV of 1e-4 at
-* 5 ps (doc/notes/ci_budget.rst)
+* reltol 1e-3 with the 10 ps step of huamix/trimbench.py (doc/notes/ci_budget.rst)
 .option method=gear reltol=1e-3
 .end

@@ -31,7 +31,8 @@ TRIM_CODES = (0, 31, 32, 63)
 CORE_CURRENT = "xcore:vdd#branch"
 
 # The blocks run at the gain deck's step and tolerance. The model keeps 5 ps,
-# because at 8 ps its gain read 0.036 dB lower (doc/notes/ci_budget.rst).
+# because at 8 ps its own gain moved more than the blocks' figures did
+# (doc/notes/ci_budget.rst).
 BLOCK_STEP = "8p"
 MODEL_STEP = "5p"
 

@@ -25,8 +25,8 @@ REPEAT_LIMIT_MV = 0.02
 SETTLE_PERIODS = 14
 STOP_PERIODS = 15
 
-# A 10 ps step with the deck's reltol of 1e-3 reads within 0.012 mV of 5 ps
-# at 1e-4 (doc/notes/ci_budget.rst)
+# 10 ps with the deck's reltol of 1e-3 reads the offsets of 5 ps at 1e-4
+# (doc/notes/ci_budget.rst)
 TIME_STEP = "10p"
 
 
