@@ -21,21 +21,21 @@ Every figure below names its source. *Extracted* means the core as Magic
 extracts it from the drawn layout, with the bias and trim cells as
 schematics, which are not drawn. *Schematic* means all three cells as
 schematics. *Model* means the Verilog-A model fitted at that corner. The
-CI run is ``.ci/run`` on a clean clone of commit f9bce20, which
+CI run is ``.ci/run`` on a clean clone of commit f0b14ac, which
 simulates every row at the locked corners: tt; slow (ss, -20 C, 1.08 V,
 passives wcs); fast (ff, 85 C, 1.32 V, passives bcs). Figures marked as
 crossings come from ``make crossings``, ``make crossings-trim`` and
-``make lo-window`` on the same design (``doc/crossings.rst``,
-``doc/notes/lo_window.rst``).
+``make lo-window`` at commit f9bce20, on the same circuit and layout
+(``doc/crossings.rst``, ``doc/notes/lo_window.rst``).
 
-The circuit and layout have not changed since. The benches have: from
-commit 6c9c41d the gain and p1db decks step at 8 ps and the trim and
+Since f9bce20 the benches have changed, not the circuit or the layout:
+from commit 6c9c41d the gain and p1db decks step at 8 ps and the trim and
 trim_dac benches at 10 ps, and from commit e40125b the model's transistor
 blocks at 8 ps. They read the figures of the f9bce20 benches within
 0.012 dB of gain, 0.020 dB of P1dB, 1.3 mV of margin, 0.012 mV of offset
 and trim and 0.029 dB of the model's IIP3 (``doc/notes/ci_budget.rst``).
-The README gives the figures of the CI run of commit f0b14ac with those
-benches.
+Where the CI run reads a point below the f9bce20 record, the lower figure
+is given.
 
 Pinout
 ------
@@ -116,11 +116,11 @@ Conversion gain, window bottom  0.19    6.68    6.0    locked corners, fast, 85 
                                                        1.08 V
 Conversion gain, window bottom  0.19    6.51    6.0    crossing, ss MOS with bcs     extracted
                                                        passives, 85 C, 1.08 V
-Conversion gain, window top     0.38    7.03    6.0    crossing, ss MOS with bcs     extracted
+Conversion gain, window top     0.38    7.02    6.0    crossing, ss MOS with bcs     extracted
 (45/55, 10 ps)                                         passives, 85 C, 1.08 V
 Input P1dB, window top          0.38    -11.40  -15.0  locked corners, slow, -20 C,  extracted
 (45/55, 10 ps), dBm                                    1.08 V
-On-switch margin, window        0.19    0.106          fast, 85 C, 1.08 V            extracted
+On-switch margin, window        0.19    0.105          fast, 85 C, 1.08 V            extracted
 bottom, V
 On-switch margin, window top    0.38    -0.082         fast, 85 C, 1.08 V            extracted
 (45/55, 10 ps), V
@@ -129,7 +129,9 @@ On-switch margin, window top    0.38    -0.082         fast, 85 C, 1.08 V       
 The gains are in dB. The worst figures are over the locked corners at both
 supply and temperature ends and the two hot, low-supply crossings, from
 ``make lo-window`` on this design's extracted core
-(``doc/notes/lo_window.rst`` has every point). The on-switch margin is a
+(``doc/notes/lo_window.rst`` has every point), and the top's gain and the
+bottom's margin from the CI run, which reads them 0.01 dB and 1 mV below
+that record. The on-switch margin is a
 proxy for headroom and no limit: at the top the on-switch leaves
 saturation at the LO peak at 85 C and 1.08 V, while the gain and P1dB
 rows that the headroom feeds still hold. With 45/55 duty and 10 ps of
@@ -182,7 +184,7 @@ Input P1dB (available power)      -11.6  -9.9   -7.9   dBm    3 corners; min at 
 Input P1dB, crossing              -8.6                 dBm    ff MOS, bcs passives, 85 C,    extracted
                                                               1.08 V
 Supply power, LO switching        1.27   1.75   2.48   mW     13 runs                        extracted
-Offset before trim (code 32)      -1.95         2.99   mV     3 corners, 8 seeds each        extracted
+Offset before trim (code 32)      -1.94         3.00   mV     3 corners, 8 seeds each        extracted
 Offset after trim                 -1.29         1.18   mV     trimmed at 27 C and 1.2 V,     extracted
                                                               worst supply and temperature
                                                               end, 24 parts
@@ -201,12 +203,12 @@ crossings
 Supply current, 1.32 V vs 1.2 V   0.71          0.86   %      LO static, 6 runs              extracted
 Supply current, 1.32 V vs 1.2 V,                0.94   %      ss MOS, bcs passives, 85 C     extracted
 crossings
-On-switch margin                  0.055         0.52   V      13 runs; min at fast, 85 C,    extracted
+On-switch margin                  0.054         0.52   V      13 runs; min at fast, 85 C,    extracted
                                                               1.08 V, also the lowest of
                                                               the crossings
 DSB noise figure                  12.82  13.18  13.59  dB     ``.noise`` with the quad held, extracted
                                                               an estimate
-Two-tone IIP3                     -2.20  -0.43  1.68   dBm    3 corners, tones 1 MHz apart,  model
+Two-tone IIP3                     -2.18  -0.40  1.71   dBm    3 corners, tones 1 MHz apart,  model
                                                               -20 dBm each
 Model gain against transistors                  0.037  dB     3 corners, absolute            model
 ================================= ====== ====== ====== ====== ============================== ==========
@@ -250,7 +252,7 @@ with the LO switching (dots).
 Supply current through the 10 us supply ramp and the en pulse from 14 to
 17 us, every start-up run.
 
-Every plot is made from the CI run's tables by
+Every plot is made from the tables of the CI run of f9bce20 by
 ``python3 tools/plot_results.py build/signoff/huamix/spec --run "CI run of f9bce20"``.
 
 Offset trim
@@ -285,21 +287,22 @@ offset and the trim DAC. The model bench fits its ten parameters to the
 blocks at each corner in CI and writes the card to
 ``build/signoff/huamix/spec/model/CORNER/huamix_fit.model``. Use that card
 for system simulation of the corner. ``doc/notes/model.rst`` gives the
-equations, the fit and the parameters of the CI run.
+equations, the fit and the parameters of the CI run of commit 5f5c381.
 
 =================================== ======= ======= ======= ======
 Model figure, CI run                tt      slow    fast    Unit
 =================================== ======= ======= ======= ======
-Conversion gain of the model        7.64    7.68    7.59    dB
-Input P1dB of the model             -10.0   -11.6   -9.2    dBm
-IF bandwidth, 3 dB                  211     214     212     MHz
+Conversion gain of the model        7.64    7.67    7.59    dB
+Input P1dB of the model             -9.9    -11.6   -8.0    dBm
+IF bandwidth, 3 dB                  208     210     209     MHz
 =================================== ======= ======= ======= ======
 
 The gains come from the CI run. The P1dB and the bandwidth come from
-``make model-sweeps`` at commit 5f5c381, on the first drawn core with
-switches of half the width, and have not been run again on this design.
-There the model's P1dB was within 0.1 dB of the transistors at tt and slow
-and 1.0 dB low at fast.
+``make model-sweeps`` on a fresh clone of commit dec6dd7, whose model
+bench still ran its blocks at 5 ps. The model's P1dB lies within about
+0.1 dB of the p1db bench of the CI run (-9.87, -11.56 and -7.90 dBm), which
+the model was not fitted to. On the first drawn core (commit 5f5c381) it
+was 1.0 dB low at fast.
 
 Layout
 ------
@@ -339,5 +342,6 @@ bias_rb_short             RB ends one rsil unit early, so the bias current runs 
 layout_quad_gate_swapped  a quad gate is fed from the wrong LO phase in the layout      LVS
 ========================= ============================================================= ========================
 
-In the CI run the first two failed their rows (-118 mV and 8.88 dB) and
-the third failed LVS, so all three were caught.
+In the CI run of f9bce20 the first two failed their rows (-118 mV and
+8.88 dB) and the third failed LVS, so all three were caught. The CI run
+of f0b14ac caught all three again.
