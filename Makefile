@@ -7,7 +7,7 @@ SETUP := build/setup.done
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYOUT_ENV := PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache
 
-.PHONY: setup sim test pytest netlists model gds layout-plot rules signoff trim-sweep crossings crossings-trim model-sweeps coupling lo-window clean
+.PHONY: setup sim test pytest netlists model gds layout-plot rules signoff trim-sweep crossings crossings-trim model-sweeps coupling lo-window noise-baseband clean
 
 # Install the Python packages the measurements import
 $(SETUP): pyproject.toml
@@ -73,6 +73,16 @@ COUPLING := 10p,20p,30p,50p
 coupling: $(SETUP) gds
 	signoff sim signoff/huamix.toml startup --at temp=-20,85 --at ccouple=$(COUPLING) \
 	  -j $(JOBS) --out build/coupling
+
+# Trim DAC share of the held baseband noise at tt and slow, outside CI
+# The rows are stretch rows, which signoff sim does not gate, so every row of
+# the table must read met for the target to pass.
+NOISE_BASEBAND_OUT := build/noise_baseband
+noise-baseband: $(SETUP) gds
+	signoff sim sweeps/noise_baseband.toml noise_baseband --corner tt,slow -j $(JOBS) --out $(NOISE_BASEBAND_OUT)
+	@awk -F'|' 'NR > 2 { rows++; if ($$9 !~ /^ *met/) { missed++; print "missed:" $$2 "at" $$6 "-" $$9 } } \
+	  END { if (rows == 0) print "no rows in the table"; exit (rows == 0 || missed > 0) }' \
+	  $(NOISE_BASEBAND_OUT)/spec/table.md
 
 pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests

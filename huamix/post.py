@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import noise
 from .measure import mean_offset, p1db, settle_time, tone
 from .trim import dac_in_use
 from .waveform import TableError, column, read_table
@@ -111,6 +112,96 @@ def startup(directory, options):
             ("settle_us", max(after_ramp, after_enable) * 1e6)]
 
 
+def _one_value(directory, name, key):
+    (values,) = _table(directory, name, [key])
+    if values.size != 1:
+        raise TableError(f"{directory / name}: expected one row, got {values.size}")
+    return float(values[0])
+
+
+def noise_figures(directory, options):
+    t, vif, vrf, vsplit = _table(directory, "noise_tran.txt", ["time", "vif", "vrf", "vsplit"])
+    targets, reached, psd = _table(directory, "noise_held.txt", ["target", "reached", "psd"])
+    (held,) = _table(directory, "noise_ac.txt", ["gain"])
+    kelvin = _one_value(directory, "noise_source.txt", "kelvin")
+
+    # The source must be at 290 K for the figure to mean anything
+    if not abs(kelvin - noise.STANDARD_TEMPERATURE) <= options.kelvin_tolerance:
+        raise ValueError(f"source resistors read {kelvin:.2f} K, not "
+                         f"{noise.STANDARD_TEMPERATURE:g} K")
+    if targets.size < options.least_splits:
+        raise ValueError(f"{targets.size} held splits, fewer than {options.least_splits}")
+
+    stop = t[-1]
+    start = stop - options.window
+    emf = noise.source_emf(options.level)
+    gain = noise.conversion_gain(t, vif, emf, options.f_if, start, stop)
+    pin, _ = tone(t, vrf, options.f_rf, start, stop)
+    print(f"noise: IF {gain * emf:.6g} V for {emf:.6g} V EMF, {pin:.6g} V at the RF pins, "
+          f"gain from the pins {20 * math.log10(gain * emf / pin):.3f} dB", file=sys.stderr)
+
+    samples = noise.uniform_samples(t, vsplit, options.f_lo, start, stop)
+    weights = noise.dwell_weights(samples, reached)
+    average = noise.held_average(samples, reached, psd)
+    print(f"noise: gate split {samples.min():+.4f} to {samples.max():+.4f} V "
+          f"over {samples.size} even samples", file=sys.stderr)
+    for target, split, weight, value in sorted(zip(targets, reached, weights, psd)):
+        print(f"noise: split {target:+.4f} V reached {split:+.4f} V, weight {weight:.4f}, "
+              f"{value:.4g} V2/Hz", file=sys.stderr)
+    print(f"noise: averaged {average:.4g} V2/Hz, source at {kelvin:.2f} K", file=sys.stderr)
+
+    excess = noise.held_excess_db(held, gain)
+    print(f"noise: held gain {20 * math.log10(held.min()):.3f} dB (least of {held.size}), "
+          f"conversion gain {20 * math.log10(gain):.3f} dB, square switch "
+          f"{20 * math.log10(math.pi / 2):.3f} dB above it", file=sys.stderr)
+    return [("nf_dsb_db", noise.noise_figure_db(average, gain)),
+            ("conversion_gain_db", 20.0 * math.log10(gain)),
+            ("gate_hold_error_v", noise.hold_error(targets, reached)),
+            ("held_excess_db", excess),
+            ("split_count", float(targets.size))]
+
+
+def noise_baseband(directory, options):
+    codes = _int_list(options.codes)
+    if options.reference not in codes:
+        raise ValueError(f"reference code {options.reference} is not among {options.codes}")
+    spectra = {}
+    frequency = None
+    for code in codes:
+        name = f"noise_baseband_{code}.txt"
+        f, psd = _table(directory, name, ["frequency", "psd"])
+        if frequency is None:
+            frequency = f
+        elif f.shape != frequency.shape or not np.allclose(f, frequency, rtol=1e-9):
+            raise TableError(f"{directory / name}: frequencies differ from code {codes[0]}")
+        spectra[code] = psd
+    if not abs(frequency[-1] / options.f_top - 1.0) < 1e-6:
+        raise TableError(f"spectra end at {frequency[-1]:.6g} Hz, not {options.f_top:.6g} Hz")
+
+    reference = spectra[options.reference]
+    added = {}
+    corners = {}
+    for code in codes:
+        if code == options.reference:
+            continue
+        added[code] = float(noise.dac_added_db(spectra[code][-1:], reference[-1])[0])
+        corner = noise.flicker_corner(frequency, spectra[code] - reference)
+        text = "none, nothing added at the top" if corner is None else f"{corner / 1e3:.4g} kHz"
+        print(f"noise_baseband: code {code} adds {added[code]:+.4f} dB at "
+              f"{frequency[-1]:.4g} Hz, flicker corner {text}", file=sys.stderr)
+        if corner is not None:
+            corners[code] = corner
+    if not corners:
+        raise ValueError("no code adds noise at the top frequency, so no flicker corner")
+    worst_added, added_db = noise.worst(added)
+    worst_corner, corner = noise.worst(corners)
+    print(f"noise_baseband: worst added at code {worst_added}, worst corner at code "
+          f"{worst_corner}", file=sys.stderr)
+    return [("dac_added_db_10m", added_db),
+            ("dac_flicker_corner_khz", corner / 1e3),
+            ("code32_psd_10m_v2hz", float(reference[-1]))]
+
+
 def _int_list(text):
     try:
         values = [int(item) for item in text.split(",") if item.strip()]
@@ -168,6 +259,23 @@ def build_parser():
     sub.add_argument("--en-rise", type=float, default=17e-6)
     sub.add_argument("--floor", type=float, default=1e-4)
     sub.set_defaults(handler=startup)
+
+    sub = kinds.add_parser("noise", parents=[common], help="DSB noise figure from held states")
+    sub.add_argument("--level", type=float, default=-30.0, help="RF level in dBm available")
+    sub.add_argument("--f-rf", type=float, default=2.45e9)
+    sub.add_argument("--f-if", type=float, default=1e7)
+    sub.add_argument("--f-lo", type=float, default=LO_FREQUENCY)
+    sub.add_argument("--window", type=float, default=100e-9)
+    sub.add_argument("--least-splits", type=int, default=8)
+    sub.add_argument("--kelvin-tolerance", type=float, default=1.0)
+    sub.set_defaults(handler=noise_figures)
+
+    sub = kinds.add_parser("noise_baseband", parents=[common],
+                           help="trim DAC share of the held baseband noise")
+    sub.add_argument("--codes", default="0,11,32,53,63")
+    sub.add_argument("--reference", type=int, default=32)
+    sub.add_argument("--f-top", type=float, default=1e7)
+    sub.set_defaults(handler=noise_baseband)
     return parser
 
 
