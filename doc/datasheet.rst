@@ -206,8 +206,8 @@ crossings
 On-switch margin                  0.054         0.52   V      13 runs; min at fast, 85 C,    extracted
                                                               1.08 V, also the lowest of
                                                               the crossings
-DSB noise figure                  12.82  13.18  13.59  dB     ``.noise`` with the quad held, extracted
-                                                              an estimate
+DSB noise figure                  13.40  14.45  16.25  dB     held states over the LO cycle, extracted
+                                                              6 points, ``signoff sim``
 Two-tone IIP3                     -2.18  -0.40  1.71   dBm    3 corners, tones 1 MHz apart,  model
                                                               -20 dBm each
 Model gain against transistors                  0.037  dB     3 corners, absolute            model
@@ -217,13 +217,16 @@ The conversion gain at the LO window's ends is in the LO drive section
 above.
 
 ngspice has no periodic noise analysis and its devices are silent in a
-transient, so the noise figure is an estimate from ``.noise`` with the
-quad held in each switching state, and it is a stretch row of the
-specification. It is not an upper bound: the quad is held only at the LO
-peak, through holders that short the gate-bias resistors, the held noise
-is referred to the input through 2/π of the held gain, and it was not run
-at 85 C and 1.08 V, where the gain is lowest. Noise below 10 MHz, where
-the zero-IF baseband lies, is not estimated.
+transient, so the noise figure is an estimate: held ``.noise`` at 19 gate
+splits, weighted by the time the gates of the switching quad dwell near
+each, over the conversion gain of a switching run of the same deck, and
+it is a stretch row of the specification. It folds in every LO harmonic,
+so it reads high, 0.91 dB for an ideal switch. Its figures are not from
+the CI run: they come from ``signoff sim`` runs of the noise bench at tt,
+slow and fast and at each corner at 1.08 V and 85 C, where the estimate
+misses 14 dB at five of six points, and they are listed with their run
+folders in ``doc/notes/noise.rst``. The absolute noise below 10 MHz is not
+estimated; the trim DAC's share of it is (``make noise-baseband``).
 
 The model's agreement with the transistors, 0.037 dB, compares the model
 with the gain record from which its gm was fitted, so it shows the fit's

@@ -218,9 +218,13 @@ figures on the schematic from the runs named in doc/design_notes.rst.
        peak through holders that short the gate resistors, and does not
        run at 85 C, 1.08 V.
      - costs coverage of a stretch row
-     - Not fixed yet. The cycle-averaged held noise comes with the model
-       work.
-     - not covered yet
+     - The bench now holds the quad with current sources that leave the
+       gate resistors in circuit, at 19 splits weighted by their dwell time
+       in a switching run of the same deck, divides by the conversion gain
+       of that run, and runs at 1.08 V and 85 C as well. It reads high by
+       construction (``doc/notes/noise.rst``).
+     - noise_quad_held, noise_held_state and their hot, low-supply twins;
+       ``tests/test_noise.py``
    * - R21
      - The datasheet's minimum and maximum did not cover the crossings
        (6.76 dB at ss MOS with bcs passives, 85 C, 1.08 V against the
@@ -236,9 +240,11 @@ figures on the schematic from the runs named in doc/design_notes.rst.
      - The DAC reference's noise reaches the IF in proportion to the
        code's distance from 32, and nothing is simulated below 10 MHz.
      - unmeasured
-     - Not fixed yet. The baseband record at the trim codes comes with the
-       noise work.
-     - not covered yet
+     - ``make noise-baseband`` records what codes 0, 11, 53 and 63 add over
+       code 32 from 1 kHz to 10 MHz at tt and slow. It misses both of its
+       stretch rows (0.94 dB at 10 MHz, corner 878 kHz); a filter on
+       ``vbp`` is proposed in ``doc/notes/noise.rst`` and not built.
+     - stretch rows of ``sweeps/noise_baseband.toml``, outside CI
    * - R23
      - A 2:1 window does not fit the headroom at 1.08 V if the top is held
        to 30 mV of on-switch margin.
@@ -261,8 +267,9 @@ figures on the schematic from the runs named in doc/design_notes.rst.
      - Held noise averaged over the LO cycle is wrong at baseband, where a
        held quad passes the pair's slow noise straight through.
      - costs coverage
-     - Not fixed yet. It comes with the noise work.
-     - not covered yet
+     - The held baseband record is used only for the trim DAC's share, code
+       k less code 32; the absolute baseband floor is not estimated.
+     - ``doc/notes/noise.rst``
    * - R26
      - The macro's gain row would simulate the leaf schematics, the
        fixture test would fail once the estimated loads leave the top
@@ -323,8 +330,9 @@ figures on the schematic from the runs named in doc/design_notes.rst.
      - The held-quad row takes the smallest gate split and fails by
        construction once splits inside the LO ramps are held.
      - blocks coverage
-     - Not fixed yet. It comes with the noise work.
-     - not covered yet
+     - The row now holds the largest difference between each held split
+       and its target to 10 mV.
+     - noise_quad_held and noise_quad_held_hot_low
    * - R34
      - An en low pulse shorter than the discharge of vcm restarts the bias
        with vcm still high, and no run covers it.
