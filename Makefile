@@ -7,7 +7,7 @@ SETUP := build/setup.done
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYOUT_ENV := PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache
 
-.PHONY: setup sim test pytest netlists model gds layout-plot rules signoff trim-sweep crossings crossings-trim model-sweeps coupling lo-window noise-baseband clean
+.PHONY: setup sim test pytest netlists model gds layout-plot rules signoff trim-sweep crossings crossings-trim model-sweeps model-check coupling lo-window noise-baseband clean
 
 # Install the Python packages the measurements import
 $(SETUP): pyproject.toml
@@ -67,6 +67,33 @@ model-sweeps: $(SETUP) model gds
 	$(PYTHON) -m huamix.modelsweep --model benches/model.sp --osdi build/model/huamix.osdi \
 	  $(foreach corner,tt slow fast,$(MODEL_SWEEP_OUT)/fit/spec/model/$(corner)) \
 	  > $(MODEL_SWEEP_OUT)/sweeps.md; status=$$?; cat $(MODEL_SWEEP_OUT)/sweeps.md; exit $$status
+
+# The model against transistor runs that its fit never saw, outside CI: the
+# three corners and the window's binding point (ss MOS, bcs passives, 85 C,
+# 1.08 V), each fitted by the model bench and checked in its own process.
+# A fit run may miss a row meant for another corner, so its status is left
+# to the check, which fails on a missing card.
+MODEL_CHECK_OUT := build/model_check
+MODEL_CHECK_FITS := tt slow fast
+MODEL_CHECK := $(PYTHON) -m huamix.modelcheck run --blocks benches/model_blocks.sp \
+  --model benches/model.sp --osdi build/model/huamix.osdi
+model-check: $(SETUP) model gds
+	-signoff sim signoff/huamix.toml model --corner tt,slow,fast -j $(JOBS) --out $(MODEL_CHECK_OUT)/fit
+	-signoff sim $(CROSSINGS) model --corner ss_bcs --out $(MODEL_CHECK_OUT)/fit_hot_low
+	-signoff sim signoff/huamix.toml p1db --corner tt,slow,fast -j $(JOBS) --out $(MODEL_CHECK_OUT)/p1db
+	@pids=""; \
+	for corner in $(MODEL_CHECK_FITS); do \
+	  extra=$$([ $$corner = tt ] && echo --two-tone); \
+	  $(MODEL_CHECK) $$extra --out $(MODEL_CHECK_OUT)/$$corner.json $(MODEL_CHECK_OUT)/fit/spec/model/$$corner \
+	    2> $(MODEL_CHECK_OUT)/$$corner.log & pids="$$pids $$!"; \
+	done; \
+	$(MODEL_CHECK) --out $(MODEL_CHECK_OUT)/ss_bcs.json $(MODEL_CHECK_OUT)/fit_hot_low/spec/model/ss_bcs \
+	  2> $(MODEL_CHECK_OUT)/ss_bcs.log & pids="$$pids $$!"; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	if [ $$status -ne 0 ]; then tail -n 3 $(MODEL_CHECK_OUT)/*.log >&2; exit 1; fi
+	$(PYTHON) -m huamix.modelcheck report --p1db $(MODEL_CHECK_OUT)/p1db/spec/values.csv \
+	  $(foreach corner,$(MODEL_CHECK_FITS) ss_bcs,$(corner)=$(MODEL_CHECK_OUT)/$(corner).json) \
+	  > $(MODEL_CHECK_OUT)/check.md; status=$$?; cat $(MODEL_CHECK_OUT)/check.md; exit $$status
 
 # Start-up with larger RF coupling capacitors, outside CI
 COUPLING := 10p,20p,30p,50p

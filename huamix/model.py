@@ -26,13 +26,19 @@ def trapezoid_lo(phase, amplitude, edge_fraction):
     return 2.0 * amplitude * np.interp(phase, corners, levels)
 
 
+def switching(v_lo, width):
+    """Share of the pair current that the quad steers, a square-law pair limited at +-1."""
+    u = np.clip(np.asarray(v_lo, dtype=float) / width, -1.0, 1.0)
+    return u * np.sqrt(2.0 - u * u)
+
+
 def lo_fundamental(width, amplitude, edge_fraction):
-    """Fundamental amplitude of tanh(v_lo/width) over one LO period."""
+    """Fundamental amplitude of the switching function over one LO period."""
     if not (width > 0.0 and amplitude > 0.0 and 0.0 < edge_fraction < 0.5):
         raise FitError(f"bad LO width {width:g}, amplitude {amplitude:g} or edge {edge_fraction:g}")
     phase = np.linspace(0.0, 1.0, POINTS + 1)
-    switching = np.tanh(trapezoid_lo(phase, amplitude, edge_fraction) / width)
-    phasor = 2.0 * trapezoid(switching * np.exp(-2j * np.pi * phase), phase)
+    steered = switching(trapezoid_lo(phase, amplitude, edge_fraction), width)
+    phasor = 2.0 * trapezoid(steered * np.exp(-2j * np.pi * phase), phase)
     return float(abs(phasor))
 
 
@@ -133,13 +139,18 @@ def fit_cubic(ratio, drive_low, drive_high, low=-0.3, high=3.0):
     return brentq(excess, low, high, xtol=1e-7)
 
 
-def fit_gm(gain, rl, c_total, f_if, width, amplitude, edge_fraction):
-    """Pair transconductance from the small-signal conversion gain."""
-    conversion = 0.5 * lo_fundamental(width, amplitude, edge_fraction)
-    gm = gain / (rl * if_response(f_if, rl, c_total) * conversion)
-    if not gm > 0.0:
-        raise FitError(f"transconductance {gm:g} S is not positive")
-    return gm
+def fit_held_gm(current, pins):
+    """Pair transconductance from its differential current into the held quad."""
+    if not (current > 0.0 and pins > 0.0):
+        raise FitError(f"held quad current {current:g} A or RF pin amplitude {pins:g} V is not positive")
+    return current / pins
+
+
+def small_signal_gain(parameters, f_if, amplitude, edge_fraction):
+    """IF over RF pin amplitude for a small tone, from the model's equations."""
+    conversion = 0.5 * lo_fundamental(parameters["vw"], amplitude, edge_fraction)
+    response = if_response(f_if, parameters["rl"], parameters["cif"] + LOAD_F)
+    return parameters["gm"] * parameters["rl"] * response * conversion
 
 
 def model_card(name, parameters):

@@ -30,6 +30,12 @@ TRIM_CODES = (0, 31, 32, 63)
 # Current into the core's vdd pin, from the deck's .probe
 CORE_CURRENT = "xcore:vdd#branch"
 
+# Quad gate nets as the extracted core names them. signoff renames probes
+# of a deck's own cells only, so a command bench names them itself.
+HELD_GATES = ("xcore.xquad_gp", "xcore.xquad_gn")
+HELD_STOP = 12e-9
+HELD_WINDOW = 4e-9
+
 # The blocks run at the gain deck's step and tolerance. The model keeps 5 ps,
 # because at 8 ps its own gain moved more than the blocks' figures did
 # (doc/notes/ci_budget.rst).
@@ -91,10 +97,43 @@ def conversion(record, f_rf, f_if, window):
     return amplitude_if, amplitude_rf
 
 
+def operating_point(runner):
+    """IF pin voltages, vlo and supply currents with the LO and RF at rest."""
+    runner.load("operating point", vrf=0.0, alo=0.0)
+    runner.session.command("op")
+    point = {name: float(runner.session.vector(name)[0]) for name in ("ifp", "ifn", "vlo")}
+    point["icore"] = float(runner.session.vector(CORE_CURRENT)[0])
+    point["ivdd"] = -float(runner.session.vector("vdd#branch")[0])
+    log(f"operating point: ifp {point['ifp']:.4f} V, ifn {point['ifn']:.4f} V, "
+        f"vlo {point['vlo']:.4f} V, core {point['icore'] * 1e3:.4f} mA")
+    return point
+
+
+def held_lines(point, gate_high, gate_low):
+    """Sources that hold the quad in one state and the IF pins at their operating point."""
+    return [f"vhgp {HELD_GATES[0]} 0 dc {gate_high!r}",
+            f"vhgn {HELD_GATES[1]} 0 dc {gate_low!r}",
+            f"vhifp ifp 0 dc {point['ifp']!r}",
+            f"vhifn ifn 0 dc {point['ifn']!r}"]
+
+
+def held_pair(runner, level_dbm):
+    """Differential IF current and RF pin amplitudes of the pair into the held quad."""
+    runner.load(f"held quad at {level_dbm:g} dBm", prf=level_dbm, frf=GAIN_RF, alo=0.0)
+    run = runner.transient(HELD_STOP, ["v(rfp)", "v(rfn)", "i(vhifp)", "i(vhifn)"])
+    time = run["time"]
+    current = run["i(vhifp)"] - run["i(vhifn)"]
+    pins = run["v(rfp)"] - run["v(rfn)"]
+    amplitude_i = tone(time, current, GAIN_RF, HELD_STOP - HELD_WINDOW, HELD_STOP)[0]
+    amplitude_rf = tone(time, pins, GAIN_RF, HELD_STOP - HELD_WINDOW, HELD_STOP)[0]
+    if not (amplitude_i > 0.0 and amplitude_rf > 0.0):
+        raise BenchError("held quad: IF current or RF tone amplitude is zero")
+    return amplitude_i, amplitude_rf
+
+
 def block_records(runner, supply):
-    """Transistor runs with the LO switching, as the fit needs them."""
-    saves = ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)", "i(vdd)", CORE_CURRENT]
-    records = {}
+    """Block runs for the fit, none of them the gain record that the model is compared with."""
+    records = {"op": operating_point(runner)}
 
     # Read the trim scale with the RF silent
     runner.load("trim codes", vrf=0.0)
@@ -113,56 +152,71 @@ def block_records(runner, supply):
                                     F_LO, STEP_TIME, 12e-9, 2e-9)
     log(f"IF step: {records['step'][0] * 1e3:+.3f} mV, tau {records['step'][1] * 1e12:.1f} ps")
 
-    # Convert a small tone at the 10 MHz IF
-    runner.load("gain", prf=SMALL_DBM, frf=GAIN_RF)
-    run = runner.transient(120e-9, saves)
-    records["gain"] = conversion(run, GAIN_RF, GAIN_RF - F_LO, 100e-9)
-    time = run["time"]
-    window = (20e-9, time[-1])
-    records["dc"] = {
-        "icore": mean_offset(time, run[CORE_CURRENT], F_LO, *window),
-        "ivdd": mean_offset(time, -run["i(vdd)"], F_LO, *window),
-    }
-    log(f"gain at {SMALL_DBM:g} dBm: IF {records['gain'][0]:.5g} V, RF {records['gain'][1]:.5g} V")
-
-    # Compare a strong tone and a weak LO against a reference at a 40 MHz IF
+    # Switch at two LO amplitudes at a 40 MHz IF, keeping the gate swing
     ratio_if = RATIO_RF - F_LO
-    for name, overrides in [("reference", {"prf": SMALL_DBM}),
-                            ("compressed", {"prf": COMPRESSION_DBM}),
-                            ("low_lo", {"prf": SMALL_DBM, "alo": LOW_LO_AMPLITUDE})]:
-        runner.load(name, frf=RATIO_RF, **overrides)
-        run = runner.transient(40e-9, ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)"])
+    gates = ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)", f"v({HELD_GATES[0]})"]
+    for name, amplitude in [("reference", LO_AMPLITUDE), ("low_lo", LOW_LO_AMPLITUDE)]:
+        runner.load(name, prf=SMALL_DBM, frf=RATIO_RF, alo=amplitude)
+        run = runner.transient(40e-9, gates)
         records[name] = conversion(run, RATIO_RF, ratio_if, 25e-9)
         log(f"{name}: IF {records[name][0]:.5g} V, RF {records[name][1]:.5g} V")
+        if name == "reference":
+            late = run["time"] >= run["time"][-1] - 25e-9
+            swing = run[f"v({HELD_GATES[0]})"][late]
+            records["gate"] = (float(swing.max()), float(swing.min()))
+            log(f"gate swing {records['gate'][0]:.4f} to {records['gate'][1]:.4f} V")
+
+    # Drive the pair into the quad held at the LO peak
+    runner.extra = runner.extra + held_lines(records["op"], *records["gate"])
+    for name, level in [("held_small", SMALL_DBM), ("held_large", COMPRESSION_DBM)]:
+        records[name] = held_pair(runner, level)
+        log(f"{name}: IF current {records[name][0] * 1e6:.4g} uA, RF {records[name][1]:.5g} V")
+    del runner.extra[-4:]
     return records
+
+
+def transistor_gain(runner):
+    """The transistor gain record that the model is compared with, -30 dBm and 10 MHz IF."""
+    runner.load("gain", prf=SMALL_DBM, frf=GAIN_RF)
+    run = runner.transient(120e-9, ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)"])
+    amplitudes = conversion(run, GAIN_RF, GAIN_RF - F_LO, 100e-9)
+    log(f"transistor gain at {SMALL_DBM:g} dBm: IF {amplitudes[0]:.5g} V, RF {amplitudes[1]:.5g} V")
+    return amplitudes
 
 
 def fit(records):
     """Model parameters from the block records."""
     edge = T_EDGE * F_LO
     rl, cif = model.fit_load(*records["step"], STEP_CURRENT)
-    c_total = cif + model.LOAD_F
     vos, iurl = model.fit_trim(records["trim"])
-    dc = records["dc"]
-    itail = model.fit_tail(dc["icore"], rl, iurl)
-    iq = dc["ivdd"] - itail
+    point = records["op"]
+    itail = model.fit_tail(point["icore"], rl, iurl)
+    iq = point["ivdd"] - itail
     if not iq > 0.0:
-        raise model.FitError(f"supply current {dc['ivdd']:g} A is below the tail current {itail:g} A")
+        raise model.FitError(f"supply current {point['ivdd']:g} A is below the tail current {itail:g} A")
 
-    amplitude_if, amplitude_rf = records["gain"]
-    rin = model.fit_input(amplitude_rf / source_amplitude(SMALL_DBM), GAIN_RF)
+    current, pins = records["held_small"]
+    gm = model.fit_held_gm(current, pins)
+    rin = model.fit_input(pins / source_amplitude(SMALL_DBM), GAIN_RF)
 
     reference = records["reference"][0] / records["reference"][1]
     low_lo = records["low_lo"][0] / records["low_lo"][1]
     vw = model.fit_width(low_lo / reference, LO_AMPLITUDE, LOW_LO_AMPLITUDE, edge)
-    gm = model.fit_gm(amplitude_if / amplitude_rf, rl, c_total, GAIN_RF - F_LO,
-                      vw, LO_AMPLITUDE, edge)
 
-    compressed = records["compressed"][0] / records["compressed"][1]
-    drives = [gm * records[name][1] / itail for name in ("reference", "compressed")]
-    b = model.fit_cubic(compressed / reference, *drives)
+    large_current, large_pins = records["held_large"]
+    compressed = (large_current / large_pins) / (current / pins)
+    drives = [gm * amplitude / itail for amplitude in (pins, large_pins)]
+    b = model.fit_cubic(compressed, *drives)
     return {"gm": gm, "itail": itail, "b": b, "rin": rin, "vw": vw, "rl": rl,
             "cif": cif, "vos": vos, "iurl": iurl, "iq": iq}
+
+
+def gain_error(model_db, transistor):
+    """Model gain less the transistor gain of the compared record, in dB."""
+    amplitude_if, amplitude_rf = transistor
+    if not (amplitude_if > 0.0 and amplitude_rf > 0.0):
+        raise BenchError("transistor record has no IF or RF tone")
+    return model_db - 20.0 * math.log10(amplitude_if / amplitude_rf)
 
 
 def model_records(runner):
@@ -202,25 +256,30 @@ def main(argv=None):
         header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
 
         log("running the blocks")
-        records = block_records(Runner(session, header, netlist, blocks),
-                                settings["SIGNOFF_VDD"])
+        blocks_runner = Runner(session, header, netlist, blocks)
+        records = block_records(blocks_runner, settings["SIGNOFF_VDD"])
+        Path("block_records.json").write_text(json.dumps(records, indent=1) + "\n")
         parameters = fit(records)
         card = model.model_card("huamix_fit", parameters)
         log(card)
         Path("huamix_fit.model").write_text(card + "\n")
         Path("model_params.json").write_text(json.dumps(parameters, indent=1) + "\n")
 
+        log("running the transistor gain that the model is compared with")
+        transistor = transistor_gain(blocks_runner)
+        transistor_db = 20.0 * math.log10(transistor[0] / transistor[1])
+
         log("running the model")
-        transistor_db = 20.0 * math.log10(records["gain"][0] / records["gain"][1])
         model_db, iip3 = model_records(Runner(session, header, None, fixture, [card],
                                               step=MODEL_STEP))
+        error_db = gain_error(model_db, transistor)
     except (RuntimeError, ValueError, OSError) as error:
         print(f"modelbench: {error}", file=sys.stderr)
         return 1
 
     log(f"transistors {transistor_db:.3f} dB, model {model_db:.3f} dB")
     print_figures([
-        ("gain_error_db", abs(model_db - transistor_db)),
+        ("gain_error_db", abs(error_db)),
         ("model_gain_db", model_db),
         ("transistor_gain_db", transistor_db),
         ("iip3_dbm", iip3),

@@ -24,7 +24,7 @@ module huamix(rfp, rfn, lop, lon, ifp, ifn, en, trim0, trim1, trim2, trim3, trim
     parameter real iq = 0.3m from [0:inf);
     parameter real vlogic = 20m from (0:inf);
 
-    real half, enabled, code, x, y, switching, offset;
+    real half, enabled, code, x, y, u, switching, offset;
 
     analog begin
         // Decode the control pins
@@ -41,10 +41,20 @@ module huamix(rfp, rfn, lop, lon, ifp, ifn, en, trim0, trim1, trim2, trim3, trim
         I(rfp, vss) <+ (V(rfp, vss) - vrfcm) / (0.5 * rin);
         I(rfn, vss) <+ (V(rfn, vss) - vrfcm) / (0.5 * rin);
 
-        // Steer the tail current
+        // Steer the tail current by the RF
         x = gm * V(rfp, rfn) / itail;
         y = tanh(x + b * x * x * x);
-        switching = tanh(V(lop, lon) / vw);
+
+        // Steer it by the LO as a square-law pair does, fully beyond vw
+        u = V(lop, lon) / vw;
+        if (u >= 1)
+            switching = 1;
+        else if (u <= -1)
+            switching = -1;
+        else
+            switching = u * sqrt(2 - u * u);
+
+        // Split it between the IF pins
         I(ifp, vss) <+ enabled * 0.5 * itail * (1 + y * switching);
         I(ifn, vss) <+ enabled * 0.5 * itail * (1 - y * switching);
 

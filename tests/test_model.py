@@ -167,11 +167,19 @@ def test_width_outside_range_fails():
         model.fit_width(1.02, 0.25, 0.1, EDGE)
 
 
-def test_gm_known_answer():
-    gm, rl, c_total = 7e-3, 620.0, 1.1e-12
-    gain = gm * rl * model.if_response(10e6, rl, c_total) * 0.5 * model.lo_fundamental(0.05, 0.25, EDGE)
-    assert model.fit_gm(gain, rl, c_total, 10e6, 0.05, 0.25, EDGE) == pytest.approx(gm, rel=1e-9)
-    assert model.fit_gm(2 * gain, rl, c_total, 10e6, 0.05, 0.25, EDGE) == pytest.approx(2 * gm, rel=1e-9)
+def test_held_gm_known_answer():
+    assert model.fit_held_gm(70e-6, 10e-3) == pytest.approx(7e-3, rel=1e-12)
+    assert model.fit_held_gm(140e-6, 10e-3) == pytest.approx(14e-3, rel=1e-12)
+    with pytest.raises(model.FitError, match="not positive"):
+        model.fit_held_gm(0.0, 10e-3)
+
+
+def test_square_switch_gain_is_two_over_pi_gm_rl():
+    parameters = {"gm": 7e-3, "rl": 600.0, "cif": 0.0, "vw": 1e-4}
+    gain = model.small_signal_gain(parameters, 1.0, 0.25, 1e-3)
+    assert gain == pytest.approx(2 / math.pi * 7e-3 * 600.0, rel=2e-3)
+    slow = model.small_signal_gain({**parameters, "cif": 1e-12}, 300e6, 0.25, 1e-3)
+    assert slow == pytest.approx(gain * model.if_response(300e6, 600.0, 1e-12 + model.LOAD_F), rel=1e-9)
 
 
 @pytest.mark.parametrize("readings", [
@@ -216,3 +224,9 @@ def test_card_lists_every_parameter():
     del parameters["iurl"]
     with pytest.raises(model.FitError, match="iurl"):
         model.model_card("fit", parameters)
+
+
+def test_switching_is_a_limited_square_law_pair():
+    values = model.switching([-0.5, -0.2, 0.0, 0.1, 0.2, 0.5], 0.2)
+    assert values == pytest.approx([-1.0, -1.0, 0.0, 0.5 * math.sqrt(1.75), 1.0, 1.0], rel=1e-12)
+    assert model.switching(0.001, 0.2) == pytest.approx(math.sqrt(2) * 0.005, rel=1e-4)

@@ -1,11 +1,15 @@
 """Model bench failure tests"""
 
+import json
+import math
 import os
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from huamix import model, modelbench
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -61,3 +65,46 @@ def test_failed_block_simulation_prints_no_figure(tmp_path, osdi):
     result = run_bench(tmp_path, osdi=osdi)
     assert result.returncode != 0 and not result.stdout.strip()
     assert "no_such_cell" in result.stderr
+
+
+# Fit and agreement on recorded block runs
+
+def block_records():
+    records = json.loads((ROOT / "tests/cases/model_block_records.json").read_text())
+    records["trim"] = {int(code): value for code, value in records["trim"].items()}
+    return records
+
+
+def test_fit_reads_no_switching_gain_record():
+    records = block_records()
+    assert "gain" not in records
+    first = modelbench.fit(records)
+    again = modelbench.fit({**records, "gain": [1.0, 0.01]})
+    assert again == first
+
+
+def test_fit_fails_without_the_held_quad():
+    records = block_records()
+    del records["held_small"]
+    with pytest.raises(KeyError):
+        modelbench.fit(records)
+
+
+@pytest.mark.parametrize("shift_db", [-0.8, 0.3, 1.5])
+def test_agreement_moves_with_the_compared_record_alone(shift_db):
+    records = block_records()
+    parameters = modelbench.fit(records)
+    edge = modelbench.T_EDGE * modelbench.F_LO
+    model_db = 20 * math.log10(model.small_signal_gain(parameters, 10e6, 0.25, edge))
+    rf = 0.0134
+    recorded = (rf * 10 ** (7.7 / 20), rf)
+    moved = (recorded[0] * 10 ** (shift_db / 20), rf)
+    before = modelbench.gain_error(model_db, recorded)
+    after = modelbench.gain_error(model_db, moved)
+    assert before - after == pytest.approx(shift_db, abs=1e-9)
+    assert modelbench.fit(records) == parameters
+
+
+def test_agreement_without_a_tone_fails():
+    with pytest.raises(modelbench.BenchError, match="no IF or RF tone"):
+        modelbench.gain_error(7.5, (0.0, 0.0134))
