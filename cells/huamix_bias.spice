@@ -190,6 +190,9 @@ xoff_vbp vbp enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; small switch, nA 
 xcap_vbn vbn vss cap_cmim w=36u l=36u                ; about 2 pF, settles in 0.3 us
 xcap_vcm vcm vss cap_cmim w=36u l=36u                ; about 2 pF, settles in 0.3 us
 xcap_vlo vlo vss cap_cmim w=36u l=36u                ; about 2 pF, settles in 0.3 us
-xcap_vbp vdd vbp cap_cmim w=26u l=26u                ; about 1 pF to vdd, tracks the supply
+* The DAC passes the reference's noise to the IF in proportion to the
+* code's distance from 32, so vbp is filtered by a large capacitor rather
+* than a series resistor, whose own noise would pass below its pole.
+xcap_vbp vdd vbp cap_cmim w=82u l=82u                ; about 10 pF to vdd, DAC share at 10 MHz under 0.5 dB
 
 .ends huamix_bias

@@ -10,8 +10,9 @@ plan, R18 to R27 by a review of the drawn core and of the plan that
 followed it, and R28 to R34 by a review of the LO window, and were handled
 in the same way. Every test and row named here is run
 by ``make test``, except the make targets ``trim-sweep``, ``crossings``,
-``lo-window`` and ``model-sweeps``, which run outside CI and whose results
-are recorded in the documents named. The failing cases are the reviewers'
+``lo-window``, ``model-sweeps``, ``model-check`` and ``noise-baseband``,
+which run outside CI and whose results are recorded in the documents
+named. The failing cases are the reviewers'
 hand figures and recorded figures, except R18, which comes from gain runs
 on the first drawn core. In the Fix column, figures with the extracted core come
 from the CI run of commit 5f5c381 for R1 to R17 and from the runs of
@@ -208,10 +209,17 @@ figures on the schematic from the runs named in doc/design_notes.rst.
      - The model agreement row cannot fail, because the model's gm is
        fitted from the gain record that the row compares with.
      - blocks the specification
-     - Not fixed yet. The fit from block runs that the compared record
-       never saw is the next piece of work on the model.
-     - not covered yet; model_gain_agreement still compares with the
-       fitted record
+     - gm and the compression now come from the pair into the held quad,
+       the switching width from the gain at two LO amplitudes at a 40 MHz
+       IF, RL and C_IF from the IF step, the tail current from the
+       operating point. The transistor gain at 10 MHz is run apart and
+       compared. The tanh switching function then read 0.79 dB low at
+       fast, and the model now switches as a limited square-law pair
+       (``doc/notes/model.rst``). The points the fit never saw are recorded
+       by ``make model-check``.
+     - model_gain_agreement at 3 corners; ``tests/test_modelbench.py``
+       (the figure moves with the compared record alone); ``make
+       model-check``
    * - R20
      - The noise figure estimate is not an upper bound. It refers the held
        noise through 2/π of the held gain, holds the quad only at the LO
@@ -241,9 +249,12 @@ figures on the schematic from the runs named in doc/design_notes.rst.
        code's distance from 32, and nothing is simulated below 10 MHz.
      - unmeasured
      - ``make noise-baseband`` records what codes 0, 11, 53 and 63 add over
-       code 32 from 1 kHz to 10 MHz at tt and slow. It misses both of its
-       stretch rows (0.94 dB at 10 MHz, corner 878 kHz); a filter on
-       ``vbp`` is proposed in ``doc/notes/noise.rst`` and not built.
+       code 32 from 1 kHz to 10 MHz at tt and slow. With 1 pF on ``vbp``
+       the DAC added 0.94 dB at 10 MHz with a flicker corner of 878 kHz.
+       ``vbp`` now has 10 pF to ``vdd`` and no series resistor, whose own
+       noise would pass below its pole, which leaves 0.33 dB at 10 MHz.
+       The flicker of the reference still doubles the floor at 100 kHz at
+       codes 0 and 63, and ``signoff/pending`` lists it.
      - stretch rows of ``sweeps/noise_baseband.toml``, outside CI
    * - R23
      - A 2:1 window does not fit the headroom at 1.08 V if the top is held
@@ -317,8 +328,12 @@ figures on the schematic from the runs named in doc/design_notes.rst.
      - The model has no supply or temperature term, so at the window's
        bottom at the hot, low-supply end it reads 0.5 to 1 dB high.
      - costs margin
-     - Not fixed yet. It comes with the model and noise work.
-     - not covered yet
+     - ``make model-check`` fits a card at ss MOS with bcs passives, 85 C
+       and 1.08 V, and compares it there at the window's bottom with the
+       transistors: 6.47 dB against 6.51 dB at 0.19 V a side. The model
+       gains no supply or temperature term, so a card is used at the point
+       where it was fitted.
+     - ``make model-check`` (``doc/notes/model.rst``)
    * - R32
      - The tail mirror's reference and its copies in the core sit on
        grounds that differ by the drop of the tail current, which a

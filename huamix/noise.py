@@ -155,6 +155,26 @@ def flicker_corner(frequency, difference):
     return float(10.0 ** log_f)
 
 
+def share_over_floor_db(frequency, difference, at, floor):
+    """Noise added at one frequency, in dB over a white floor, read in log frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    difference = np.asarray(difference, dtype=float)
+    if frequency.ndim != 1 or difference.shape != frequency.shape or frequency.size < 2:
+        raise MeasureError("frequency and difference must be 1-D records of equal length")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(difference))):
+        raise MeasureError("spectrum contains NaN or infinite values")
+    if frequency[0] <= 0.0 or np.any(np.diff(frequency) <= 0.0):
+        raise MeasureError("frequency must be positive and increasing")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the spectrum")
+    if not (floor > 0.0 and math.isfinite(floor)):
+        raise MeasureError(f"floor PSD must be positive, got {floor}")
+    share = float(np.interp(np.log10(at), np.log10(frequency), difference))
+    if not share > -floor:
+        raise MeasureError(f"the share {share:g} V2/Hz removes more than the floor {floor:g} V2/Hz")
+    return 10.0 * math.log10(1.0 + share / floor)
+
+
 def worst(values):
     """Largest value and its key from a mapping."""
     if not values:

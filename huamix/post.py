@@ -181,11 +181,16 @@ def noise_baseband(directory, options):
     reference = spectra[options.reference]
     added = {}
     corners = {}
+    in_band = {}
     for code in codes:
         if code == options.reference:
             continue
         added[code] = float(noise.dac_added_db(spectra[code][-1:], reference[-1])[0])
         corner = noise.flicker_corner(frequency, spectra[code] - reference)
+        in_band[code] = noise.share_over_floor_db(frequency, spectra[code] - reference,
+                                                  options.f_band, reference[-1])
+        print(f"noise_baseband: code {code} adds {in_band[code]:+.4f} dB of the top floor "
+              f"at {options.f_band:.4g} Hz", file=sys.stderr)
         text = "none, nothing added at the top" if corner is None else f"{corner / 1e3:.4g} kHz"
         print(f"noise_baseband: code {code} adds {added[code]:+.4f} dB at "
               f"{frequency[-1]:.4g} Hz, flicker corner {text}", file=sys.stderr)
@@ -195,10 +200,12 @@ def noise_baseband(directory, options):
         raise ValueError("no code adds noise at the top frequency, so no flicker corner")
     worst_added, added_db = noise.worst(added)
     worst_corner, corner = noise.worst(corners)
+    worst_in_band, in_band_db = noise.worst(in_band)
     print(f"noise_baseband: worst added at code {worst_added}, worst corner at code "
-          f"{worst_corner}", file=sys.stderr)
+          f"{worst_corner}, worst in band at code {worst_in_band}", file=sys.stderr)
     return [("dac_added_db_10m", added_db),
             ("dac_flicker_corner_khz", corner / 1e3),
+            ("dac_added_db_100k", in_band_db),
             ("code32_psd_10m_v2hz", float(reference[-1]))]
 
 
@@ -274,6 +281,7 @@ def build_parser():
                            help="trim DAC share of the held baseband noise")
     sub.add_argument("--codes", default="0,11,32,53,63")
     sub.add_argument("--reference", type=int, default=32)
+    sub.add_argument("--f-band", type=float, default=1e5)
     sub.add_argument("--f-top", type=float, default=1e7)
     sub.set_defaults(handler=noise_baseband)
     return parser

@@ -269,3 +269,24 @@ def test_baseband_post_nothing_added(tmp_path, capsys):
                                              "--codes", "0,32"])
     assert status == 1 and not values
     assert "no code adds noise" in error
+
+
+# DAC share in band
+
+def test_share_equal_to_the_floor_adds_three_db():
+    frequency = np.array([1e3, 1e4, 1e5, 1e6, 1e7])
+    difference = np.array([8e-16, 4e-16, 2e-16, 1e-16, 0.5e-16])
+    assert noise.share_over_floor_db(frequency, difference, 1e5, 2e-16) == pytest.approx(3.0103, abs=1e-4)
+    assert noise.share_over_floor_db(frequency, difference, 1e5, 1e-16) == pytest.approx(4.7712, abs=1e-4)
+    assert noise.share_over_floor_db(frequency, difference, 3.1623e5, 1.5e-16) == pytest.approx(3.0103, abs=1e-3)
+
+
+@pytest.mark.parametrize("difference, at, floor, message", [
+    ([1e-16, 1e-16], 1e5, 1e-16, "outside"),
+    ([1e-16, np.nan], 2e3, 1e-16, "NaN"),
+    ([-3e-16, -3e-16], 2e3, 1e-16, "removes more"),
+    ([1e-16, 1e-16], 2e3, 0.0, "floor"),
+])
+def test_share_garbled_fails(difference, at, floor, message):
+    with pytest.raises(MeasureError, match=message):
+        noise.share_over_floor_db(np.array([1e3, 1e4]), np.array(difference), at, floor)

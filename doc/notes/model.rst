@@ -7,25 +7,30 @@ with the pins of ``huamix``. It is compiled by OpenVAF (``make model``, into
 as an OSDI instance, for example::
 
     nmix rfp rfn lop lon ifp ifn en trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 huamix_fit
-    .model huamix_fit huamix gm=7.54m itail=1.17m b=0.133 ...
+    .model huamix_fit huamix gm=6.82m itail=1.09m b=0.158 vw=0.357 ...
 
 Equations
 ---------
 
 The RF pair steers the tail current, and the quad multiplies the result by
-a smooth switching function of the differential LO:
+a switching function of the differential LO:
 
 .. math::
 
    x = \frac{g_m (V_{rfp} - V_{rfn})}{I_{tail}}, \qquad
    y = \tanh(x + b x^3), \qquad
-   s = \tanh\left(\frac{V_{lop} - V_{lon}}{V_w}\right)
+   u = \frac{V_{lop} - V_{lon}}{V_w}
+
+   s = u \sqrt{2 - u^2} \;\; (|u| < 1), \qquad s = \pm 1 \;\; (|u| \ge 1)
 
    I_{ifp} = \tfrac12 e I_{tail} (1 + y s), \qquad
    I_{ifn} = \tfrac12 e I_{tail} (1 - y s)
 
-The currents are drawn from ``ifp`` and ``ifn``, which are loaded by RL to
-``vdd`` and by the node's own capacitance C_IF, so the IF pole sits at
+s is the share of the current that a square-law pair steers for a
+differential drive u, and it reaches ±1 with zero slope at |u| = 1, so it
+is smooth to its first derivative and has no event. The currents are
+drawn from ``ifp`` and ``ifn``, which are loaded by RL to ``vdd`` and by
+the node's own capacitance C_IF, so the IF pole sits at
 1/(2π RL (C_IF + C_load)). The offset and the trim DAC add a differential
 current that gives V_os + (2k - 63) Iu·RL at ``ifp`` minus ``ifn`` for the
 code k. The enable e and the code bits are smooth thresholds at half the
@@ -34,11 +39,23 @@ pins are terminated by R_in to an internal common mode. The model has no
 events (no cross, timer, transition, idtmod or absdelay), because OpenVAF
 compiles those wrongly.
 
-With a small RF tone the IF amplitude is gm·RL·c1/2, less the IF pole, times the RF
-amplitude at the pins, where c1 is the fundamental of s over one LO
-period. A square LO gives c1 = 4/π and the familiar (2/π)·gm·RL. The cubic
-term b sets the compression at a given gm and tail current, since one
-tanh cannot match both (b = 0 is a bipolar pair).
+With a small RF tone the IF amplitude is gm·RL·c1/2, less the IF pole,
+times the RF amplitude at the pins, where c1 is the fundamental of s over
+one LO period. A square LO gives c1 = 4/π and the familiar (2/π)·gm·RL.
+The cubic term b sets the compression at a given gm and tail current,
+since one tanh cannot match both (b = 0 is a bipolar pair).
+
+The switching function was a tanh of the LO over V_w until the fit below
+took gm from the held quad. The quad then showed that at the LO peak it
+steers the whole pair current, while a tanh whose width matches the gain
+at 0.1 V LO still lets part of it through at 0.25 V. With the tanh the
+model read the transistor gain 0.22 dB low at tt, 0.06 dB at slow and
+0.79 dB at fast, where V_w is widest (model bench runs of that fit, the
+first of ``make model-check``, whose run folders were replaced by the
+second). The transistors convert with c1 of 1.24 to 1.26 at every corner
+(the 40 MHz run against gm·RL from the held quad), close to a square
+switch with 60 ps ramps, and the limited square-law function fitted to the
+same 0.1 V run gives 1.25 to 1.26.
 
 Parameters and their fit
 ------------------------
@@ -46,8 +63,8 @@ Parameters and their fit
 The model bench (``python3 -m huamix.modelbench``, bench ``model`` in
 ``signoff/huamix.toml``) simulates the extracted core with the bias and
 trim schematics at each corner, in the fixture of the other benches, and
-takes nothing from device operating points. Every run has the LO
-switching.
+takes nothing from device operating points. No parameter comes from the
+gain record that the agreement row compares with.
 
 ========== ===================================== =======================================================
 Parameter  Meaning                               Fitted from
@@ -56,80 +73,114 @@ Parameter  Meaning                               Fitted from
 ``cif``    IF node capacitance of one side       the time constant of the same step, less the 1.02 pF load
 ``vos``    output offset                         the offset at codes 0, 31, 32 and 63, a straight-line fit
 ``iurl``   trim unit step Iu·RL                  the same fit
-``itail``  tail current                          the core's supply current plus the 63 DAC units
-``iq``     bias and DAC supply current           the supply current less the tail current
-``rin``    differential RF input resistance      the RF pin amplitude against the source at -30 dBm
-``vw``     LO switching width                    gain at 0.1 V against 0.25 V LO a side, 40 MHz IF
-``gm``     pair transconductance                 gain at -30 dBm and 10 MHz IF, with rl, cif and vw
-``b``      cubic term of the pair                gain at -12 dBm against -30 dBm, 40 MHz IF
+``itail``  tail current                          the core's supply current at the operating point, LO and
+                                                 RF at rest, plus the 63 DAC units
+``iq``     bias and DAC supply current           the supply current there less the tail current
+``gm``     pair transconductance                 the pair's differential current into the held quad at
+                                                 2.45 GHz, -30 dBm, over the RF pin amplitude
+``b``      cubic term of the pair                the same at -12 dBm against -30 dBm
+``rin``    differential RF input resistance      the RF pin amplitude against the source in the held run
+``vw``     LO switching width                    gain at 0.1 V against 0.25 V LO a side, 40 MHz IF, LO
+                                                 switching
 ========== ===================================== =======================================================
 
-The tail current is read from a ``.probe`` of the core's supply pin in
-``benches/model_blocks.sp``. The ratio runs use a 40 MHz IF, so that one IF
-period of 25 ns holds whole periods of the LO and the RF tone. The bench
-then runs the model in ``benches/model.sp``, which places it in the same
-source and load impedances, and prints the model's gain at -30 dBm and
-10 MHz, its difference from the transistors (row model_gain_agreement),
-and IIP3 from a two-tone run (tones at 2.450 and 2.451 GHz, -20 dBm each,
-over 1 us, which holds whole periods of every IF tone and third-order
-product). It writes the fitted card to ``huamix_fit.model`` and the
+In the held runs the gates ``xcore.xquad_gp`` and ``xcore.xquad_gn`` are
+held at the highest and lowest gate levels of the 0.25 V, 40 MHz run, and
+the IF pins at their operating-point voltages by sources whose currents
+the bench reads. signoff renames only the probes of a deck's own cells, so
+the command bench names the gate nets as the extracted core does. The tail
+current is read from a ``.probe`` of the core's supply pin in
+``benches/model_blocks.sp``. The 40 MHz runs hold whole periods of the LO
+and the RF tone in one IF period of 25 ns.
+
+The bench then runs the transistor gain at -30 dBm and 10 MHz, the record
+that the row model_gain_agreement compares with, and the model in
+``benches/model.sp``, which places it in the same source and load
+impedances. It prints the model's gain, its difference from the
+transistors, and IIP3 from a two-tone run (tones at 2.450 and 2.451 GHz,
+-20 dBm each, over 1 us, which holds whole periods of every IF tone and
+third-order product). It writes the block records to
+``block_records.json``, the fitted card to ``huamix_fit.model`` and the
 parameters to ``model_params.json`` in its run folder.
+``tests/test_modelbench.py`` fits a recorded set of block records and
+shows that the agreement figure moves with the compared record while the
+fit stays the same.
 
 The fit fails, and the bench prints no figure, when a block run fails, the
 step reads a negative load or a time constant below that of the external
-load, the low-LO gain ratio lies outside what a tanh switch can give, or no
-cubic term between -0.3 and 3 gives the measured compression.
+load, the held current is not positive, the low-LO gain ratio lies outside
+what the switching function can give, or no cubic term between -0.3 and 3
+gives the measured compression.
 
 Fitted parameters
 -----------------
 
-The CI run on a clean clone of commit 5f5c381 fitted these parameters
-(extracted core, bias and trim schematics; ``huamix_fit.model`` in
-``build/signoff/huamix/spec/model/CORNER``):
+``make model-check`` at commit ebac271 fitted these parameters in its
+model bench runs (``build/model_check/fit/spec/model/CORNER``, extracted
+core, bias and trim schematics, the bias before its 10 pF ``vbp``
+capacitor, which moves no DC level). The last column is the card that it
+fitted at ss MOS with bcs passives, 85 C and 1.08 V
+(``build/model_check/fit_hot_low``).
 
-=========== ======== ======== ======== =========
-Parameter   tt       slow     fast     Unit
-=========== ======== ======== ======== =========
-gm          7.54     7.13     9.45     mS
-itail       1.097    0.947    1.333    mA
-b           0.170    0.138    0.257
-rin         90.4     97.2     83.4     ohm
-vw          344      255      568      mV
-rl          579      569      581      ohm
-cif         287      291      281      fF
-vos         0.34     0.38     0.28     mV
-iurl        0.936    1.008    0.874    mV
-iq          0.335    0.299    0.390    mA
-=========== ======== ======== ======== =========
+=========== ======== ======== ======== ======== =========
+Parameter   tt       slow     fast     ss_bcs   Unit
+=========== ======== ======== ======== ======== =========
+gm          6.82     6.92     6.81     6.51     mS
+itail       1.091    0.940    1.327    1.281    mA
+b           0.158    0.164    0.159    0.153
+rin         91.7     98.7     84.6     84.9     ohm
+vw          357      300      442      469      mV
+rl          567      559      568      559      ohm
+cif         334      338      328      322      fF
+vos         0.35     0.39     0.30     0.30     mV
+iurl        0.916    0.990    0.854    0.987    mV
+iq          0.335    0.299    0.390    0.386    mA
+=========== ======== ======== ======== ======== =========
 
-RL reads 579 ohm at tt against the 616 ohm of two rsil segments, because
-the quad and the DAC outputs load the IF nodes. V_w is the LO swing over
-which the quad hands over the current. It grows from slow to fast with the
-tail current, so the same 0.25 V LO switches less sharply at fast, and gm
-rises to make up the gain.
+RL reads 567 ohm at tt against the 616 ohm of two rsil segments, because
+the quad and the DAC outputs load the IF nodes. gm stays within 6.5 to
+6.9 mS while the tail current moves by 40 %, because the bias sets the
+pair's gm density. V_w is the LO swing over which the quad hands over the
+current, and it grows with the tail current and the temperature.
 
 Agreement
 ---------
 
-================================= ======== ======== ======== ======
-Figure                            tt       slow     fast     Unit
-================================= ======== ======== ======== ======
-Transistor gain, extracted core   7.729    7.757    7.586    dB
-Model gain, same fixture          7.694    7.718    7.554    dB
-Difference (model_gain_agreement) 0.035    0.038    0.033    dB
-IIP3 of the model, -20 dBm tones  -0.48    -2.18    1.55     dBm
-================================= ======== ======== ======== ======
+These come from the same model bench runs. The model's gain at -30 dBm
+and 10 MHz is a prediction from the block runs, and it reads the
+transistor record within 0.03 dB at every corner.
 
-These come from the same CI run. The model's gain at 10 MHz matches the
-transistors within 0.04 dB at every corner, well inside the 1 dB of the
-specification. The model reads a little low at every corner. The cause of
-that remainder was not traced.
+================================= ======== ======== ======== ======== ======
+Figure                            tt       slow     fast     ss_bcs   Unit
+================================= ======== ======== ======== ======== ======
+Transistor gain, extracted core   7.669    7.710    7.618    7.039    dB
+Model gain, same fixture          7.689    7.716    7.640    7.093    dB
+Difference (model_gain_agreement) 0.020    0.006    0.022    0.054    dB
+IIP3 of the model, -20 dBm tones  0.11     -1.64    2.31     2.26     dBm
+================================= ======== ======== ======== ======== ======
 
 The planted fault bias_rb_short (RB ends one rsil unit early) raised the
-transistor gain at tt to 8.92 dB, and the model fitted to the faulty blocks
-gave 8.88 dB, outside the 7.0 to 8.5 dB of the row model_gain_typ, so the
-fault run of the same CI run failed as it must. The fit under the fault
-read gm of 11.0 mS and a tail of 1.41 mA.
+transistor gain at tt to 8.96 dB, and the model fitted to the faulty blocks
+gave 8.96 dB, outside the 7.0 to 8.5 dB of the row model_gain_typ (a
+model bench run at tt on a copy with the fault's patch applied). With the
+tanh switching function the same fit gave 8.33 dB and the fault went
+uncaught, which is how the switching function's error was found.
+
+Points the fit never saw
+------------------------
+
+``make model-check`` fits the model at tt, slow and fast with the model
+bench, and at ss MOS with bcs passives, 85 C and 1.08 V through the
+crossing configuration, where the LO window's bottom binds. It runs the
+p1db bench at the three corners, and then ``python3 -m huamix.modelcheck``
+on each fitted card in a process of its own: the transistors and the
+model at the same points, 120 ns with the last 100 ns read, 8 ps for the
+transistors and 5 ps for the model. At tt it adds a two-tone run on both,
+tones at 2.450 and 2.455 GHz, -20 dBm each, over 200 ns after 20 ns, the
+transistors at 5 ps and reltol 1e-4. The target prints the table and exits
+non-zero when an error exceeds 1 dB.
+
+MODEL_CHECK_TABLE
 
 Long sweeps
 -----------

@@ -6,8 +6,7 @@ transient, so you cannot simulate the noise of the switching mixer
 directly. The noise bench (``benches/noise.sp`` with the post
 ``python3 -m huamix.post noise``, arithmetic in ``huamix/noise.py``)
 estimates the DSB noise figure from a switching run and a set of held
-states in one deck. This note says how, what the figure leaves out, and
-what it reads.
+states in one deck.
 
 How the figure is estimated
 ---------------------------
@@ -145,34 +144,68 @@ at 10 MHz, ``dac_added_db_10m``, the worst flicker corner of the
 difference, below which it exceeds twice its 10 MHz value, and the code-32
 PSD at 10 MHz.
 
-The table is from ``make noise-baseband JOBS=1``, run folder
-``build/noise_baseband``, on the extracted core with the bias and trim
-cells as schematics. Codes 0 and 63 add the same, and codes 11 and 53
-about 0.43 and 0.47 of it, as (2k - 63)² predicts.
+The DAC's share comes from the reference that sets ``vbp``. A ``.noise``
+at code 0 and code 32 with every device's contribution printed (the
+deck of the noise-baseband run at tt with ``print all`` after each
+``.noise``) puts 58 % of the share at 10 MHz in the 24 diode-connected
+DAC reference units and most of the rest in the bias loop's PMOS sources
+(``xmul_source``, ``xdacv_source``) and the DAC's VGS/R loop. At 100 kHz
+the same devices give it, through their flicker noise.
+
+With the 1 pF of ``xcap_vbp`` that the bias first had, the DAC added more
+than 0.5 dB of the code-32 floor at 10 MHz, and its flicker corner lay
+above 100 kHz. Three filters on ``vbp`` were run at tt, and the last two
+at slow too, each on a copy of the project with ``signoff sim
+sweeps/noise_baseband.toml noise_baseband``:
+
+=========================================== =========== =========== =========== ===========
+Filter on ``vbp``                           added at    DAC share   DAC share   DAC share
+                                            10 MHz      at 100 kHz  at 1 MHz    at 10 MHz
+=========================================== =========== =========== =========== ===========
+none, 1 pF to ``vdd`` (first bias)          0.84 dB     12.9 nV/√Hz 7.5 nV/√Hz  5.4 nV/√Hz
+20 kohm ``rppd`` in series, 5 pF to ``vdd`` 0.002 dB    18.6 nV/√Hz 9.8 nV/√Hz  0.2 nV/√Hz
+5 pF to ``vdd``, no resistor                0.50 dB     12.9 nV/√Hz 7.5 nV/√Hz  4.1 nV/√Hz
+10 pF to ``vdd``, no resistor (taken)       0.27 dB     12.9 nV/√Hz 7.4 nV/√Hz  3.0 nV/√Hz
+=========================================== =========== =========== =========== ===========
+
+The shares are at code 0 and tt, as output noise of ``v(ifp,ifn)``. At
+slow the 5 pF filter left 0.58 dB at 10 MHz and the 10 pF filter 0.33 dB.
+
+A series resistor removes the share above its pole but adds its own
+4kTR below it, 18 nV/√Hz at 20 kohm against the reference's 5 nV/√Hz
+at ``vbp``, so the baseband below 1 MHz got worse. A capacitor alone adds
+no noise: it lowers the pole that the diodes' 1/gm and the DAC gates
+already form. Scaling the reference current up four times at the same
+current density (eight ``rdac`` units and 96 diode units) was also run at
+tt and cut the share at 10 MHz only to 0.63 dB (11.4 nV/√Hz at
+100 kHz), because the loop's PMOS
+sources keep their share. The bias now has 10 pF (``cap_cmim`` of
+82 x 82 um) from ``vdd`` to ``vbp``. A MIM capacitor sits between Metal5
+and TopMetal1, so the drawn bias can place it over its own devices. The
+start-up runs at tt and slow read the same with 5 pF and 10 pF (0.385 us
+at slow, 85 C) as with 1 pF.
+
+The table is from ``make noise-baseband JOBS=2``, run folder
+``build/noise_baseband``, with the 10 pF filter, on the extracted core
+with the bias and trim cells as schematics. ``dac_added_db_100k`` is the
+share at 100 kHz of the worst code in dB over the code-32 floor at
+10 MHz, which stands for the white floor of the switching mixer in the
+baseband.
 
 ========================== ======== ======== ======== ========
 Figure                     tt       slow     Limit    Status
 ========================== ======== ======== ======== ========
-``dac_added_db_10m``       0.84     0.94     0.5      missed
-``dac_flicker_corner_khz`` 878      600      100      missed
-code-32 PSD at 10 MHz      1.37e-16 1.16e-16 V²/Hz
+``dac_added_db_10m``       0.27     0.33     0.5      met
+``dac_flicker_corner_khz`` 6100     6460     100      missed
+``dac_added_db_100k``      3.46     3.49     0.5      missed
 ========================== ======== ======== ======== ========
 
-At codes 0 and 63 the DAC adds about 2.9e-17 V²/Hz at 10 MHz at tt. The
-noise figure above is at code 32, so at the ends of the trim range it
-would read about 1 dB higher.
-
-A low-pass on ``vbp`` between the bias diodes and the DAC gates would cut
-the DAC's share: for example a 50 kohm ``rppd`` in series at the output of
-``cells/huamix_bias.spice`` with 5 pF to ``vdd`` on the DAC side, a pole
-near 640 kHz, which lowers the share at 10 MHz by about 24 dB. The gates
-draw no current, so the DC level does not move, and the capacitor goes to
-``vdd`` so that the gates keep following the supply. The time constant
-of 250 ns adds about 1.2 us to the settling of the DAC current after
-``en`` rises, so the bias_startup_enable row (at most 2 us) must be run
-again, and the ``vbp`` pull-up of the enable switch must reach the DAC
-side. The flicker corner as defined here rises with such a filter,
-because the filtered share falls steeply towards 10 MHz, so with the
-filter in place the share should be judged in absolute terms instead,
-for example the added dB at 100 kHz and at 1 MHz. The filter is not in
-the bias cell.
+The filter holds the share at 10 MHz, but it cannot reach the flicker
+noise of the reference, which at codes 0 and 63 doubles the floor at
+100 kHz (codes 11 and 53 add 1.8 and 2.0 dB there). The flicker corner
+as defined now reads the filter's pole, because the share's 10 MHz value
+that it is judged against is filtered, so ``dac_added_db_100k`` is the
+figure that says what a zero-IF receiver sees. Lowering it needs larger
+devices in the bias loop and the DAC reference, which set the tail and
+the DAC currents as well. It is not done, and ``signoff/pending`` lists
+it. The noise figure above is at code 32.
