@@ -196,7 +196,7 @@ baseband.
 Figure                     tt       slow     Limit    Status
 ========================== ======== ======== ======== ========
 ``dac_added_db_10m``       0.27     0.33     0.5      met
-``dac_flicker_corner_khz`` 6100     6460     100      missed
+``dac_flicker_corner_khz`` 6470     6130     100      missed
 ``dac_added_db_100k``      3.46     3.49     0.5      missed
 ========================== ======== ======== ======== ========
 

@@ -179,13 +179,15 @@ works alone on a fresh clone.
 | `make gds` | draws the core into `build/gds/huamix_core.gds`; `make layout-plot` redraws `doc/plots/layout.png` |
 | `make rules` | the farthest N+ active from a substrate tie (LU.b) and the smallest space beside each wide metal line, with limits and margins, in `build/rules.txt` |
 | `make model-sweeps` | fits the model at the three corners and sweeps LO amplitude, RF level, two-tone level and IF (`doc/notes/model.rst`) |
+| `make model-check` | fits the model at the three corners and at the window's binding point, and compares it with transistor runs that the fit never saw (`doc/notes/model.rst`) |
+| `make noise-baseband` | output noise from 1 kHz to 10 MHz with the quad held at five trim codes, and what the trim DAC adds (`doc/notes/noise.rst`) |
 | `make coupling` | start-up with 10 to 50 pF RF coupling a side (`doc/datasheet.rst`) |
 | `make trim-sweep` | compares the trim_dac bench with a 64-code sweep with the LO switching (`doc/notes/trim.rst`) |
 | `make crossings`, `make crossings-trim` | the shortest benches at the corner crossings (`doc/crossings.rst`) |
 | `make lo-window` | the LO window's ends over the whole grid and the crossings, slower LO edges, a sine LO and the LO pin impedance (`doc/notes/lo_window.rst`) |
 
 `make rules` reports a figure over its limit and does not stop, because the
-kit's DRC deck in `signoff run` remains the check. The last five targets
+kit's DRC deck in `signoff run` remains the check. The last seven targets
 run outside CI, and their results are recorded in the documents named,
 failures too.
 
@@ -194,10 +196,10 @@ failures too.
 | cells/ | one SPICE subcircuit a block, the trim DAC typed out by `tools/gen_trim.py` |
 | model/ | the Verilog-A model |
 | layout/ | KLayout Python that draws the core from the kit's PCells, its plot and its rule figures |
-| benches/ | ngspice decks: gain, p1db, trim_dac, startup, noise, the trim circuit, the trim sweep, the model's blocks and fixture, the fixture that places the three leaf cells, and the source and control impedances that both fixtures include |
-| huamix/ | tone and offset measurement, P1dB, settling, the SAR trim, the trim and model bench drivers, the model fit and sweeps, the sweep comparison |
+| benches/ | ngspice decks: gain, p1db, trim_dac, startup, noise, baseband noise, the trim circuit, the trim sweep, the model's blocks and fixture, the fixture that places the three leaf cells, and the source and control impedances that both fixtures include |
+| huamix/ | tone and offset measurement, P1dB, settling, the SAR trim, the trim and model bench drivers, the model fit, sweeps and check, the noise estimate, the sweep comparison |
 | tests/ | pytest cases, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | signoff/ | `huamix.toml`, `huamix_core.toml`, `huamix_window.toml`, the locked limits, the pending list |
-| crossings/, sweeps/ | configurations for `make crossings`, `make trim-sweep` and `make lo-window`, which include `signoff/huamix.toml` |
+| crossings/, sweeps/ | configurations for `make crossings`, `make trim-sweep`, `make lo-window` and `make noise-baseband`, which include `signoff/huamix.toml` |
 | tools/ | the trim DAC generator, the plot script, the table of run minutes and the side-by-side comparison of two runs' row figures |
-| doc/ | datasheet, design review, design notes, block, model and CI budget notes, crossings, plots |
+| doc/ | datasheet, design review, design notes, block, model, noise and CI budget notes, crossings, plots |
