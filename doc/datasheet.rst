@@ -21,7 +21,7 @@ Every figure below names its source. *Extracted* means the core as Magic
 extracts it from the drawn layout, with the bias and trim cells as
 schematics, which are not drawn. *Schematic* means all three cells as
 schematics. *Model* means the Verilog-A model fitted at that corner. The
-CI run is ``.ci/run`` on a clean clone of commit f0b14ac, which
+CI run is ``.ci/run`` on a clean clone of commit 69c4629, which
 simulates every row at the locked corners: tt; slow (ss, -20 C, 1.08 V,
 passives wcs); fast (ff, 85 C, 1.32 V, passives bcs). Figures marked as
 crossings come from ``make crossings``, ``make crossings-trim`` and
@@ -35,7 +35,11 @@ blocks at 8 ps. They read the figures of the f9bce20 benches within
 0.012 dB of gain, 0.020 dB of P1dB, 1.3 mV of margin, 0.012 mV of offset
 and trim and 0.029 dB of the model's IIP3 (``doc/notes/ci_budget.rst``).
 Where the CI run reads a point below the f9bce20 record, the lower figure
-is given.
+is given. From commit 18c3403 the bias filters ``vbp`` with 10 pF to
+``vdd`` (``doc/notes/noise.rst``), which moved none of the figures of the
+CI run of f0b14ac but the noise and model rows, which changed benches at
+the same time; ``make crossings`` and ``make crossings-trim`` on a fresh
+clone of 18c3403 passed as well.
 
 Pinout
 ------
@@ -207,10 +211,12 @@ On-switch margin                  0.054         0.52   V      13 runs; min at fa
                                                               1.08 V, also the lowest of
                                                               the crossings
 DSB noise figure                  13.40  14.45  16.25  dB     held states over the LO cycle, extracted
-                                                              6 points, ``signoff sim``
-Two-tone IIP3                     -2.18  -0.40  1.71   dBm    3 corners, tones 1 MHz apart,  model
+                                                              3 corners and each at 1.08 V,
+                                                              85 C, an estimate
+Two-tone IIP3                     -1.64  0.11   2.31   dBm    3 corners, tones 1 MHz apart,  model
                                                               -20 dBm each
-Model gain against transistors                  0.037  dB     3 corners, absolute            model
+Model gain against transistors                  0.022  dB     3 corners, absolute, on a      model
+                                                              record the fit never saw
 ================================= ====== ====== ====== ====== ============================== ==========
 
 The conversion gain at the LO window's ends is in the LO drive section
@@ -221,16 +227,23 @@ transient, so the noise figure is an estimate: held ``.noise`` at 19 gate
 splits, weighted by the time the gates of the switching quad dwell near
 each, over the conversion gain of a switching run of the same deck, and
 it is a stretch row of the specification. It folds in every LO harmonic,
-so it reads high, 0.91 dB for an ideal switch. Its figures are not from
-the CI run: they come from ``signoff sim`` runs of the noise bench at tt,
-slow and fast and at each corner at 1.08 V and 85 C, where the estimate
-misses 14 dB at five of six points, and they are listed with their run
-folders in ``doc/notes/noise.rst``. The absolute noise below 10 MHz is not
-estimated; the trim DAC's share of it is (``make noise-baseband``).
+so it reads high, 0.91 dB for an ideal switch. The CI run gives it at
+tt, slow and fast and at each corner at 1.08 V and 85 C, and it misses
+14 dB at five of the six points, most at slow, 85 C, 1.08 V. The figure
+is at trim code 32. The absolute noise below 10 MHz is not estimated,
+because a held quad passes the pair's slow noise straight to the IF. What
+the trim DAC adds there is: with the quad held, codes 0 and 63 add
+up to 0.33 dB to the floor at 10 MHz and 3.5 dB at 100 kHz, where the bias
+reference's flicker noise dominates (``make noise-baseband``,
+``doc/notes/noise.rst``). If your baseband starts below 1 MHz, prefer a
+part whose trim code lies near 32, or budget for that share.
 
-The model's agreement with the transistors, 0.037 dB, compares the model
-with the gain record from which its gm was fitted, so it shows the fit's
-round-off and not the model's accuracy. ``signoff/pending`` lists both.
+The model's agreement with the transistors is a prediction: its
+parameters come from block runs, and the transistor gain record that the
+row compares with is run apart. At points the fit never saw (the LO
+window's ends, RF at -15 and -8 dBm, a 50 MHz IF, P1dB, a transistor
+two-tone) it stays within 0.36 dB, and its IIP3 is 0.59 dB above the
+transistor two-tone at tt (``make model-check``, ``doc/notes/model.rst``).
 
 Main curves
 -----------
@@ -284,28 +297,33 @@ Model
 
 ``model/huamix.va`` is a Verilog-A model with the pins of huamix, compiled
 by OpenVAF (``make model``). It computes the pair current
-I_tail·tanh(x + b·x³) with x = gm·v_rf/I_tail, multiplies it by
-tanh(v_lo/V_w), loads it with RL and the IF node capacitance, and adds the
-offset and the trim DAC. The model bench fits its ten parameters to the
-blocks at each corner in CI and writes the card to
+I_tail·tanh(x + b·x³) with x = gm·v_rf/I_tail, steers it by the LO as a
+square-law pair does, fully beyond V_w, loads it with RL and the IF node
+capacitance, and adds the offset and the trim DAC. The model bench fits
+its ten parameters to block runs at each corner in CI (the pair into the
+held quad, the LO at two amplitudes, an IF step, the trim codes) and
+writes the card to
 ``build/signoff/huamix/spec/model/CORNER/huamix_fit.model``. Use that card
-for system simulation of the corner. ``doc/notes/model.rst`` gives the
-equations, the fit and the parameters of the CI run of commit 5f5c381.
+for system simulation of the corner, and a card fitted at the point of use
+away from the corners, because the model has no supply or temperature
+term. ``doc/notes/model.rst`` gives the equations, the fit, its
+parameters and the model's errors at points that the fit never saw.
 
 =================================== ======= ======= ======= ======
 Model figure, CI run                tt      slow    fast    Unit
 =================================== ======= ======= ======= ======
-Conversion gain of the model        7.64    7.67    7.59    dB
-Input P1dB of the model             -9.9    -11.6   -8.0    dBm
+Conversion gain of the model        7.69    7.72    7.64    dB
+Input P1dB of the model             -9.3    -11.1   -7.2    dBm
 IF bandwidth, 3 dB                  208     210     209     MHz
 =================================== ======= ======= ======= ======
 
 The gains come from the CI run. The P1dB and the bandwidth come from
-``make model-sweeps`` on a fresh clone of commit dec6dd7, whose model
-bench still ran its blocks at 5 ps. The model's P1dB lies within about
-0.1 dB of the p1db bench of the CI run (-9.87, -11.56 and -7.90 dBm), which
-the model was not fitted to. On the first drawn core (commit 5f5c381) it
-was 1.0 dB low at fast.
+``make model-sweeps`` on a fresh clone of commit 18c3403, which steps the
+RF level at a 10 MHz IF with the model at 8 ps. ``make model-check``
+reads the model's P1dB at the p1db bench's levels and 40 MHz IF at 5 ps:
+-9.52, -11.29 and -7.56 dBm. Against the p1db bench of the CI run (-9.87, -11.56 and
+-7.90 dBm), which the model was not fitted to, the model compresses 0.3
+to 0.4 dB later.
 
 Layout
 ------
@@ -347,4 +365,5 @@ layout_quad_gate_swapped  a quad gate is fed from the wrong LO phase in the layo
 
 In the CI run of f9bce20 the first two failed their rows (-118 mV and
 8.88 dB) and the third failed LVS, so all three were caught. The CI run
-of f0b14ac caught all three again.
+of 69c4629 caught all three again (-115.9 mV and 8.96 dB, the latter from
+the model fitted to the faulty blocks through the held quad).

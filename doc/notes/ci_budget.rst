@@ -155,29 +155,48 @@ were leaned, took 4080 s and 129.7 CPU minutes while the commands below
 ran on the other six cores of the machine; its row figures equal those of
 the f0b14ac run but for the three model rows.
 
+The noise bench then became a switching transient and 19 held
+``.noise`` runs at each of six points (the three corners and each at
+1.08 V and 85 C), and the model bench gained its held-quad runs and lost
+one 40 MHz run. ``.ci/run`` on a clean clone of commit 69c4629, held to
+two cores in the same way, took 4146 s and printed a CPU total of
+128.5 minutes, and all three configurations ended ``SIGNOFF PASS``. Its
+row figures equal those of the f0b14ac run but for the model and noise
+rows. The noise bench's six runs take 10.8 of its run minutes, against
+0.3 for the three held runs before, and that is most of the rise. No
+cut was made for it: the total stays under 150 CPU minutes, above the
+aim of 120.
+
 The README's commands on a fresh clone
 --------------------------------------
 
-Each target that the README gives was run alone in its own fresh clone of
-commit dec6dd7, with the machine's Python and tools and nothing built:
+Each target that the README gives was run alone in its own fresh clone,
+with the machine's Python and tools and nothing built, at commit 18c3403
+or at 69c4629, which differs from it only in the model's block deck
+(a second RF tone, off unless the two-tone check sets it) and documents.
+Two chains of targets ran side by side with ``JOBS=3``, beside the CI run
+on two cores:
 
-===================== ===== ======== ========================================================================
-Command               Exit  Seconds  Result
-===================== ===== ======== ========================================================================
-make sim              0     174      the tt gain runs, with the core drawn first
-make model            0     0
-make gds              0     1
-make layout-plot      0     1
-make rules            0     2
-make coupling         2     195      50 pF a side misses 2 us at slow, 85 C, as recorded in the datasheet
-make crossings        0     706
-make crossings-trim   0     548
-make trim-sweep       0     763      the trim_dac bench agrees with the sweep
-make model-sweeps     0     914      the model bench of that commit
-make lo-window        2     3121     the recorded misses of doc/notes/lo_window.rst: the printed top margin and the 120 ps ramps at the bottom
-===================== ===== ======== ========================================================================
+===================== ======= ===== ======== ========================================================================
+Command               Commit  Exit  Seconds  Result
+===================== ======= ===== ======== ========================================================================
+make sim              18c3403 0     150      the tt gain runs, with the core drawn first
+make model            18c3403 0     0
+make gds              18c3403 0     1
+make layout-plot      18c3403 0     1
+make rules            18c3403 0     1
+make noise-baseband   18c3403 2     28       the recorded misses of doc/notes/noise.rst: the DAC's share at 100 kHz and the flicker-corner figure
+make crossings-trim   18c3403 0     491
+make model-sweeps     18c3403 0     590
+make crossings        18c3403 0     588
+make coupling         69c4629 2     148      50 pF a side misses 2 us at slow, 85 C, as recorded in the datasheet
+make trim-sweep       69c4629 0     699      the trim_dac bench agrees with the sweep
+make model-check      69c4629 0     2297     no point misses 1 dB (doc/notes/model.rst)
+make lo-window        69c4629 2     2858     the recorded misses of doc/notes/lo_window.rst: the printed top margins and the 120 ps ramps at the bottom
+===================== ======= ===== ======== ========================================================================
 
-After the model's blocks were leaned, ``make sim`` and ``make
-model-sweeps`` were run again alone on fresh clones of commit 73bd536 and
-exited 0 after 100 s and 537 s. ``make test`` is what ``.ci/run`` calls,
-and ran in both CI runs above.
+An earlier ``make model-check`` in the working tree at commit ebac271
+failed in its transistor two-tone, because the block deck had no second
+tone, so the fresh-clone run of 18c3403 was ended after 68 s and the
+target was run on 69c4629, which gives the block deck that tone. ``make test`` is what ``.ci/run`` calls, and ran in the CI
+runs above.

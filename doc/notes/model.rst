@@ -115,12 +115,13 @@ gives the measured compression.
 Fitted parameters
 -----------------
 
-``make model-check`` at commit ebac271 fitted these parameters in its
-model bench runs (``build/model_check/fit/spec/model/CORNER``, extracted
-core, bias and trim schematics, the bias before its 10 pF ``vbp``
-capacitor, which moves no DC level). The last column is the card that it
-fitted at ss MOS with bcs passives, 85 C and 1.08 V
-(``build/model_check/fit_hot_low``).
+``make model-check`` on a fresh clone of commit 69c4629 fitted these
+parameters in its model bench runs
+(``build/model_check/fit/spec/model/CORNER``, extracted core, bias and
+trim schematics). The last column is the card that it fitted at ss MOS
+with bcs passives, 85 C and 1.08 V (``build/model_check/fit_hot_low``).
+An earlier run of the same target at commit ebac271, before the bias got
+its 10 pF ``vbp`` capacitor, gave the same figures.
 
 =========== ======== ======== ======== ======== =========
 Parameter   tt       slow     fast     ss_bcs   Unit
@@ -180,7 +181,51 @@ tones at 2.450 and 2.455 GHz, -20 dBm each, over 200 ns after 20 ns, the
 transistors at 5 ps and reltol 1e-4. The target prints the table and exits
 non-zero when an error exceeds 1 dB.
 
-MODEL_CHECK_TABLE
+=========== ============================================ =========== =========== ========
+Corner      Point                                        Transistors Model       Error
+=========== ============================================ =========== =========== ========
+tt          LO window bottom, 0.19 V a side              7.46 dB     7.61 dB     +0.16 dB
+tt          LO window top, 0.38 V, 45/55 duty, 10 ps     7.61 dB     7.64 dB     +0.03 dB
+tt          RF at -15 dBm                                7.38 dB     7.44 dB     +0.06 dB
+tt          RF at -8 dBm                                 6.19 dB     6.29 dB     +0.10 dB
+tt          50 MHz IF                                    7.42 dB     7.45 dB     +0.03 dB
+tt          P1dB against the p1db bench                  -9.87 dBm   -9.52 dBm   +0.36 dB
+tt          IIP3, two-tone at 2.450 and 2.455 GHz        -0.48 dBm   0.11 dBm    +0.59 dB
+slow        LO window bottom                             7.58 dB     7.66 dB     +0.09 dB
+slow        LO window top                                7.63 dB     7.65 dB     +0.02 dB
+slow        RF at -15 dBm                                7.27 dB     7.34 dB     +0.07 dB
+slow        RF at -8 dBm                                 5.52 dB     5.62 dB     +0.11 dB
+slow        50 MHz IF                                    7.46 dB     7.48 dB     +0.02 dB
+slow        P1dB against the p1db bench                  -11.56 dBm  -11.29 dBm  +0.28 dB
+fast        LO window bottom                             7.18 dB     7.25 dB     +0.06 dB
+fast        LO window top                                7.64 dB     7.62 dB     -0.02 dB
+fast        RF at -15 dBm                                7.44 dB     7.49 dB     +0.05 dB
+fast        RF at -8 dBm                                 6.69 dB     6.80 dB     +0.11 dB
+fast        50 MHz IF                                    7.38 dB     7.41 dB     +0.03 dB
+fast        P1dB against the p1db bench                  -7.90 dBm   -7.56 dBm   +0.34 dB
+ss_bcs      LO window bottom                             6.51 dB     6.47 dB     -0.04 dB
+ss_bcs      LO window top                                7.02 dB     7.09 dB     +0.07 dB
+ss_bcs      RF at -15 dBm                                6.84 dB     6.94 dB     +0.10 dB
+ss_bcs      RF at -8 dBm                                 6.00 dB     6.25 dB     +0.24 dB
+ss_bcs      50 MHz IF                                    6.81 dB     6.87 dB     +0.06 dB
+=========== ============================================ =========== =========== ========
+
+These come from ``make model-check`` on a fresh clone of commit 69c4629
+(``build/model_check/check.md``, exit 0 after 2297 s with three jobs);
+none misses 1 dB. The model reads a little high almost everywhere. It
+compresses later than the transistors, by 0.1 dB of gain at -8 dBm and
+0.3 dB of P1dB at the locked corners. Its cubic term is fitted with the
+quad held in one state, which leaves out the LO crossings, and the cause
+was not traced further. At the window's bottom at tt it reads 0.16 dB high,
+because the pair's headroom at the LO crossing, which sets the bottom,
+is not in its equations; fitted at ss MOS with bcs passives, 85 C and
+1.08 V, where that bottom binds, it reads 0.04 dB low there. The
+transistor two-tone's products at 5 and 20 MHz fall on the second-order
+products of the two IF tones (their difference and the first tone's
+second harmonic), so any even-order distortion of the extracted core adds
+to them and the transistor IIP3 can only read low; the model's IIP3 at
+the same tones is 0.59 dB higher. The P1dB of the p1db bench comes from
+``signoff sim signoff/huamix.toml p1db`` in the same target.
 
 Long sweeps
 -----------
@@ -188,9 +233,10 @@ Long sweeps
 ``make model-sweeps`` fits the model at the three corners with ``signoff
 sim signoff/huamix.toml model -j 3`` and then runs ``python3 -m
 huamix.modelsweep`` on the three fitted cards, in the fixture of the
-benches. It was run at commit 5f5c381 (model, fitted to the extracted core
-with bias and trim schematics), and its fits equal those of the CI run
-above. Every point ran; none failed.
+benches, at 8 ps, where the model bench runs the model at 5 ps (the
+model's gain at 8 ps reads 0.04 dB lower). It was run on a fresh clone of
+commit 18c3403 (model fitted to the extracted core with bias and trim
+schematics). Every point ran; none failed.
 
 Gain at -30 dBm and 10 MHz IF against the LO amplitude (trapezoid with
 60 ps ramps, V a side, so 0.25 V is 1 V peak-to-peak differential):
@@ -198,78 +244,78 @@ Gain at -30 dBm and 10 MHz IF against the LO amplitude (trapezoid with
 ============= ======== ======== ========
 LO, V a side  tt, dB   slow, dB fast, dB
 ============= ======== ======== ========
-0.05          -2.44    -0.65    -4.66
-0.10          2.93     4.27     1.11
-0.15          5.51     6.33     4.23
-0.20          6.91     7.27     6.22
-0.21          7.10     7.39     6.53
-0.22          7.28     7.49     6.81
-0.23          7.43     7.58     7.08
-0.24          7.57     7.65     7.32
-0.25          7.69     7.72     7.55
-0.30          8.14     7.94     8.48
+0.05          -0.78    0.66     -2.57
+0.10          4.70     5.86     3.11
+0.15          7.11     7.55     5.99
+0.175         7.54     7.61     6.85
+0.20          7.60     7.64     7.38
+0.22          7.63     7.66     7.55
+0.25          7.65     7.69     7.60
+0.30          7.70     7.71     7.65
 ============= ======== ======== ========
 
-The gain is 1 dB below its value at 0.25 V at 0.191 V a side at tt,
-0.168 V at slow and 0.211 V at fast, so the datasheet states an LO of 0.21
-to 0.25 V a side. Above 0.25 V the model extrapolates beyond its fit, and
-the transistors lose on-switch margin (``doc/datasheet.rst``).
+The model's gain is 1 dB below its value at 0.25 V at 0.141 V a side at
+tt, 0.125 V at slow and 0.168 V at fast. The transistors lose more at
+the window's bottom, where the pair's headroom binds at the LO crossing
+(``doc/notes/lo_window.rst``), so the LO window of the datasheet comes
+from the transistor runs, and the model check above gives the model's
+error there.
 
 Gain at 10 MHz IF against the available RF power:
 
 =============== ======== ======== ========
 RF level, dBm   tt, dB   slow, dB fast, dB
 =============== ======== ======== ========
--40             7.70     7.73     7.56
--30             7.69     7.72     7.55
--20             7.61     7.59     7.51
--16             7.47     7.38     7.43
--12             7.09     6.83     7.15
--10             6.69     6.30     6.81
--8              6.06     5.49     6.20
--6              5.09     4.33     5.21
--4              3.75     2.84     3.81
+-40             7.66     7.70     7.61
+-30             7.65     7.69     7.60
+-20             7.58     7.56     7.56
+-16             7.45     7.40     7.48
+-12             7.16     6.93     7.29
+-10             6.84     6.44     7.12
+-8              6.31     5.66     6.81
+-6              5.49     4.51     6.29
+-4              4.31     3.02     5.49
 =============== ======== ======== ========
 
-The model's input P1dB is -10.0 dBm at tt, -11.6 dBm at slow and
--9.2 dBm at fast. The p1db bench of the same CI run gives -10.0, -11.6 and
--8.2 dBm on the transistors. At tt and slow the two agree within 0.1 dB.
-At fast the model compresses earlier, by 1.0 dB, because the single cubic
-term is fitted at -12 dBm, where the fast corner has compressed only
-0.4 dB. The model is therefore pessimistic there.
+The model's input P1dB is -9.3 dBm at tt, -11.1 dBm at slow and
+-7.2 dBm at fast. Its compression now comes from the held quad at
+-12 dBm, and the check above compares it with the p1db bench.
 
 Two-tone IIP3, tones at 2.450 and 2.451 GHz:
 
 ==================== ======== ======== ========
 Each tone, dBm       tt, dBm  slow     fast
 ==================== ======== ======== ========
--35                  -0.1     -2.0     3.2
--30                  -0.1     -2.0     3.1
--25                  -0.2     -2.1     2.6
--20                  -0.5     -2.2     1.5
--15                  -0.9     -2.3     -0.2
+-35                  0.4      -1.2     2.5
+-30                  0.4      -6.4     2.5
+-25                  -0.0     -2.1     2.5
+-20                  0.3      -1.2     1.9
+-15                  0.0      -1.9     2.5
 ==================== ======== ======== ========
 
-The intercept falls with the tone level because tanh(x + b·x³) has fifth-
-and higher-order terms, which add to the third-order products as the
-level rises. The row iip3 reads the -20 dBm run.
+At -35 to -25 dBm the third-order products lie 50 to 70 dB below the
+tones, and the figures scatter, most at slow (-6.4 dBm at -30 dBm). The
+switching function is smooth only to its first derivative, and the
+cause of the scatter was not traced. The row iip3 reads the model bench's
+-20 dBm run at 5 ps.
 
 Gain at -30 dBm against the IF:
 
 ========== ======== ======== ========
 IF, MHz    tt, dB   slow, dB fast, dB
 ========== ======== ======== ========
-1          7.70     7.73     7.56
-10         7.69     7.72     7.55
-20         7.66     7.69     7.52
-50         7.46     7.49     7.33
-100        6.82     6.86     6.68
-200        4.90     4.98     4.77
-500        -0.54    -0.42    -0.65
+1          7.66     7.70     7.62
+10         7.65     7.69     7.60
+20         7.62     7.66     7.57
+50         7.41     7.46     7.37
+100        6.75     6.81     6.71
+200        4.79     4.87     4.76
+500        -0.70    -0.59    -0.72
 ========== ======== ======== ========
 
-The IF response is 3 dB down at 211 MHz at tt (214 at slow and 212 at
-fast), set by RL and about 1.3 pF a side, of which 1 pF is the next stage.
+The IF response is 3 dB down at 208 MHz at tt (210 at slow and 209 at
+fast), set by RL and about 1.35 pF a side, of which 1 pF is the next
+stage.
 
 Limits of the model
 -------------------

@@ -115,7 +115,10 @@ fast, 1.08 V, 85 C     15.76        0.34      1.55        1e-6         build/exp
 The three points at 1.08 V and 85 C were run again alone with
 ``signoff sim signoff/huamix.toml noise --corner tt,slow,fast --at vdd=1.08
 --at temp=85 -j 3 --out build/exp/noise_hot_low`` and read the same
-figures.
+figures. These runs came before the bias got its 10 pF ``vbp`` filter
+(below). The CI run on a clean clone of commit 69c4629, with the filter,
+read the same noise figures, held excess and hold errors to the digits
+given at all six points.
 
 The estimate misses 14 dB at every point but slow at its own point, by
 up to 2.25 dB at slow, 1.08 V and 85 C. The locked row noise_figure and

@@ -35,7 +35,7 @@ resistance.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of
-commit f0b14ac with an empty HOME, held to two cores (`taskset -c 0,1 bash
+commit 69c4629 with an empty HOME, held to two cores (`taskset -c 0,1 bash
 .ci/run`), which built the core's GDS and the model and called `signoff
 run` on the three configurations side by side. In `signoff/huamix.toml`
 every bench simulates the core as Magic extracts it from the drawn layout
@@ -47,10 +47,10 @@ fitted to those blocks at each corner. The corners are tt; slow: ss,
 All three configurations ended `SIGNOFF PASS`. `signoff/pending` holds
 three rows of the project's own, which signoff does not judge, so that
 they stand in the list that CI prints: the stretch row
-lo_window_margin_top, missed at -0.082 V; the model's agreement, whose
-0.037 dB compares the model with the gain record that fitted its gm, so
-that the row cannot fail yet; and the noise estimate, which is not an
-upper bound (`doc/design_review.rst`, R19 and R20).
+lo_window_margin_top, missed at -0.082 V; the stretch rows of the noise
+figure, which the estimate misses at five of its six points; and the
+trim DAC's flicker noise at 100 kHz, which `make noise-baseband` records
+outside CI (`doc/notes/noise.rst`).
 
 | Figure | Limit | Worst value | Where |
 |---|---|---|---|
@@ -65,9 +65,11 @@ upper bound (`doc/design_review.rst`, R19 and R20).
 | Trim step in use, largest | at most 3 mV | 2.14 mV | slow, seed 8 |
 | Trim step in use, smallest | at least 0 mV | 1.42 mV | fast, seed 1 |
 | Bias start-up, worse of supply ramp and en | at most 2 us | 0.38 us | slow, 85 C |
-| Model gain against the transistors (compared with the record that fitted gm, so it cannot fail yet; pending) | at most 1 dB | 0.037 dB | slow |
-| Two-tone IIP3, model (stretch) | at least -5 dBm | -2.18 dBm | slow |
-| DSB noise figure, `.noise` estimate with the quad held, not an upper bound (stretch; pending) | at most 14 dB | 13.59 dB | fast |
+| Model gain against the transistors, a record that the fit never saw | at most 1 dB | 0.022 dB | fast |
+| Two-tone IIP3, model (stretch) | at least -5 dBm | -1.64 dBm | slow |
+| DSB noise figure, held `.noise` averaged over the LO cycle, an estimate that reads high (stretch; pending) | at most 14 dB | 15.57 dB, missed | fast |
+| DSB noise figure at 85 C, 1.08 V (own row, stretch; pending) | at most 14 dB | 16.25 dB, missed | slow, 85 C, 1.08 V |
+| Noise bench: held split error, and held gain over a square switch with the measured conversion gain (own rows) | at most 10 mV; at least 0 dB | 2 uV; 1.28 dB | tt; slow |
 | Supply current at 1.08 V and 1.32 V against 1.2 V (own rows) | within 2% | -1.08% | slow, 85 C |
 | On-switch margin at the nominal LO, every corner at the supply and temperature ends (own row) | at least 0 V | 0.054 V | fast, 85 C, 1.08 V |
 | Conversion gain at the nominal LO of 0.25 V (own row) | at least 7 dB | 7.20 dB | tt, 85 C, 1.08 V |
@@ -75,7 +77,7 @@ upper bound (`doc/design_review.rst`, R19 and R20).
 | Conversion gain at the LO window's top, 0.38 V, 45/55 duty, 10 ps skew (own row) | at least 6 dB | 7.10 dB | slow, 85 C, 1.08 V |
 | Input P1dB at the LO window's top, 45/55 duty, 10 ps skew (own row) | at least -15 dBm | -11.4 dBm | slow, -20 C, 1.08 V |
 | On-switch margin at the window's bottom and top (printed, stretch) | at least 0 V | 0.105 V and -0.082 V | fast, 85 C, 1.08 V |
-| Model gain at tt (own row, aimed at by the bias fault) | 7.0 to 8.5 dB | 7.64 dB | tt |
+| Model gain at tt (own row, aimed at by the bias fault) | 7.0 to 8.5 dB | 7.69 dB | tt |
 
 `signoff/huamix_window.toml` runs the window's rows and the nominal gain
 with ss MOS and bcs passives at 85 C and 1.08 V, where the gain is lowest,
@@ -104,9 +106,13 @@ the least that the machine kind guarantees, with room for a machine that
 runs slow, so the budget is kept in CPU minutes: the whole of `.ci/run`
 under 150, aiming at 120. `.ci/run` prints its CPU total, the user and
 system time of everything that it started, beside the table of run
-minutes of each bench. The run above took 3711 s held to two cores and
-printed a CPU total of 118.9 minutes. On commit b0c6499 `.ci/run` took
-192 CPU minutes (1920 s on 8 cores), and 5703 s held to two cores.
+minutes of each bench. The run above took 4146 s held to two cores and
+printed a CPU total of 128.5 minutes, under the 150 and over the aim of
+120: the noise bench now runs a switching transient at six points (about
+10 CPU minutes more than its three held runs took). The run of commit
+f0b14ac, before the noise and model work, took 3711 s and 118.9 CPU
+minutes. On commit b0c6499 `.ci/run` took 192 CPU minutes (1920 s on 8
+cores), and 5703 s held to two cores.
 
 The cuts judge every figure at every corner, point and sample where it was
 judged before, by the same limits (`doc/notes/ci_budget.rst`). The window
@@ -129,20 +135,20 @@ overstate the CPU time, most for the benches that ran first.
 
 | Configuration | Bench | Runs | Run minutes | Longest run (min) |
 |---|---|---|---|---|
-| huamix | gain | 13 | 31.7 | 5.1 |
-| huamix | lo_window_gain | 6 | 10.3 | 2.2 |
-| huamix | lo_window_p1db | 3 | 8.3 | 2.9 |
-| huamix | model | 3 | 13.8 | 6.2 |
-| huamix | noise | 3 | 0.3 | 0.1 |
-| huamix | p1db | 3 | 6.6 | 2.4 |
-| huamix | startup | 6 | 1.4 | 0.3 |
-| huamix | trim | 24 | 21.9 | 1.2 |
-| huamix | trim_dac | 25 | 19.5 | 1.1 |
-| huamix_core | gain | 1 | 3.6 | 3.6 |
-| huamix_window | gain | 1 | 3.5 | 3.5 |
-| huamix_window | lo_window_gain | 2 | 7.3 | 5.1 |
-| huamix_window | lo_window_p1db | 2 | 10.5 | 5.3 |
-| all | | | 138.6 | |
+| huamix | gain | 13 | 35.9 | 4.2 |
+| huamix | lo_window_gain | 6 | 9.4 | 1.8 |
+| huamix | lo_window_p1db | 3 | 7.8 | 2.8 |
+| huamix | model | 3 | 12.2 | 5.3 |
+| huamix | noise | 6 | 10.8 | 1.9 |
+| huamix | p1db | 3 | 5.7 | 2.0 |
+| huamix | startup | 6 | 1.3 | 0.3 |
+| huamix | trim | 24 | 25.6 | 1.6 |
+| huamix | trim_dac | 25 | 18.4 | 1.1 |
+| huamix_core | gain | 1 | 4.1 | 4.1 |
+| huamix_window | gain | 1 | 4.8 | 4.8 |
+| huamix_window | lo_window_gain | 2 | 8.3 | 4.2 |
+| huamix_window | lo_window_p1db | 2 | 10.3 | 5.5 |
+| all | | | 154.6 | |
 
 The fault runs rerun the model bench and the trim_dac bench one after the
 other at the end.
