@@ -124,12 +124,8 @@ def dac_added_db(psd, reference):
     return 10.0 * np.log10(psd / reference)
 
 
-def flicker_corner(frequency, difference):
-    """Frequency below which the difference exceeds twice its value at the top frequency.
-
-    Returns None when the difference at the top frequency is not positive.
-    When it never doubles in the sweep, the lowest frequency is returned.
-    """
+def _spectrum(frequency, difference):
+    """Checked arrays of a spectrum on increasing positive frequencies."""
     frequency = np.asarray(frequency, dtype=float)
     difference = np.asarray(difference, dtype=float)
     if frequency.ndim != 1 or difference.shape != frequency.shape or frequency.size < 2:
@@ -138,6 +134,16 @@ def flicker_corner(frequency, difference):
         raise MeasureError("spectrum contains NaN or infinite values")
     if frequency[0] <= 0.0 or np.any(np.diff(frequency) <= 0.0):
         raise MeasureError("frequency must be positive and increasing")
+    return frequency, difference
+
+
+def flicker_corner(frequency, difference):
+    """Frequency below which the difference exceeds twice its value at the top frequency.
+
+    Returns None when the difference at the top frequency is not positive.
+    When it never doubles in the sweep, the lowest frequency is returned.
+    """
+    frequency, difference = _spectrum(frequency, difference)
     top = difference[-1]
     if not top > 0.0:
         return None
@@ -157,14 +163,7 @@ def flicker_corner(frequency, difference):
 
 def share_over_floor_db(frequency, difference, at, floor):
     """Noise added at one frequency, in dB over a white floor, read in log frequency."""
-    frequency = np.asarray(frequency, dtype=float)
-    difference = np.asarray(difference, dtype=float)
-    if frequency.ndim != 1 or difference.shape != frequency.shape or frequency.size < 2:
-        raise MeasureError("frequency and difference must be 1-D records of equal length")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(difference))):
-        raise MeasureError("spectrum contains NaN or infinite values")
-    if frequency[0] <= 0.0 or np.any(np.diff(frequency) <= 0.0):
-        raise MeasureError("frequency must be positive and increasing")
+    frequency, difference = _spectrum(frequency, difference)
     if not frequency[0] <= at <= frequency[-1]:
         raise MeasureError(f"{at:g} Hz lies outside the spectrum")
     if not (floor > 0.0 and math.isfinite(floor)):
