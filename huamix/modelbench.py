@@ -10,6 +10,7 @@ from pathlib import Path
 from . import model
 from .measure import mean_offset, step_response, tone, two_tone_iip3
 from .ngspice import Session
+from .noise import source_emf
 from .post import print_figures
 from .trimbench import BenchError, TRIM_SOURCES, deck_body, environment
 
@@ -45,11 +46,6 @@ MODEL_STEP = "5p"
 
 def log(message):
     print(f"modelbench: {message}", file=sys.stderr, flush=True)
-
-
-def source_amplitude(level_dbm):
-    """Peak EMF of the 100 ohm differential source for an available power."""
-    return math.sqrt(8.0 * model.SOURCE_OHM * 1e-3 * 10.0 ** (level_dbm / 10.0))
 
 
 class Runner:
@@ -197,7 +193,7 @@ def fit(records):
 
     current, pins = records["held_small"]
     gm = model.fit_held_gm(current, pins)
-    rin = model.fit_input(pins / source_amplitude(SMALL_DBM), GAIN_RF)
+    rin = model.fit_input(pins / source_emf(SMALL_DBM), GAIN_RF)
 
     reference = records["reference"][0] / records["reference"][1]
     low_lo = records["low_lo"][0] / records["low_lo"][1]
@@ -226,7 +222,7 @@ def model_records(runner):
     amplitude_if, amplitude_rf = conversion(run, GAIN_RF, GAIN_RF - F_LO, 100e-9)
 
     second = GAIN_RF + TWO_TONE_SPACING
-    level = source_amplitude(TWO_TONE_DBM)
+    level = source_emf(TWO_TONE_DBM)
     runner.load("model two-tone", vrf=level, frf=GAIN_RF, vrf2=level, frf2=second)
     stop = 20e-9 + 1.0 / TWO_TONE_SPACING
     run = runner.transient(stop, ["v(ifp)", "v(ifn)"])

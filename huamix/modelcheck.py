@@ -8,8 +8,9 @@ import sys
 from pathlib import Path
 
 from .measure import p1db, two_tone_iip3
-from .modelbench import F_LO, GAIN_RF, SMALL_DBM, Runner, conversion, source_amplitude
+from .modelbench import F_LO, GAIN_RF, SMALL_DBM, Runner, conversion
 from .ngspice import Session
+from .noise import source_emf
 from .post import P1DB_IF, P1DB_LEVELS
 from .trimbench import deck_body
 
@@ -67,7 +68,7 @@ def model_p1db(runner):
 
 def intercept(runner):
     """Two-tone input intercept from the IF pins."""
-    amplitude = source_amplitude(TONE_DBM)
+    amplitude = source_emf(TONE_DBM)
     runner.load("two-tone", vrf=amplitude, frf=GAIN_RF, vrf2=amplitude, frf2=TONE_SECOND)
     stop = SETTLE + TONE_WINDOW
     run = runner.transient(stop, ["v(ifp)", "v(ifn)"])

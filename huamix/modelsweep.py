@@ -8,8 +8,9 @@ from pathlib import Path
 
 from .measure import MeasureError, p1db, two_tone_iip3
 from .modelbench import (F_LO, GAIN_RF, LO_AMPLITUDE, SMALL_DBM, TWO_TONE_SPACING, Runner,
-                         conversion, source_amplitude)
+                         conversion)
 from .ngspice import Session
+from .noise import source_emf
 from .trimbench import deck_body
 
 LO_AMPLITUDES = [0.02, 0.05, 0.1, 0.15, 0.175, 0.2, 0.21, 0.22, 0.23, 0.24, 0.25, 0.3]
@@ -39,7 +40,7 @@ def gain_db(runner, level=SMALL_DBM, f_if=GAIN_RF - F_LO, **overrides):
 
 def intercept(runner, level):
     second = GAIN_RF + TWO_TONE_SPACING
-    amplitude = source_amplitude(level)
+    amplitude = source_emf(level)
     runner.load("model two-tone", vrf=amplitude, frf=GAIN_RF, vrf2=amplitude, frf2=second)
     stop = SETTLE + 1.0 / TWO_TONE_SPACING
     run = runner.transient(stop, ["v(ifp)", "v(ifn)"])
