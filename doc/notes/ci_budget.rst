@@ -165,7 +165,10 @@ row figures equal those of the f0b14ac run but for the model and noise
 rows. The noise bench's six runs take 10.8 of its run minutes, against
 0.3 for the three held runs before, and that is most of the rise. No
 cut was made for it: the total stays under 150 CPU minutes, above the
-aim of 120.
+aim of 120. A last run on a clean clone of commit 463457a, after two
+changes that move shared code without changing what it computes, took
+3989 s and 128.3 CPU minutes, ended ``SIGNOFF PASS`` on all three
+configurations, and read the same model, noise and gain figures.
 
 The README's commands on a fresh clone
 --------------------------------------

@@ -111,7 +111,9 @@ printed a CPU total of 128.5 minutes, under the 150 and over the aim of
 120: the noise bench now runs a switching transient at six points (about
 10 CPU minutes more than its three held runs took). The run of commit
 f0b14ac, before the noise and model work, took 3711 s and 118.9 CPU
-minutes. On commit b0c6499 `.ci/run` took 192 CPU minutes (1920 s on 8
+minutes. A run of commit 463457a, which moves shared code without
+changing what it computes, took 3989 s and 128.3 CPU minutes with the
+same figures. On commit b0c6499 `.ci/run` took 192 CPU minutes (1920 s on 8
 cores), and 5703 s held to two cores.
 
 The cuts judge every figure at every corner, point and sample where it was
