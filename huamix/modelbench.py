@@ -80,17 +80,20 @@ class Runner:
             self.session.command(f"alter {source} dc={level!r}")
 
 
+def tone_pair(time, first, f_first, second, f_second, window, what):
+    """Amplitudes of two signals' tones over the last window of a record."""
+    stop = time[-1]
+    amplitudes = (tone(time, first, f_first, stop - window, stop)[0],
+                  tone(time, second, f_second, stop - window, stop)[0])
+    if not (amplitudes[0] > 0.0 and amplitudes[1] > 0.0):
+        raise BenchError(f"{what} tone amplitude is zero")
+    return amplitudes
+
+
 def conversion(record, f_rf, f_if, window):
     """IF and RF pin amplitudes over the last window of the record."""
-    time = record["time"]
-    stop = time[-1]
-    vif = record["v(ifp)"] - record["v(ifn)"]
-    vrf = record["v(rfp)"] - record["v(rfn)"]
-    amplitude_if = tone(time, vif, f_if, stop - window, stop)[0]
-    amplitude_rf = tone(time, vrf, f_rf, stop - window, stop)[0]
-    if not (amplitude_if > 0.0 and amplitude_rf > 0.0):
-        raise BenchError("IF or RF tone amplitude is zero")
-    return amplitude_if, amplitude_rf
+    return tone_pair(record["time"], record["v(ifp)"] - record["v(ifn)"], f_if,
+                     record["v(rfp)"] - record["v(rfn)"], f_rf, window, "IF or RF")
 
 
 def operating_point(runner):
@@ -117,14 +120,9 @@ def held_pair(runner, level_dbm):
     """Differential IF current and RF pin amplitudes of the pair into the held quad."""
     runner.load(f"held quad at {level_dbm:g} dBm", prf=level_dbm, frf=GAIN_RF, alo=0.0)
     run = runner.transient(HELD_STOP, ["v(rfp)", "v(rfn)", "i(vhifp)", "i(vhifn)"])
-    time = run["time"]
-    current = run["i(vhifp)"] - run["i(vhifn)"]
-    pins = run["v(rfp)"] - run["v(rfn)"]
-    amplitude_i = tone(time, current, GAIN_RF, HELD_STOP - HELD_WINDOW, HELD_STOP)[0]
-    amplitude_rf = tone(time, pins, GAIN_RF, HELD_STOP - HELD_WINDOW, HELD_STOP)[0]
-    if not (amplitude_i > 0.0 and amplitude_rf > 0.0):
-        raise BenchError("held quad: IF current or RF tone amplitude is zero")
-    return amplitude_i, amplitude_rf
+    return tone_pair(run["time"], run["i(vhifp)"] - run["i(vhifn)"], GAIN_RF,
+                     run["v(rfp)"] - run["v(rfn)"], GAIN_RF, HELD_WINDOW,
+                     "held quad: IF current or RF")
 
 
 def block_records(runner, supply):

@@ -22,16 +22,6 @@ def write_table(path, columns):
     np.savetxt(path, data, fmt="%.10e", header=" ".join(names), comments="")
 
 
-def figures(capsys, argv):
-    status = post.main(argv)
-    captured = capsys.readouterr()
-    values = {}
-    for line in captured.out.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return status, values, captured.err
-
-
 def trapezoid_gate(t, high=0.5, ramp=0.1):
     """Gate split of a trapezoid LO with ramp as a fraction of the period."""
     phase = (t * F_LO) % 1.0
@@ -179,9 +169,9 @@ def noise_run(path, gain=2.0, psd=None, kelvin=290.0, hold_miss=0.0):
     write_table(path / "noise_source.txt", {"kelvin": [kelvin]})
 
 
-def test_noise_post(tmp_path, capsys):
+def test_noise_post(tmp_path, run_post):
     noise_run(tmp_path, hold_miss=0.004)
-    status, values, error = figures(capsys, ["noise", "--dir", str(tmp_path)])
+    status, values, error = run_post(["noise", "--dir", str(tmp_path)])
     assert status == 0, error
     # Four times the source at a gain of 2 from the EMF reads 10log10(4/8)
     assert values["nf_dsb_db"] == pytest.approx(10 * math.log10(4 / 8), abs=0.01)
@@ -192,32 +182,32 @@ def test_noise_post(tmp_path, capsys):
     assert "weight" in error
 
 
-def test_noise_post_with_the_case_tables(tmp_path, capsys):
+def test_noise_post_with_the_case_tables(tmp_path, run_post):
     noise_run(tmp_path)
     shutil.copy(CASES / "noise_held_garbled.txt", tmp_path / "noise_held.txt")
-    status, values, error = figures(capsys, ["noise", "--dir", str(tmp_path)])
+    status, values, error = run_post(["noise", "--dir", str(tmp_path)])
     assert status == 1 and not values
     assert "non-numeric" in error
 
 
-def test_noise_post_missing_held_table(tmp_path, capsys):
+def test_noise_post_missing_held_table(tmp_path, run_post):
     noise_run(tmp_path)
     (tmp_path / "noise_held.txt").unlink()
-    status, values, error = figures(capsys, ["noise", "--dir", str(tmp_path)])
+    status, values, error = run_post(["noise", "--dir", str(tmp_path)])
     assert status == 1 and not values
     assert "noise_held.txt" in error
 
 
-def test_noise_post_rejects_a_warm_source(tmp_path, capsys):
+def test_noise_post_rejects_a_warm_source(tmp_path, run_post):
     noise_run(tmp_path, kelvin=317.0)
-    status, values, error = figures(capsys, ["noise", "--dir", str(tmp_path)])
+    status, values, error = run_post(["noise", "--dir", str(tmp_path)])
     assert status == 1 and not values
     assert "317" in error
 
 
-def test_noise_post_needs_eight_splits(tmp_path, capsys):
+def test_noise_post_needs_eight_splits(tmp_path, run_post):
     noise_run(tmp_path)
-    status, values, error = figures(capsys, ["noise", "--dir", str(tmp_path), "--least-splits", "10"])
+    status, values, error = run_post(["noise", "--dir", str(tmp_path), "--least-splits", "10"])
     assert status == 1 and not values
     assert "fewer than 10" in error
 
@@ -236,9 +226,9 @@ def baseband_run(path, added):
 
 @pytest.mark.parametrize("first, second", [((0.1e-16, 2e4), (0.2e-16, 5e3)),
                                            ((0.2e-16, 5e3), (0.1e-16, 2e4))])
-def test_baseband_post_takes_the_worst_code(tmp_path, capsys, first, second):
+def test_baseband_post_takes_the_worst_code(tmp_path, run_post, first, second):
     baseband_run(tmp_path, {0: first, 63: second})
-    status, values, error = figures(capsys, ["noise_baseband", "--dir", str(tmp_path),
+    status, values, error = run_post(["noise_baseband", "--dir", str(tmp_path),
                                              "--codes", "0,32,63"])
     assert status == 0, error
     assert values["dac_added_db_10m"] == pytest.approx(10 * math.log10(1 + 0.2e-16 / 1.01e-16), abs=0.01)
@@ -246,26 +236,26 @@ def test_baseband_post_takes_the_worst_code(tmp_path, capsys, first, second):
     assert values["code32_psd_10m_v2hz"] == pytest.approx(1e-16 * 1.01, rel=1e-6)
 
 
-def test_baseband_post_missing_code(tmp_path, capsys):
+def test_baseband_post_missing_code(tmp_path, run_post):
     baseband_run(tmp_path, {0: (1e-17, 1e4)})
-    status, values, error = figures(capsys, ["noise_baseband", "--dir", str(tmp_path),
+    status, values, error = run_post(["noise_baseband", "--dir", str(tmp_path),
                                              "--codes", "0,32,63"])
     assert status == 1 and not values
     assert "noise_baseband_63.txt" in error
 
 
-def test_baseband_post_garbled_spectrum(tmp_path, capsys):
+def test_baseband_post_garbled_spectrum(tmp_path, run_post):
     baseband_run(tmp_path, {0: (1e-17, 1e4)})
     shutil.copy(CASES / "noise_baseband_ragged.txt", tmp_path / "noise_baseband_0.txt")
-    status, values, error = figures(capsys, ["noise_baseband", "--dir", str(tmp_path),
+    status, values, error = run_post(["noise_baseband", "--dir", str(tmp_path),
                                              "--codes", "0,32"])
     assert status == 1 and not values
     assert "header has 2 columns" in error
 
 
-def test_baseband_post_nothing_added(tmp_path, capsys):
+def test_baseband_post_nothing_added(tmp_path, run_post):
     baseband_run(tmp_path, {0: (0.0, 0.0)})
-    status, values, error = figures(capsys, ["noise_baseband", "--dir", str(tmp_path),
+    status, values, error = run_post(["noise_baseband", "--dir", str(tmp_path),
                                              "--codes", "0,32"])
     assert status == 1 and not values
     assert "no code adds noise" in error

@@ -29,17 +29,6 @@ def uneven_grid(stop, mean_step, seed=1):
     return np.append(t[t < stop], stop)
 
 
-def figures(capsys, argv):
-    status = post.main(argv)
-    captured = capsys.readouterr()
-    values = {}
-    for line in captured.out.splitlines():
-        name, value = line.split(" = ")
-        assert "e" not in value.lower()
-        values[name] = float(value)
-    return status, values, captured.err
-
-
 # Check gain and power
 
 def gain_record(path, amplitude_if, amplitude_rf):
@@ -54,26 +43,26 @@ def gain_record(path, amplitude_if, amplitude_rf):
 
 
 @pytest.mark.parametrize("amplitude_if, amplitude_rf", [(0.025, 0.01), (0.01, 0.025)])
-def test_gain(tmp_path, capsys, amplitude_if, amplitude_rf):
+def test_gain(tmp_path, run_post, amplitude_if, amplitude_rf):
     gain_record(tmp_path, amplitude_if, amplitude_rf)
-    status, values, _ = figures(capsys, ["gain", "--dir", str(tmp_path)])
+    status, values, _ = run_post(["gain", "--dir", str(tmp_path)])
     assert status == 0
     assert values["gain_db"] == pytest.approx(20 * math.log10(amplitude_if / amplitude_rf), abs=0.01)
     assert values["power_mw"] == pytest.approx(6.0, abs=0.01)
 
 
-def test_gain_prefix_renames_every_figure(tmp_path, capsys):
+def test_gain_prefix_renames_every_figure(tmp_path, run_post):
     gain_record(tmp_path, 0.02, 0.01)
-    status, values, _ = figures(capsys, ["gain", "--dir", str(tmp_path), "--prefix", "lo_window_"])
+    status, values, _ = run_post(["gain", "--dir", str(tmp_path), "--prefix", "lo_window_"])
     assert status == 0
     assert sorted(values) == ["lo_window_gain_db", "lo_window_power_mw"]
     assert values["lo_window_gain_db"] == pytest.approx(20 * math.log10(2.0), abs=0.01)
 
 
-def test_gain_missing_column(tmp_path, capsys):
+def test_gain_missing_column(tmp_path, run_post):
     t = np.linspace(0.0, 150e-9, 3001)
     write_table(tmp_path / "gain.txt", {"time": t, "vif": t, "vrf": t, "ivdd": t})
-    status, values, error = figures(capsys, ["gain", "--dir", str(tmp_path)])
+    status, values, error = run_post(["gain", "--dir", str(tmp_path)])
     assert status == 1 and not values
     assert "no column 'vsup'" in error and len(error.splitlines()) == 1
 
@@ -100,28 +89,28 @@ def p1db_record(path, drops, f_if=4e7, segment=30e-9, settle=5e-9):
 
 
 @pytest.mark.parametrize("f_if, segment, settle", [(1e7, 110e-9, 10e-9), (4e7, 30e-9, 5e-9)])
-def test_p1db(tmp_path, capsys, f_if, segment, settle):
+def test_p1db(tmp_path, run_post, f_if, segment, settle):
     p1db_record(tmp_path, DROPS, f_if, segment, settle)
     timing = [SEVEN_LEVELS, f"--f-if={f_if}", f"--segment={segment}", f"--settle={settle}"]
-    status, values, error = figures(capsys, ["p1db", "--dir", str(tmp_path)] + timing)
+    status, values, error = run_post(["p1db", "--dir", str(tmp_path)] + timing)
     assert status == 0
     assert values["p1db_dbm"] == pytest.approx(-10.5, abs=0.02)
     assert values["ifgain_rel_db"] == pytest.approx(4.0, abs=0.01)
     assert "-30 dBm" in error
 
 
-def test_p1db_never_compresses(tmp_path, capsys):
+def test_p1db_never_compresses(tmp_path, run_post):
     p1db_record(tmp_path, [0.0] * 7)
-    status, values, error = figures(capsys, ["p1db", "--dir", str(tmp_path), SEVEN_LEVELS])
+    status, values, error = run_post(["p1db", "--dir", str(tmp_path), SEVEN_LEVELS])
     assert status == 1 and not values
     assert "never falls" in error
 
 
-def test_p1db_short_record(tmp_path, capsys):
+def test_p1db_short_record(tmp_path, run_post):
     # The deck's five levels end at 160 ns
     t = np.linspace(0.0, 150e-9, 3001)
     write_table(tmp_path / "p1db.txt", {"time": t, "vif": np.cos(2 * np.pi * 4e7 * t)})
-    status, values, error = figures(capsys, ["p1db", "--dir", str(tmp_path)])
+    status, values, error = run_post(["p1db", "--dir", str(tmp_path)])
     assert status == 1 and not values
     assert "does not cover" in error
 
@@ -157,9 +146,9 @@ def dac_record(path, step_mv=2.0, scale=0.9, carry_mv=0.0, stop=10e-9, drop=None
 
 
 @pytest.mark.parametrize("stop", [10e-9, 16 / 2.44e9])
-def test_trim_dac(tmp_path, capsys, stop):
+def test_trim_dac(tmp_path, run_post, stop):
     dac_record(tmp_path, stop=stop)
-    status, values, error = figures(capsys, ["trim_dac", "--dir", str(tmp_path)])
+    status, values, error = run_post(["trim_dac", "--dir", str(tmp_path)])
     assert status == 0, error
     assert values["scale"] == pytest.approx(0.9, abs=1e-4)
     assert values["range_mv"] == pytest.approx(0.9 * 62.0, abs=0.01)
@@ -169,9 +158,9 @@ def test_trim_dac(tmp_path, capsys, stop):
 
 
 @pytest.mark.parametrize("carry, step_max, step_min", [(1.0, 2.8, 1.8), (-0.5, 2.34, 1.3)])
-def test_trim_dac_switching_carry(tmp_path, capsys, carry, step_max, step_min):
+def test_trim_dac_switching_carry(tmp_path, run_post, carry, step_max, step_min):
     dac_record(tmp_path, carry_mv=carry)
-    status, values, _ = figures(capsys, ["trim_dac", "--dir", str(tmp_path)])
+    status, values, _ = run_post(["trim_dac", "--dir", str(tmp_path)])
     assert status == 0
     assert values["carry_switching_mv"] == pytest.approx(1.8 + carry, abs=0.01)
     assert values["step_max_mv"] == pytest.approx(step_max, abs=0.01)
@@ -184,7 +173,7 @@ def test_trim_dac_switching_carry(tmp_path, capsys, carry, step_max, step_min):
     ("absent", "trim_dac_lo31.txt"),
     ("garbled", "trim_dac.txt:3"),
 ])
-def test_trim_dac_bad_record_prints_nothing(tmp_path, capsys, damage, message):
+def test_trim_dac_bad_record_prints_nothing(tmp_path, run_post, damage, message):
     dac_record(tmp_path, drop=44 if damage == "drop" else None)
     if damage == "short":
         t = np.linspace(0.0, 6e-9, 1201)
@@ -195,7 +184,7 @@ def test_trim_dac_bad_record_prints_nothing(tmp_path, capsys, damage, message):
         lines = (tmp_path / "trim_dac.txt").read_text().splitlines()
         lines[2] = "1 1 nan-ish"
         (tmp_path / "trim_dac.txt").write_text("\n".join(lines) + "\n")
-    status, values, error = figures(capsys, ["trim_dac", "--dir", str(tmp_path)])
+    status, values, error = run_post(["trim_dac", "--dir", str(tmp_path)])
     assert status == 1 and not values
     assert re.search(message, error)
 
@@ -213,9 +202,9 @@ def startup_record(path, final, tau_ramp, tau_enable, operating=None, tail=0.0):
 
 
 @pytest.mark.parametrize("tau_ramp, tau_enable", [(0.3e-6, 0.5e-6), (1e-6, 0.2e-6)])
-def test_startup_reports_worse_settling(tmp_path, capsys, tau_ramp, tau_enable):
+def test_startup_reports_worse_settling(tmp_path, run_post, tau_ramp, tau_enable):
     startup_record(tmp_path, 2e-3, tau_ramp, tau_enable)
-    status, values, _ = figures(capsys, ["startup", "--dir", str(tmp_path)])
+    status, values, _ = run_post(["startup", "--dir", str(tmp_path)])
     ramp = tau_ramp * math.log(20) * 1e6
     enable = tau_enable * math.log(50) * 1e6
     assert status == 0
@@ -228,18 +217,18 @@ def test_startup_reports_worse_settling(tmp_path, capsys, tau_ramp, tau_enable):
     (1e-6, 0.0, "below the floor"),
     (None, 1e-4, "not settled"),
 ])
-def test_startup_failures_print_nothing(tmp_path, capsys, operating, tail, message):
+def test_startup_failures_print_nothing(tmp_path, run_post, operating, tail, message):
     startup_record(tmp_path, 2e-3, 0.3e-6, 0.5e-6, operating=operating, tail=tail)
-    status, values, error = figures(capsys, ["startup", "--dir", str(tmp_path)])
+    status, values, error = run_post(["startup", "--dir", str(tmp_path)])
     assert status == 1
     assert "settle_us" not in values
     assert message in error
 
 
-def test_startup_missing_operating_point(tmp_path, capsys):
+def test_startup_missing_operating_point(tmp_path, run_post):
     startup_record(tmp_path, 2e-3, 0.3e-6, 0.5e-6)
     (tmp_path / "startup_op.txt").unlink()
-    status, values, error = figures(capsys, ["startup", "--dir", str(tmp_path)])
+    status, values, error = run_post(["startup", "--dir", str(tmp_path)])
     assert status == 1 and not values
     assert "startup_op.txt" in error
 
