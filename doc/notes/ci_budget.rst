@@ -168,7 +168,14 @@ cut was made for it: the total stays under 150 CPU minutes, above the
 aim of 120. A last run on a clean clone of commit 463457a, after two
 changes that move shared code without changing what it computes, took
 3989 s and 128.3 CPU minutes, ended ``SIGNOFF PASS`` on all three
-configurations, and read the same model, noise and gain figures.
+configurations, and read the same model, noise and gain figures. Commit
+f1a2718, which reads the model bench's tone pairs through one function and
+the tests' post runs through one fixture, was run on a clean clone on all
+eight cores of a machine shared with nothing else of the project's: exit 0
+in 1405 s, all three configurations ``SIGNOFF PASS`` with the same
+figures, and a CPU total of 147.6 minutes, higher than held to two cores
+because eight busy cores run each thread slower. The two-core total is the
+budget's figure.
 
 The README's commands on a fresh clone
 --------------------------------------
