@@ -32,11 +32,14 @@ build/model/huamix.osdi: model/huamix.va
 
 model: build/model/huamix.osdi
 
-# Draw the core from the kit's PCells, always afresh so a patched script is rebuilt
+# Draw each cell from the kit's PCells, always afresh so a patched script is rebuilt
+LAYOUT_CELLS := huamix_core
 gds:
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "PYTHON_EXE must name a Python with the klayout module" >&2; exit 1; }
 	@mkdir -p build/gds
-	$(LAYOUT_ENV) $(KLAYOUT_PYTHON) layout/huamix_core.py build/gds/huamix_core.gds
+	for cell in $(LAYOUT_CELLS); do \
+	  $(LAYOUT_ENV) $(KLAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; \
+	done
 
 layout-plot: gds
 	$(LAYOUT_ENV) $(KLAYOUT_PYTHON) layout/plot_layout.py build/gds/huamix_core.gds doc/plots/layout.png
