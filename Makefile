@@ -7,7 +7,7 @@ SETUP := build/setup.done
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYOUT_ENV := PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache
 
-.PHONY: setup sim test pytest netlists model gds layout-plot rules signoff trim-sweep crossings crossings-trim model-sweeps model-check coupling lo-window noise-baseband clean
+.PHONY: setup sim test pytest netlists model gds layout-plot rules signoff trim-sweep crossings crossings-trim model-sweeps model-check coupling en-pulse lo-window noise-baseband clean
 
 # Install the Python packages the measurements import
 $(SETUP): pyproject.toml
@@ -103,6 +103,13 @@ COUPLING := 10p,20p,30p,50p
 coupling: $(SETUP) gds
 	signoff sim signoff/huamix.toml startup --at temp=-20,85 --at ccouple=$(COUPLING) \
 	  -j $(JOBS) --out build/coupling
+
+# Start-up after en pulses shorter than vcm's discharge, with 30 pF of RF
+# coupling at slow and at its hot end, outside CI
+EN_PULSES := 20n,35n,50n
+en-pulse: $(SETUP) gds
+	signoff sim signoff/huamix.toml startup --corner slow --at temp=-20,85 --at ccouple=30p \
+	  --at en_low=$(EN_PULSES) -j $(JOBS) --out build/en_pulse
 
 # Trim DAC share of the held baseband noise at tt and slow, outside CI
 # The rows are stretch rows, which signoff sim does not gate, so every row of

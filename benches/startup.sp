@@ -4,9 +4,12 @@ huamix bias start-up after the supply ramp and after enable
 .include cells/huamix_bias.spice
 .include cells/huamix_trim.spice
 
-* supply ramp of 10 us, en low from 14 us to 17 us with 1 ns edges
+* supply ramp of 10 us, en low from 14 us for en_low with 1 ns edges
+* make en-pulse sets en_low with --at to pulses shorter than vcm's discharge.
+.param en_low=3u
+.csparam en_rise={14u + en_low}
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-ven en_src 0 dc {vdd} pwl(0 0 10u {vdd} 14u {vdd} 14.001u 0 17u 0 17.001u {vdd})
+ven en_src 0 dc {vdd} pwl(0 0 10u {vdd} 14u {vdd} 14.001u 0 {14u + en_low} 0 {14.001u + en_low} {vdd})
 vtrim5 trim5_src 0 dc {vdd} pwl(0 0 10u {vdd})
 vtrim4 trim4_src 0 dc 0
 vtrim3 trim3_src 0 dc 0
@@ -32,8 +35,8 @@ op
 let ivdd_op = -i(vdd)
 let supply = v(vdd)
 set supply = "$&supply"
-echo "ivdd_op" > startup_op.txt
-echo "$&ivdd_op" >> startup_op.txt
+echo "ivdd_op en_rise" > startup_op.txt
+echo "$&ivdd_op $&en_rise" >> startup_op.txt
 
 * reference current of the bias loop
 let iref_ua = 1e6 * @n.xbias.xref.nsg13_lv_nmos[ids]

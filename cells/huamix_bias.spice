@@ -181,7 +181,7 @@ xstart_inject pgate start vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ; weak pull on p
 xoff_start start disable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; small switch, nA leakage
 xoff_nref nref disable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; small switch, nA leakage
 xoff_vbn vbn disable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; small switch, nA leakage
-xoff_vcm vcm disable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; small switch, nA leakage
+xoff_vcm vcm disable vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; drains vcm and the RF coupling within a 20 ns en pulse
 xoff_vlo vlo disable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; small switch, nA leakage
 xoff_pgate pgate enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; small switch, nA leakage
 xoff_vbp vbp enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; small switch, nA leakage

@@ -402,3 +402,20 @@ every configuration that they run simulates the extracted core. Each of
 them now depends on ``gds``, like the targets that already did, and each
 command of the README was run alone on a fresh clone of the change
 (``doc/notes/ci_budget.rst``).
+
+Start-up blind after a short en pulse
+-------------------------------------
+
+The start-up circuit senses the loop through vcm, and en low pulled vcm
+down through a 0.5 um switch. With 30 pF of RF coupling a side, that switch
+needs about 45 ns to drain vcm. An en low pulse of 20 to 50 ns therefore
+released the loop with vcm still above the sense threshold, so the injector
+stayed off and the loop waited for vcm to drain through its replica. At
+slow, 85 C (ss MOS, 1.08 V) the supply current then settled 2.43 us after
+en rose for a 20 ns pulse and 2.32 us for 50 ns, against 1.68 us for a 3 us
+pulse (``signoff sim signoff/huamix.toml startup --corner slow --at
+temp=-20,85 --at ccouple=30p --at en_low=20n,35n,50n,3u``, bias from its
+schematic). The vcm switch is now 4 um wide, which drains vcm and the
+coupling within 20 ns. The same runs then read 1.76 us for 20 ns, 1.52 us
+for 50 ns and 1.68 us for 3 us, and the supply drift rows did not move.
+``make en-pulse`` repeats the runs with the bias as drawn.

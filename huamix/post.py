@@ -96,15 +96,19 @@ def trim_dac(directory, options):
 
 def startup(directory, options):
     t, ivdd = _table(directory, "startup.txt", ["time", "ivdd"])
-    (operating,) = _table(directory, "startup_op.txt", ["ivdd_op"])
+    operating, en_rise = _table(directory, "startup_op.txt", ["ivdd_op", "en_rise"])
     if operating.size != 1:
         raise TableError(f"{directory / 'startup_op.txt'}: expected one row, got {operating.size}")
     final = float(operating[0])
+    en_rise = float(en_rise[0])
+    if not options.en_fall < en_rise < t[-1]:
+        raise TableError(f"{directory / 'startup_op.txt'}: en rises at {en_rise:g} s, "
+                         f"outside {options.en_fall:g} to {t[-1]:g} s")
 
     after_ramp = settle_time(t, ivdd, options.ramp_end, options.en_fall, final,
                              tol=0.01, floor=options.floor)
     print(f"startup: settled {after_ramp * 1e6:.4g} us after the ramp", file=sys.stderr)
-    after_enable = settle_time(t, ivdd, options.en_rise, t[-1], final,
+    after_enable = settle_time(t, ivdd, en_rise, t[-1], final,
                                tol=0.01, floor=options.floor)
     print(f"startup: settled {after_enable * 1e6:.4g} us after enable", file=sys.stderr)
     return [("settle_ramp_us", after_ramp * 1e6),
@@ -263,7 +267,6 @@ def build_parser():
     sub = kinds.add_parser("startup", parents=[common], help="bias settling")
     sub.add_argument("--ramp-end", type=float, default=10e-6)
     sub.add_argument("--en-fall", type=float, default=14e-6)
-    sub.add_argument("--en-rise", type=float, default=17e-6)
     sub.add_argument("--floor", type=float, default=1e-4)
     sub.set_defaults(handler=startup)
 

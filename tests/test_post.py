@@ -191,14 +191,15 @@ def test_trim_dac_bad_record_prints_nothing(tmp_path, run_post, damage, message)
 
 # Check bias settling
 
-def startup_record(path, final, tau_ramp, tau_enable, operating=None, tail=0.0):
+def startup_record(path, final, tau_ramp, tau_enable, operating=None, tail=0.0, en_rise=17e-6):
     t = np.linspace(0.0, 25e-6, 25001)
     ivdd = np.where(t < 10e-6, final * t / 10e-6, final * (1 + 0.2 * np.exp(-(t - 10e-6) / tau_ramp)))
-    ivdd = np.where((t > 14.1e-6) & (t < 17e-6), 1e-6, ivdd)
-    rise = final * (1 - 0.5 * np.exp(-(t - 17e-6) / tau_enable)) + tail * (t - 17e-6) / 8e-6
-    ivdd = np.where(t >= 17e-6, rise, ivdd)
+    ivdd = np.where((t > 14.01e-6) & (t < en_rise), 1e-6, ivdd)
+    rise = final * (1 - 0.5 * np.exp(-(t - en_rise) / tau_enable)) + tail * (t - en_rise) / 8e-6
+    ivdd = np.where(t >= en_rise, rise, ivdd)
     write_table(path / "startup.txt", {"time": t, "ivdd": ivdd})
-    (path / "startup_op.txt").write_text(f"ivdd_op\n{final if operating is None else operating:.6e}\n")
+    operating = final if operating is None else operating
+    (path / "startup_op.txt").write_text(f"ivdd_op en_rise\n{operating:.6e} {en_rise:.6e}\n")
 
 
 @pytest.mark.parametrize("tau_ramp, tau_enable", [(0.3e-6, 0.5e-6), (1e-6, 0.2e-6)])
@@ -211,6 +212,22 @@ def test_startup_reports_worse_settling(tmp_path, run_post, tau_ramp, tau_enable
     assert values["settle_ramp_us"] == pytest.approx(ramp, abs=0.005)
     assert values["settle_en_us"] == pytest.approx(enable, abs=0.005)
     assert values["settle_us"] == pytest.approx(max(ramp, enable), abs=0.005)
+
+
+def test_startup_times_enable_from_the_recorded_rise(tmp_path, run_post):
+    startup_record(tmp_path, 2e-3, 0.3e-6, 0.5e-6, en_rise=14.05e-6)
+    status, values, _ = run_post(["startup", "--dir", str(tmp_path)])
+    assert status == 0
+    assert values["settle_en_us"] == pytest.approx(0.5 * math.log(50), abs=0.005)
+
+
+@pytest.mark.parametrize("en_rise", [13e-6, 26e-6])
+def test_startup_refuses_an_enable_outside_the_record(tmp_path, run_post, en_rise):
+    startup_record(tmp_path, 2e-3, 0.3e-6, 0.5e-6)
+    (tmp_path / "startup_op.txt").write_text(f"ivdd_op en_rise\n2e-3 {en_rise:.6e}\n")
+    status, values, error = run_post(["startup", "--dir", str(tmp_path)])
+    assert status == 1 and not values
+    assert "en rises" in error
 
 
 @pytest.mark.parametrize("operating, tail, message", [
