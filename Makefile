@@ -44,9 +44,13 @@ gds:
 layout-plot: gds
 	$(LAYOUT_ENV) $(KLAYOUT_PYTHON) layout/plot_layout.py build/gds/huamix_core.gds doc/plots/layout.png
 
-# Measure the latch-up and wide-line spacing figures of the drawn core
+# Measure the latch-up and wide-line spacing figures of each drawn cell
 rules: gds
-	$(LAYOUT_ENV) $(KLAYOUT_PYTHON) layout/rules.py build/gds/huamix_core.gds --cell huamix_core > build/rules.tmp
+	@rm -f build/rules.tmp
+	for cell in $(LAYOUT_CELLS); do \
+	  echo "# $$cell" >> build/rules.tmp; \
+	  $(LAYOUT_ENV) $(KLAYOUT_PYTHON) layout/rules.py build/gds/$$cell.gds --cell $$cell >> build/rules.tmp || exit 1; \
+	done
 	mv build/rules.tmp build/rules.txt
 	cat build/rules.txt
 

@@ -19,7 +19,7 @@ LABELS = {
     "metal5": "Metal5", "topmetal2": "TopMetal2",
 }
 
-LU_B_LIMIT = 20.0
+LATCHUP_LIMIT = 20.0
 
 # Grow the ties by an inscribed 256-point circle, which reads at most 2 nm long at 20 um
 CIRCLE_POINTS = 256
@@ -91,7 +91,7 @@ def load(path, cell_name=None):
     return layout, cell, regions
 
 
-# Measure LU.b
+# Measure LU.a and LU.b
 
 def circle(radius):
     points = []
@@ -101,28 +101,31 @@ def circle(radius):
     return db.Polygon(points)
 
 
-def latchup(layout, cell, regions):
-    """Farthest point of N+ active in PWell from a tie, as (um, x, y, ties)."""
-    dbu = layout.dbu
+def wells(layout, cell, regions):
+    """PWell and NWell as the deck reads them, as (pwell, nwell)."""
     digisub = regions["digisub"]
-    digisub_gap = digisub - digisub.sized(-max(1, round(0.001 / dbu)))
+    digisub_gap = digisub - digisub.sized(-max(1, round(0.001 / layout.dbu)))
     pwell = db.Region(cell.bbox()) - regions["pwell_block"] - regions["nwell"] - digisub_gap
-    nplus = (regions["activ"] - (regions["psd"] + regions["nsd_block"])) & pwell
-    ties = regions["activ"] & regions["psd"] & pwell
+    return pwell, regions["nwell"]
 
-    if nplus.is_empty():
+
+def farthest(layout, active, ties):
+    """Farthest point of active from a tie, as (um, x, y, ties), or None without active."""
+    dbu = layout.dbu
+    if active.is_empty():
         return None
     if ties.is_empty():
-        where = nplus.bbox().center()
+        where = active.bbox().center()
         return math.inf, where.x * dbu, where.y * dbu, 0
 
-    # Search the radius that covers every N+ point. The deck flags only N+ shapes
-    # that no sized tie reaches at all, while this reads the rule for any portion,
-    # so the figure is the farthest point and can exceed what the deck sees.
+    # Search the radius that covers every active point. The deck flags only
+    # shapes that no sized tie reaches at all, while this reads the rule for
+    # any portion, so the figure is the farthest point and can exceed what the
+    # deck sees.
     def uncovered(radius):
-        return nplus - ties.minkowski_sum(circle(radius))
+        return active - ties.minkowski_sum(circle(radius))
 
-    span = nplus.bbox() + ties.bbox()
+    span = active.bbox() + ties.bbox()
     low, high = 0, math.ceil(math.hypot(span.width(), span.height())) + 1
     while high - low > 1:
         middle = (low + high) // 2
@@ -130,8 +133,24 @@ def latchup(layout, cell, regions):
             high = middle
         else:
             low = middle
-    worst = next((uncovered(low) if low > 0 else nplus).each()).bbox().center()
+    worst = next((uncovered(low) if low > 0 else active).each()).bbox().center()
     return high * dbu, worst.x * dbu, worst.y * dbu, ties.count()
+
+
+def latchup(layout, cell, regions):
+    """Farthest N+ active in PWell from a substrate tie (LU.b)."""
+    pwell, _ = wells(layout, cell, regions)
+    plus = regions["psd"] + regions["nsd_block"]
+    nplus = (regions["activ"] - plus) & pwell
+    return farthest(layout, nplus, regions["activ"] & regions["psd"] & pwell)
+
+
+def well_latchup(layout, cell, regions):
+    """Farthest P+ active in NWell from an NWell tie (LU.a)."""
+    _, nwell = wells(layout, cell, regions)
+    pplus = regions["activ"] & regions["psd"] & nwell
+    ties = (regions["activ"] - regions["psd"] - regions["nsd_block"]) & nwell
+    return farthest(layout, pplus, ties)
 
 
 # Measure a wide-line space rule
@@ -174,22 +193,24 @@ def measure(path, cell_name=None):
     figures = []
     notes = []
 
-    progress("measuring LU.b")
-    found = latchup(layout, cell, regions)
-    if found is None:
-        figures.append(("lu_b_max_um", None))
-        notes.append("LU.b: no N+ active outside NWell, so there is no distance to measure")
-    else:
-        distance, x, y, ties = found
-        figures.append(("lu_b_max_um", distance))
-        if ties == 0:
-            notes.append("LU.b: N+ active in PWell but no substrate tie at all, over the limit")
+    for rule, measure_rule, plus, well, tie in LATCHUP_RULES:
+        progress(f"measuring {rule}")
+        figure = rule.lower().replace(".", "_")
+        found = measure_rule(layout, cell, regions)
+        if found is None:
+            figures.append((f"{figure}_max_um", None))
+            notes.append(f"{rule}: no {plus} active in {well}, so there is no distance to measure")
         else:
-            verdict = "over the limit" if distance > LU_B_LIMIT else "within the limit"
-            notes.append(f"LU.b: farthest N+ point is {um(distance)} um from the nearest of {ties} ties, "
-                         f"at ({x:.2f}, {y:.2f}), {verdict} of {um(LU_B_LIMIT)} um")
-    figures.append(("lu_b_limit_um", LU_B_LIMIT))
-    figures.append(("lu_b_margin_um", None if found is None else LU_B_LIMIT - found[0]))
+            distance, x, y, ties = found
+            figures.append((f"{figure}_max_um", distance))
+            if ties == 0:
+                notes.append(f"{rule}: {plus} active in {well} but no {tie} at all, over the limit")
+            else:
+                verdict = "over the limit" if distance > LATCHUP_LIMIT else "within the limit"
+                notes.append(f"{rule}: farthest {plus} point is {um(distance)} um from the nearest of "
+                             f"{ties} {tie}s, at ({x:.2f}, {y:.2f}), {verdict} of {um(LATCHUP_LIMIT)} um")
+        figures.append((f"{figure}_limit_um", LATCHUP_LIMIT))
+        figures.append((f"{figure}_margin_um", None if found is None else LATCHUP_LIMIT - found[0]))
 
     for figure, rule, layer, width, run, space in WIDE_RULES:
         progress(f"measuring {rule}")
@@ -217,8 +238,12 @@ def measure(path, cell_name=None):
     return figures, notes
 
 
+LATCHUP_RULES = [("LU.a", well_latchup, "P+", "NWell", "NWell tie"),
+                 ("LU.b", latchup, "N+", "PWell", "substrate tie")]
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Print the LU.b and wide-line spacing figures of a GDS.")
+    parser = argparse.ArgumentParser(description="Print the LU.a, LU.b and wide-line spacing figures of a GDS.")
     parser.add_argument("gds", help="layout to measure, such as build/gds/huamix_core.gds")
     parser.add_argument("--cell", help="cell to measure, the only top cell if left out")
     arguments = parser.parse_args(argv)

@@ -105,6 +105,50 @@ def test_lu_b_without_nplus_is_none(tmp_path):
     assert "no N+ active" in notes
 
 
+# Measure LU.a
+
+def ntap(x1=-1.0, y1=-30.0, x2=0.0, y2=30.0):
+    return [(ACTIV, (x1, y1, x2, y2))]
+
+
+def pplus(x1, y1, x2, y2):
+    return [(ACTIV, (x1, y1, x2, y2)), (PSD, (x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2))]
+
+
+@pytest.mark.parametrize("distance", [19.0, 21.0])
+def test_lu_a_reads_distance_in_nwell(tmp_path, distance):
+    well = [(NWELL, (-5.0, -35.0, distance + 5.0, 35.0))]
+    shapes = well + ntap() + pplus(distance - 2.0, -1.0, distance, 1.0)
+    values, notes = figures(draw(tmp_path / "lu.gds", shapes))
+    assert values["lu_a_max_um"] == pytest.approx(distance, abs=0.05)
+    assert values["lu_a_margin_um"] == pytest.approx(20.0 - distance, abs=0.05)
+    assert values["lu_b_max_um"] is None
+    assert ("LU.a: farthest P+ point" in notes) and (("over the limit" in notes) == (distance > 20.0))
+
+
+@pytest.mark.parametrize("first", ["near", "far"])
+def test_lu_a_takes_farthest_area_and_leaves_out_pwell(tmp_path, first):
+    areas = {"near": pplus(5.0, -1.0, 7.0, 1.0), "far": pplus(-14.0, 2.0, -12.0, 4.0)}
+    second = "far" if first == "near" else "near"
+    outside = pplus(40.0, -1.0, 42.0, 1.0) + tie(60.0, -1.0, 61.0, 1.0)
+    shapes = [(NWELL, (-20.0, -35.0, 20.0, 35.0))] + ntap() + areas[first] + areas[second] + outside
+    values, _ = figures(draw(tmp_path / "lu.gds", shapes))
+    assert values["lu_a_max_um"] == pytest.approx(13.0, abs=0.05)
+
+
+def test_lu_a_without_nwell_tie_is_unbounded(tmp_path):
+    shapes = [(NWELL, (-5.0, -5.0, 5.0, 5.0))] + pplus(0.0, 0.0, 2.0, 2.0)
+    values, notes = figures(draw(tmp_path / "lu.gds", shapes))
+    assert values["lu_a_max_um"] == math.inf
+    assert "no NWell tie" in notes
+
+
+def test_lu_a_without_pplus_in_nwell_is_none(tmp_path):
+    values, notes = figures(draw(tmp_path / "lu.gds", tie()))
+    assert values["lu_a_max_um"] is None
+    assert "no P+ active in NWell" in notes
+
+
 # Measure the wide-line spaces
 
 def pair(layer, width, neighbour, gap, run):
@@ -255,14 +299,13 @@ def test_several_top_cells_need_a_name(tmp_path):
 def test_limits_match_kit():
     rules_json = Path(os.environ.get("PDK_ROOT", "/nonexistent"),
                       "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
-    if not rules_json.is_file():
-        pytest.skip("the IHP SG13G2 kit is not under $PDK_ROOT")
+    assert rules_json.is_file(), f"{rules_json} is missing, so the limits cannot be compared"
     kit = json.loads(rules_json.read_text())["drc_rules"]
     spec = importlib.util.spec_from_file_location("rules", SCRIPT)
     rules = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(rules)
 
-    assert rules.LU_B_LIMIT == kit["LU_b"]
+    assert rules.LATCHUP_LIMIT == kit["LU_a"] == kit["LU_b"]
     for _, rule, _, width, run, space in rules.WIDE_RULES:
         family, suffix = rule.split(".")
         key = f"{family if family in ('M1', 'TM2') else 'Mn'}_{suffix}"
