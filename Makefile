@@ -42,7 +42,9 @@ gds:
 	done
 
 layout-plot: gds
-	$(LAYOUT_ENV) $(KLAYOUT_PYTHON) layout/plot_layout.py build/gds/huamix_core.gds doc/plots/layout.png
+	for cell in $(LAYOUT_CELLS); do \
+	  $(LAYOUT_ENV) $(KLAYOUT_PYTHON) layout/plot_layout.py build/gds/$$cell.gds doc/plots/layout_$$cell.png || exit 1; \
+	done
 
 # Measure the latch-up and wide-line spacing figures of each drawn cell
 rules: gds

@@ -328,7 +328,7 @@ to 0.4 dB later.
 Layout
 ------
 
-.. image:: plots/layout.png
+.. image:: plots/layout_huamix_core.png
 
 The drawn core (``huamix_core``: termination, RF pair, quad and loads)
 measures 84.66 by 84.93 um, 7190 um². It is drawn from the kit's PCells by

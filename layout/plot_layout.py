@@ -1,16 +1,17 @@
-# Layout plot of the core
+# Layout plot of a drawn cell
 
 import os
 import sys
 
 import klayout.lay as lay
 
-GDS = sys.argv[1] if len(sys.argv) > 1 else "build/gds/huamix_core.gds"
-PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/plots/layout.png"
+if len(sys.argv) != 3:
+    sys.exit("usage: plot_layout.py GDS PNG")
+GDS, PNG = sys.argv[1:]
 LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 # Leave out the marker, pin and text layers so the plot shows what is built
-SHOWN = {1, 5, 6, 8, 10, 14, 19, 29, 30, 36, 49, 50, 66, 67, 126, 128}
+SHOWN = {1, 5, 6, 8, 10, 14, 19, 29, 30, 31, 36, 49, 50, 66, 67, 126, 128}
 
 if not os.path.exists(GDS):
     sys.exit(f"plot_layout: {GDS} is missing, run make gds first")
