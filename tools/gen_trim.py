@@ -13,8 +13,9 @@ SWITCH_LENGTH = "0.13u"
 SWITCH_WIDTH_PER_UNIT = 1.0
 INVERTER_NMOS = "w=0.5u l=0.13u ng=1"
 INVERTER_PMOS = "w=1u l=0.13u ng=1"
-WIRE_IF = "15f"
-WIRE_BIAS = "20f"
+
+# Outputs of the gate_ifp and gate_ifn switch of each bit
+STEERING = {bit: ("ifp", "ifn") for bit in range(BITS)}
 
 PORTS = [f"trim{bit}" for bit in range(BITS)] + ["ifp", "ifn", "vbp", "vdd", "vss"]
 
@@ -103,8 +104,9 @@ def switches():
         size = switch_size(bit)
         count = 2**bit
         lines.append(f"* bit {bit}, {count} unit{'s' if count > 1 else ''}")
-        lines.append(f"xsteer_ifp{bit} ifp gate_ifp{bit} tail{bit} vdd sg13_lv_pmos {size} ; 1 um a unit")
-        lines.append(f"xsteer_ifn{bit} ifn gate_ifn{bit} tail{bit} vdd sg13_lv_pmos {size} ; 1 um a unit")
+        to_ifp, to_ifn = STEERING[bit]
+        lines.append(f"xsteer_ifp{bit} {to_ifp} gate_ifp{bit} tail{bit} vdd sg13_lv_pmos {size} ; 1 um a unit")
+        lines.append(f"xsteer_ifn{bit} {to_ifn} gate_ifn{bit} tail{bit} vdd sg13_lv_pmos {size} ; 1 um a unit")
     return lines
 
 
@@ -123,24 +125,13 @@ def drivers():
     return lines
 
 
-def wires():
-    return [
-        "",
-        "* Routing loads",
-        f"xwire_ifp ifp vss cparasitic c={WIRE_IF}",
-        f"xwire_ifn ifn vss cparasitic c={WIRE_IF}",
-        "* The vbp line runs over all 64 gates of the array.",
-        f"xwire_vbp vbp vss cparasitic c={WIRE_BIAS}",
-    ]
-
-
 def main():
     # Check the map before writing anything
     check_array()
 
     # Write the netlist
     output = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else OUTPUT
-    lines = header() + units() + switches() + drivers() + wires() + ["", ".ends huamix_trim", ""]
+    lines = header() + units() + switches() + drivers() + ["", ".ends huamix_trim", ""]
     output.write_text("\n".join(lines))
     print(f"gen_trim: wrote {output} ({2**BITS - 1} units, {BITS} bits)")
 

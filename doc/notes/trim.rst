@@ -30,7 +30,7 @@ Port                Direction Description
 ``ifp``, ``ifn``    output    DAC currents into the IF outputs
 ``vbp``             input     Gate bias from the bias block
 ``vdd``             supply    1.2 V rail for units and drivers
-``vss``             supply    Ground, and substrate of the wire loads
+``vss``             supply    Ground for the drivers
 =================== ========= ===================================================
 
 Reference
@@ -92,8 +92,6 @@ Reference diodes    24 units, same size              Reference sigma near 0.2 %
 Reference string    32 ``rsil`` w=1u l=44u           Step in use near 1.8 mV at tt
 Steering switch     w = 1 um per unit, l=0.13u       Small drop beside the unit at the slow corner
 Inverter            PMOS w=1u, NMOS w=0.5u, l=0.13u  Static inputs, no speed needed
-Wire loads          15 fF on ``ifp`` and ``ifn``     Routing from the DAC to the outputs
-Wire load           20 fF on ``vbp``                 Bias line across the array
 =================== ================================ =====================================================
 
 The unit sigma follows (gm/ID)·A_VT/sqrt(W·L) with A_VT of 2.2 mV·um for the
