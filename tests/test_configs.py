@@ -1,4 +1,4 @@
-"""The core's own configuration against the locked corners and the mixer's cell"""
+"""The block configurations against the locked corners and the mixer's cell"""
 
 import re
 import tomllib
@@ -14,6 +14,10 @@ def load(name):
 
 def test_core_corners_are_the_locked_corners():
     assert load("huamix_core.toml")["corner"] == load("huamix.limits.toml")["corner"]
+
+
+def test_trim_corners_are_the_locked_corners():
+    assert load("huamix_trim.toml")["corner"] == load("huamix.limits.toml")["corner"]
 
 
 def test_core_library_is_the_mixer_core_cell():
