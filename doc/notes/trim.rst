@@ -136,6 +136,9 @@ Row    0 1 2 3 4 5 6 7
 7      4 5 4 5 4 5 4 5
 ====== = = = = = = = =
 
+``layout/huamix_trim.py`` draws the units by the same map, inside a ring of
+dummy units (``doc/notes/trim_layout.rst``).
+
 Measuring the DAC in use
 ------------------------
 
