@@ -1,6 +1,10 @@
 huamix trim DAC transfer in use, quad held and LO switching
 
 .include cells/huamix_core.spice
+.include cells/rf_term.spice
+.include cells/rf_gm.spice
+.include cells/lo_quad.spice
+.include cells/if_load.spice
 .include cells/huamix_bias.spice
 .include cells/huamix_trim.spice
 

@@ -4,6 +4,8 @@ import re
 import tomllib
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -12,20 +14,30 @@ def load(name):
         return tomllib.load(handle)
 
 
-def test_core_corners_are_the_locked_corners():
-    assert load("huamix_core.toml")["corner"] == load("huamix.limits.toml")["corner"]
+BLOCKS = {"huamix_core.toml": "huamix_core", "huamix_trim.toml": "huamix_trim"}
 
 
-def test_trim_corners_are_the_locked_corners():
-    assert load("huamix_trim.toml")["corner"] == load("huamix.limits.toml")["corner"]
+@pytest.mark.parametrize("name", BLOCKS)
+def test_block_corners_are_the_locked_corners(name):
+    assert load(name)["corner"] == load("huamix.limits.toml")["corner"]
 
 
-def test_core_library_is_the_mixer_core_cell():
-    library = load("huamix_core.toml")["library"]
-    cells = {cell["name"]: cell for cell in load("huamix.toml")["cell"]}
-    assert library["cells"] == ["huamix_core"]
-    assert library["schematic"] == cells["huamix_core"]["schematic"]
-    assert library["layout"] == cells["huamix_core"]["layout"]
+@pytest.mark.parametrize("name, cell", BLOCKS.items())
+def test_block_library_is_the_mixer_cell(name, cell):
+    library = load(name)["library"]
+    cells = {entry["name"]: entry for entry in load("huamix.toml")["cell"]}
+    assert library["cells"] == [cell]
+    assert library["schematic"] == cells[cell]["schematic"]
+    assert library["layout"] == cells[cell]["layout"]
+
+
+@pytest.mark.parametrize("name", BLOCKS)
+def test_block_benches_are_the_mixer_benches(name):
+    mixer = load("huamix.toml")
+    benches = {bench["name"]: bench for bench in mixer["bench"]}
+    assert load(name)["spice"] == mixer["spice"]
+    for bench in load(name)["bench"]:
+        assert bench == benches[bench["name"]]
 
 
 def test_window_config_matches_the_mixer():
