@@ -33,7 +33,7 @@ build/model/huamix.osdi: model/huamix.va
 model: build/model/huamix.osdi
 
 # Draw each cell from the kit's PCells, always afresh so a patched script is rebuilt
-LAYOUT_CELLS := huamix_core
+LAYOUT_CELLS := huamix_core huamix_bias
 gds:
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "PYTHON_EXE must name a Python with the klayout module" >&2; exit 1; }
 	@mkdir -p build/gds
