@@ -35,10 +35,6 @@ set supply = "$&supply"
 echo "ivdd_op" > startup_op.txt
 echo "$&ivdd_op" >> startup_op.txt
 
-* reference current of the bias loop
-let iref_ua = 1e6 * @n.xbias.xref.nsg13_lv_nmos[ids]
-print iref_ua
-
 * bias current at the supply ends against 1.2 V
 alter vdd dc = 1.2
 alter ven dc = 1.2

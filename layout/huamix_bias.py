@@ -216,7 +216,8 @@ def device_row(kind, channel, x, entries):
 
 
 LANE = 2.0
-X0 = LANE + 32 * LANE_PITCH
+X0 = LANE + 28 * LANE_PITCH
+PMOS_X = X0 + 80.0
 
 # Place the decoupling capacitors, top plate first as in the schematic
 # The vbp capacitor is drawn as two halves of 41 um by 82 um, because MIM.g allows at most 5625 um2 in one device.
@@ -242,6 +243,40 @@ for top_net, bottom_net, x, y in cap_tabs:
     rect("topvia1", x + 6.79, track - 0.21, x + 7.21, track + 0.21)
     rect("m5", x + 6.6, track - 0.4, x + 7.4, track + 0.4)
     bottom.xs[top_net].append(x + 7.0)
+
+# Place the vbp diode units of the trim DAC above the vlo capacitor, in an array of their own with a ring of dummies
+# A unit's drain rises to its gate bar, and its source falls to the n-well tie under its row.
+DAC_COLUMNS, DAC_ROWS = 8, 6
+DAC_COLUMN_PITCH = 3.4
+DAC_ROW_PITCH = 6.8
+dac_x = cap_tabs[-1][2] + 9.5
+dac_bottom = cap_tabs[-1][3] + 3.0
+dac_y = dac_bottom + 2.0
+dac_top = dac_y + (DAC_ROWS - 1) * DAC_ROW_PITCH + 5.0
+vbp_x = dac_x + (DAC_COLUMNS - 2) * DAC_COLUMN_PITCH + 2.53
+bars = []
+for row in range(DAC_ROWS):
+    y = dac_y + row * DAC_ROW_PITCH
+    rail = tie_row("ntap1", dac_x - 1.5, dac_x + DAC_COLUMNS * DAC_COLUMN_PITCH, y - 2.0)
+    units = [Mos("pmos", dac_x + column * DAC_COLUMN_PITCH, y, 4, 2) for column in range(DAC_COLUMNS)]
+    real = 0 < row < DAC_ROWS - 1
+    for column, unit in enumerate(units):
+        dummy = not real or column in (0, DAC_COLUMNS - 1)
+        bar = unit.gate("top")
+        source, drain = unit.strips
+        rect("m1", source - 0.08, rail, source + 0.08, unit.y)
+        rect("m1", drain - 0.08, rail if dummy else unit.top, drain + 0.08, bar[1])
+        if dummy:
+            rect("m1", unit.fingers[0][0] - 0.1, bar[0], drain + 0.08, bar[1])
+    if real:
+        rect("m1", units[1].fingers[0][0] - 0.1, bar[0], units[-2].strips[1] + 0.08, bar[1])
+        stack("m1", "m2", vbp_x - 0.3, bar[0], vbp_x + 0.3, bar[1])
+        bars.append(bar)
+rect("m2", vbp_x - 0.2, bars[0][0], vbp_x + 0.2, dac_top + 1.5)
+riser(bottom, "vbp", vbp_x, dac_top + 1.2, "m2")
+rect("m1", dac_x - 1.4, dac_bottom, dac_x - 0.9, dac_top + 1.5)
+riser(bottom, "vdd", dac_x - 1.15, dac_top + 1.2, "m1")
+rect("nwell", dac_x - 2.0, dac_bottom - 0.5, dac_x + DAC_COLUMNS * DAC_COLUMN_PITCH + 0.5, dac_top)
 
 # Place the rsil strings with current downwards in every segment
 # Each segment's lower head runs on Metal2 up the gap to the upper head of the next one.
@@ -272,24 +307,36 @@ for first, last, units in runs:
         x += SEGMENT_PITCH
 row_y = RESISTOR_Y + 46.0
 
-# Place the multiplier row in common centroid, the reference unit at the centre
+# Place the multiplier row in common centroid, the reference unit at the centre, and the PMOS sources beside it
+# Each PMOS unit of ng=8 is drawn as two halves of ng=4 mirrored about the centre, which LVS merges back.
 PAIR = (10.9, 0.45, 2)
 MULTIPLIER = PAIR + ("rbtop", "nref", "muldrain")
-channel = Channel(row_y, ["vss", "rbtop", "nref", "muldrain", "refdrain", "tailmid", "vbn",
-                          "losource", "vlo", "dacres", "dacgate", "vbp"])
-row_y = device_row("nmos", channel, X0, [
+HALF = (20, 0.5, 4, "vdd", "pgate")
+SOURCES = ["vlo", "vcmmid", "vbnmid", "mulmid", "refmid"]
+PMOS_SWITCH = (1, 0.13, 1)
+channel = Channel(row_y, ["vss", "vdd", "rbtop", "nref", "muldrain", "refdrain", "tailmid", "vbn", "losource",
+                          "vlo", "dacres", "dacgate", "vbp", "vcmmid", "vbnmid", "mulmid", "refmid", "pgate",
+                          "en", "disable", "enable", "start"])
+row_y = max(device_row("nmos", channel, X0, [
     PAIR, MULTIPLIER, MULTIPLIER, MULTIPLIER, MULTIPLIER, PAIR + ("vss", "nref", "refdrain"),
     MULTIPLIER, MULTIPLIER, MULTIPLIER, MULTIPLIER, PAIR,
     (16, 0.5, 4, "vss", "vbn", "tailmid"), (12, 0.13, 2, "losource", "vlo", "vlo"),
     (5, 2, 1, "vss", "dacres", "dacgate"), (20, 1, 4, "dacres", "dacgate", "vbp"),
-])
+]), device_row("pmos", channel, PMOS_X, [HALF[:3], (5, 0.5, 1, "vdd", "pgate", "dacgate")]
+               + [HALF + (net,) for net in SOURCES + SOURCES[::-1]]
+               + [(5, 0.5, 1, "vdd", "pgate", "dacgate"), HALF[:3],
+                  PMOS_SWITCH + ("vdd", "en", "disable"), PMOS_SWITCH + ("vdd", "disable", "enable"),
+                  (0.5, 0.13, 1, "vdd", "enable", "pgate"), (0.5, 0.13, 1, "vdd", "enable", "vbp"),
+                  (0.3, 20, 1, "vdd", "disable", "start")]))
 
-# Place the cascodes on vcm, the reference cascode at the centre, and the enable logic
+# Place the NMOS cascodes on vcm with the enable logic, and the PMOS cascodes above their sources
 MULTIPLIER_CASCODE = PAIR + ("muldrain", "vcm", "pcas")
 SWITCH = (0.5, 0.13, 1)
-channel = Channel(row_y, ["vss", "tailmid", "vbn", "vcm", "muldrain", "pcas", "refdrain", "nref", "cmsource",
-                          "en", "disable", "enable", "dacgate", "start", "vlo", "pgate"])
-row_y = device_row("nmos", channel, X0, [
+CASCODES = [("vcmmid", "vcm"), ("vbnmid", "vbn"), ("mulmid", "pgate"), ("refmid", "nref")]
+channel = Channel(row_y, ["vss", "vdd", "tailmid", "vbn", "vcm", "muldrain", "pcas", "refdrain", "nref",
+                          "cmsource", "en", "disable", "enable", "dacgate", "start", "vlo", "pgate",
+                          "vcmmid", "vbnmid", "mulmid", "refmid"])
+row_y = max(device_row("nmos", channel, X0, [
     PAIR, PAIR + ("tailmid", "vcm", "vbn"), MULTIPLIER_CASCODE, MULTIPLIER_CASCODE,
     PAIR + ("refdrain", "vcm", "nref"), MULTIPLIER_CASCODE, MULTIPLIER_CASCODE,
     PAIR + ("cmsource", "vcm", "vcm"), PAIR,
@@ -298,61 +345,9 @@ row_y = device_row("nmos", channel, X0, [
     SWITCH + ("vss", "disable", "nref"), SWITCH + ("vss", "disable", "vbn"),
     SWITCH + ("vss", "disable", "vcm"), SWITCH + ("vss", "disable", "vlo"),
     (1, 0.3, 1, "vss", "vcm", "start"), (0.5, 1, 1, "vss", "start", "pgate"),
-])
-
-# Place the PMOS sources as half units in common centroid, and the PMOS logic
-# Each unit of ng=8 is drawn as two halves of ng=4 mirrored about the centre, which LVS merges back.
-HALF = (20, 0.5, 4, "vdd", "pgate")
-SOURCES = ["vlo", "vcmmid", "vbnmid", "mulmid", "refmid"]
-channel = Channel(row_y, ["vdd", "dacgate", "vlo", "vcmmid", "vbnmid", "mulmid", "refmid", "pgate",
-                          "en", "disable", "enable", "vbp", "start"])
-PMOS_SWITCH = (1, 0.13, 1)
-row_y = device_row("pmos", channel, X0, [HALF[:3], (5, 0.5, 1, "vdd", "pgate", "dacgate")]
-                   + [HALF + (net,) for net in SOURCES + SOURCES[::-1]]
-                   + [(5, 0.5, 1, "vdd", "pgate", "dacgate"), HALF[:3],
-                      PMOS_SWITCH + ("vdd", "en", "disable"), PMOS_SWITCH + ("vdd", "disable", "enable"),
-                      (0.5, 0.13, 1, "vdd", "enable", "pgate"), (0.5, 0.13, 1, "vdd", "enable", "vbp"),
-                      (0.3, 20, 1, "vdd", "disable", "start")])
-
-# Place the PMOS cascodes as half units in the same order
-CASCODES = [("vcmmid", "vcm"), ("vbnmid", "vbn"), ("mulmid", "pgate"), ("refmid", "nref")]
-channel = Channel(row_y, ["vdd", "pcas", "vcmmid", "vbnmid", "mulmid", "refmid", "vcm", "vbn", "pgate", "nref"])
-row_y = device_row("pmos", channel, X0, [HALF[:3]]
-                   + [HALF[:3] + (middle, "pcas", drain) for middle, drain in CASCODES + CASCODES[::-1]]
-                   + [HALF[:3]])
-
-# Place the vbp diode units of the trim DAC in an array of their own with a ring of dummies
-# A unit's drain rises to its gate bar, and its source falls to the n-well tie under its row.
-DAC_COLUMNS, DAC_ROWS = 8, 6
-DAC_COLUMN_PITCH = 3.4
-DAC_ROW_PITCH = 6.8
-channel = Channel(row_y, ["vdd", "vbp"])
-dac_y = channel.top + 2.5
-dac_x = X0 + 2.0
-vbp_x = dac_x + (DAC_COLUMNS - 2) * DAC_COLUMN_PITCH + 2.53
-for row in range(DAC_ROWS):
-    y = dac_y + row * DAC_ROW_PITCH
-    rail = tie_row("ntap1", dac_x - 1.5, dac_x + DAC_COLUMNS * DAC_COLUMN_PITCH, y - 2.0)
-    units = [Mos("pmos", dac_x + column * DAC_COLUMN_PITCH, y, 4, 2) for column in range(DAC_COLUMNS)]
-    real = 0 < row < DAC_ROWS - 1
-    for column, unit in enumerate(units):
-        dummy = not real or column in (0, DAC_COLUMNS - 1)
-        bar = unit.gate("top")
-        source, drain = unit.strips
-        rect("m1", source - 0.08, rail, source + 0.08, unit.y)
-        rect("m1", drain - 0.08, rail if dummy else unit.top, drain + 0.08, bar[1])
-        if dummy:
-            rect("m1", unit.fingers[0][0] - 0.1, bar[0], drain + 0.08, bar[1])
-    if real:
-        rect("m1", units[1].fingers[0][0] - 0.1, bar[0], units[-2].strips[1] + 0.08, bar[1])
-        stack("m1", "m2", vbp_x - 0.3, bar[0], vbp_x + 0.3, bar[1])
-dac_bottom = dac_y - 2.0
-rect("m2", vbp_x - 0.2, dac_bottom - 1.0, vbp_x + 0.2, dac_y + (DAC_ROWS - 2) * DAC_ROW_PITCH + 4.5)
-riser(channel, "vbp", vbp_x, dac_bottom - 0.8, "m2")
-rect("m1", dac_x - 1.4, dac_bottom, dac_x - 0.9, dac_y + (DAC_ROWS - 1) * DAC_ROW_PITCH - 1.7)
-riser(channel, "vdd", dac_x - 1.15, dac_bottom + 0.3, "m1")
-rect("nwell", dac_x - 2.0, dac_bottom - 0.5, dac_x + DAC_COLUMNS * DAC_COLUMN_PITCH + 0.5,
-     dac_y + (DAC_ROWS - 1) * DAC_ROW_PITCH + 5.0)
+]), device_row("pmos", channel, PMOS_X, [HALF[:3]]
+               + [HALF[:3] + (middle, "pcas", drain) for middle, drain in CASCODES + CASCODES[::-1]]
+               + [HALF[:3]]))
 
 # Join each net's risers on its track and run the spines of shared nets and ports in the lane
 counts = {}

@@ -1,4 +1,4 @@
-"""The core's own configuration against the locked corners and the mixer's cell"""
+"""The core's and the bias block's own configurations against the locked corners and the mixer's cells"""
 
 import re
 import tomllib
@@ -22,6 +22,18 @@ def test_core_library_is_the_mixer_core_cell():
     assert library["cells"] == ["huamix_core"]
     assert library["schematic"] == cells["huamix_core"]["schematic"]
     assert library["layout"] == cells["huamix_core"]["layout"]
+
+
+def test_bias_corners_are_the_locked_corners():
+    assert load("huamix_bias.toml")["corner"] == load("huamix.limits.toml")["corner"]
+
+
+def test_bias_library_is_the_mixer_bias_cell():
+    library = load("huamix_bias.toml")["library"]
+    cells = {cell["name"]: cell for cell in load("huamix.toml")["cell"]}
+    assert library["cells"] == ["huamix_bias"]
+    assert library["schematic"] == cells["huamix_bias"]["schematic"]
+    assert library["layout"] == cells["huamix_bias"]["layout"]
 
 
 def test_window_config_matches_the_mixer():
