@@ -216,48 +216,74 @@ def device_row(kind, channel, x, entries):
 
 
 LANE = 2.0
-X0 = LANE + 28 * LANE_PITCH
-PMOS_X = X0 + 80.0
+LANE_SPINES = 28
+X0 = LANE + LANE_SPINES * LANE_PITCH
+PMOS_X = X0 + 76.0
 
 # Place the decoupling capacitors, top plate first as in the schematic
 # The vbp capacitor is drawn as two halves of 41 um by 82 um, because MIM.g allows at most 5625 um2 in one device.
-CAPS = [("vdd", "vbp", 41.0, 82.0), ("vdd", "vbp", 41.0, 82.0), ("vbn", "vss", 36.0, 36.0),
-        ("vcm", "vss", 36.0, 36.0), ("vlo", "vss", 36.0, 36.0)]
-cap_tabs = []
-x = X0 + 0.6
-for top_net, bottom_net, width, length in CAPS:
-    place(pcell("cmim", w=f"{width}u", l=f"{length}u"), x, 0.6)
-    cap_tabs.append((top_net, bottom_net, x, 0.6 + length))
-    x += width + 3.0
+CAPS = [("vdd", "vbp", 41.0, 82.0, 0.0, 0.0), ("vdd", "vbp", 41.0, 82.0, 44.0, 0.0),
+        ("vbn", "vss", 36.0, 36.0, 88.0, 0.0), ("vcm", "vss", 36.0, 36.0, 88.0, 39.0),
+        ("vlo", "vss", 36.0, 36.0, 130.0, 0.0)]
+caps = {}
+cap_top = 0.0
+for top_net, bottom_net, width, length, dx, dy in CAPS:
+    x, y = X0 + 0.6 + dx, 0.6 + dy
+    place(pcell("cmim", w=f"{width}u", l=f"{length}u"), x, y)
+    caps.setdefault(top_net, []).append((bottom_net, x, y + length))
+    cap_top = max(cap_top, y + length)
 
 # Lay the channel of the capacitors and the resistor string ends
 RESISTOR_CHANNEL = ["vss", "vbp", "vdd", "vbn", "vcm", "vlo", "pgate", "pcas", "rbtop", "cmsource", "losource", "dacres"]
-bottom = Channel(86.0, RESISTOR_CHANNEL)
+bottom = Channel(cap_top + 3.4, RESISTOR_CHANNEL)
+
+
+# Keep a riser from below off the grid of the resistor risers
+def between_segments(x):
+    return X0 + 0.5 + 2.0 * round((x - X0 - 0.5) / 2.0)
+
+
+def top_via(x, y):
+    rect("topvia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    rect("m5", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+
 
 # Join each plate to its track, the top plate through TopVia1
-for top_net, bottom_net, x, y in cap_tabs:
-    rect("m5", x + 1.0, y, x + 3.0, y + 1.5)
-    riser(bottom, bottom_net, x + 2.0, y + 1.0, "m5")
-    track = bottom.y[top_net]
-    rect("tm1", x + 6.0, y - 2.0, x + 8.0, track + 1.0)
-    rect("topvia1", x + 6.79, track - 0.21, x + 7.21, track + 0.21)
-    rect("m5", x + 6.6, track - 0.4, x + 7.4, track + 0.4)
-    bottom.xs[top_net].append(x + 7.0)
+for top_net in ("vdd", "vcm", "vlo"):
+    for bottom_net, x, y in caps[top_net]:
+        rect("m5", x + 1.0, y, x + 3.0, y + 1.5)
+        riser(bottom, bottom_net, x + 2.0, y + 1.0, "m5")
+        track = bottom.y[top_net]
+        rect("tm1", x + 6.0, y - 2.0, x + 8.0, track + 1.0)
+        top_via(x + 7.0, track)
+        bottom.xs[top_net].append(x + 7.0)
+
+# Join the vbn bottom plate to the vcm one above it, and take its top plate sideways to a riser before vlo
+_, x, y = caps["vbn"][0]
+rect("m5", x + 1.0, y, x + 35.0, y + 3.0)
+riser_x = between_segments(x + 39.1)
+rect("tm1", x + 30.0, y - 19.0, riser_x + 0.7, y - 17.0)
+top_via(riser_x, y - 18.0)
+rect("m5", riser_x - 0.4, y - 18.0, riser_x + 0.4, y - 16.4)
+riser(bottom, "vbn", riser_x, y - 16.9, "m5")
 
 # Place the vbp diode units of the trim DAC above the vlo capacitor, in an array of their own with a ring of dummies
-# A unit's drain rises to its gate bar, and its source falls to the n-well tie under its row.
+# A unit's drain rises to its gate bar, and its source falls to the n-well tie under its row. Both risers
+# leave on the right, past the last resistor riser.
 DAC_COLUMNS, DAC_ROWS = 8, 6
 DAC_COLUMN_PITCH = 3.4
 DAC_ROW_PITCH = 6.8
-dac_x = cap_tabs[-1][2] + 9.5
-dac_bottom = cap_tabs[-1][3] + 3.0
+_, x, y = caps["vlo"][0]
+dac_x = x + 9.5
+dac_bottom = y + 3.0
 dac_y = dac_bottom + 2.0
 dac_top = dac_y + (DAC_ROWS - 1) * DAC_ROW_PITCH + 5.0
+dac_right = dac_x + DAC_COLUMNS * DAC_COLUMN_PITCH
 vbp_x = dac_x + (DAC_COLUMNS - 2) * DAC_COLUMN_PITCH + 2.53
 bars = []
 for row in range(DAC_ROWS):
     y = dac_y + row * DAC_ROW_PITCH
-    rail = tie_row("ntap1", dac_x - 1.5, dac_x + DAC_COLUMNS * DAC_COLUMN_PITCH, y - 2.0)
+    rail = tie_row("ntap1", dac_x - 0.6, dac_right + 1.5, y - 2.0)
     units = [Mos("pmos", dac_x + column * DAC_COLUMN_PITCH, y, 4, 2) for column in range(DAC_COLUMNS)]
     real = 0 < row < DAC_ROWS - 1
     for column, unit in enumerate(units):
@@ -274,9 +300,9 @@ for row in range(DAC_ROWS):
         bars.append(bar)
 rect("m2", vbp_x - 0.2, bars[0][0], vbp_x + 0.2, dac_top + 1.5)
 riser(bottom, "vbp", vbp_x, dac_top + 1.2, "m2")
-rect("m1", dac_x - 1.4, dac_bottom, dac_x - 0.9, dac_top + 1.5)
-riser(bottom, "vdd", dac_x - 1.15, dac_top + 1.2, "m1")
-rect("nwell", dac_x - 2.0, dac_bottom - 0.5, dac_x + DAC_COLUMNS * DAC_COLUMN_PITCH + 0.5, dac_top)
+rect("m1", dac_right + 0.4, dac_bottom, dac_right + 0.9, dac_top + 1.5)
+riser(bottom, "vdd", dac_right + 0.65, dac_top + 1.2, "m1")
+rect("nwell", dac_x - 1.1, dac_bottom - 0.5, dac_right + 2.0, dac_top)
 
 # Place the rsil strings with current downwards in every segment
 # Each segment's lower head runs on Metal2 up the gap to the upper head of the next one.
@@ -313,10 +339,8 @@ PAIR = (10.9, 0.45, 2)
 MULTIPLIER = PAIR + ("rbtop", "nref", "muldrain")
 HALF = (20, 0.5, 4, "vdd", "pgate")
 SOURCES = ["vlo", "vcmmid", "vbnmid", "mulmid", "refmid"]
-PMOS_SWITCH = (1, 0.13, 1)
 channel = Channel(row_y, ["vss", "vdd", "rbtop", "nref", "muldrain", "refdrain", "tailmid", "vbn", "losource",
-                          "vlo", "dacres", "dacgate", "vbp", "vcmmid", "vbnmid", "mulmid", "refmid", "pgate",
-                          "en", "disable", "enable", "start"])
+                          "vlo", "dacres", "dacgate", "vbp", "vcmmid", "vbnmid", "mulmid", "refmid", "pgate"])
 row_y = max(device_row("nmos", channel, X0, [
     PAIR, MULTIPLIER, MULTIPLIER, MULTIPLIER, MULTIPLIER, PAIR + ("vss", "nref", "refdrain"),
     MULTIPLIER, MULTIPLIER, MULTIPLIER, MULTIPLIER, PAIR,
@@ -324,18 +348,16 @@ row_y = max(device_row("nmos", channel, X0, [
     (5, 2, 1, "vss", "dacres", "dacgate"), (20, 1, 4, "dacres", "dacgate", "vbp"),
 ]), device_row("pmos", channel, PMOS_X, [HALF[:3], (5, 0.5, 1, "vdd", "pgate", "dacgate")]
                + [HALF + (net,) for net in SOURCES + SOURCES[::-1]]
-               + [(5, 0.5, 1, "vdd", "pgate", "dacgate"), HALF[:3],
-                  PMOS_SWITCH + ("vdd", "en", "disable"), PMOS_SWITCH + ("vdd", "disable", "enable"),
-                  (0.5, 0.13, 1, "vdd", "enable", "pgate"), (0.5, 0.13, 1, "vdd", "enable", "vbp"),
-                  (0.3, 20, 1, "vdd", "disable", "start")]))
+               + [(5, 0.5, 1, "vdd", "pgate", "dacgate"), HALF[:3]]))
 
-# Place the NMOS cascodes on vcm with the enable logic, and the PMOS cascodes above their sources
+# Place the NMOS cascodes on vcm and the PMOS cascodes above their sources, each row with its part of the enable logic
 MULTIPLIER_CASCODE = PAIR + ("muldrain", "vcm", "pcas")
 SWITCH = (0.5, 0.13, 1)
+PMOS_SWITCH = (1, 0.13, 1)
 CASCODES = [("vcmmid", "vcm"), ("vbnmid", "vbn"), ("mulmid", "pgate"), ("refmid", "nref")]
 channel = Channel(row_y, ["vss", "vdd", "tailmid", "vbn", "vcm", "muldrain", "pcas", "refdrain", "nref",
                           "cmsource", "en", "disable", "enable", "dacgate", "start", "vlo", "pgate",
-                          "vcmmid", "vbnmid", "mulmid", "refmid"])
+                          "vcmmid", "vbnmid", "mulmid", "refmid", "vbp"])
 row_y = max(device_row("nmos", channel, X0, [
     PAIR, PAIR + ("tailmid", "vcm", "vbn"), MULTIPLIER_CASCODE, MULTIPLIER_CASCODE,
     PAIR + ("refdrain", "vcm", "nref"), MULTIPLIER_CASCODE, MULTIPLIER_CASCODE,
@@ -347,7 +369,9 @@ row_y = max(device_row("nmos", channel, X0, [
     (1, 0.3, 1, "vss", "vcm", "start"), (0.5, 1, 1, "vss", "start", "pgate"),
 ]), device_row("pmos", channel, PMOS_X, [HALF[:3]]
                + [HALF[:3] + (middle, "pcas", drain) for middle, drain in CASCODES + CASCODES[::-1]]
-               + [HALF[:3]]))
+               + [HALF[:3], PMOS_SWITCH + ("vdd", "en", "disable"), PMOS_SWITCH + ("vdd", "disable", "enable"),
+                  (0.5, 0.13, 1, "vdd", "enable", "pgate"), (0.5, 0.13, 1, "vdd", "enable", "vbp"),
+                  (0.3, 20, 1, "vdd", "disable", "start")]))
 
 # Join each net's risers on its track and run the spines of shared nets and ports in the lane
 counts = {}
@@ -356,6 +380,8 @@ for channel in channels:
         if xs:
             counts[net] = counts.get(net, 0) + 1
 shared = PORTS + sorted(net for net, count in counts.items() if count > 1 and net not in PORTS)
+if len(shared) > LANE_SPINES:
+    sys.exit(f"huamix_bias: {len(shared)} spines do not fit the lane of {LANE_SPINES}")
 spines = {net: LANE + index * LANE_PITCH for index, net in enumerate(shared)}
 reach = {}
 for channel in channels:
