@@ -394,11 +394,13 @@ for channel in channels:
             stack("m4", "m5", spines[net] - 0.25, track - 0.25, spines[net] + 0.25, track + 0.25)
             reach.setdefault(net, []).append(track)
         rect("m5", min(xs) - 0.25, track - 0.25, max(xs) + 0.25, track + 0.25)
+# Run the port spines from the bottom edge to the top edge, so the level above can reach them from either
 for net, x in spines.items():
     low, high = min(reach[net]), max(reach[net])
-    rect("m4", x - 0.2, low, x + 0.2, high)
     if net in PORTS:
+        low, high = 0.0, row_y
         label("m4", net, x - 0.2, low, x + 0.2, high)
+    rect("m4", x - 0.2, low, x + 0.2, high)
 
 # Write the GDS
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
