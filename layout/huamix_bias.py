@@ -155,7 +155,7 @@ class Mos:
 
 
 # Wire a device to its channel, or strap a terminal on the row's supply to the tie above the row
-# A device under 3 um wide takes source and drain out sideways on Metal1, because no bus fits on its fingers.
+# A device with fingers under 3 um takes source and drain out sideways on Metal1, because no bus fits on them.
 def wire(device, channel, tie, source, gate, drain):
     narrow = device.top - device.y < 3.0
     middle = (device.y + device.top) / 2
@@ -188,8 +188,8 @@ def tie_row(kind, x1, x2, y):
     return y + 0.3
 
 
-# Place a row of devices left to right, dummies at both ends, each with its terminals on the channel below
-# Dummies have every terminal on the row's supply, so LVS drops them as shorted devices.
+# Place a row of devices left to right with their terminals on the channel below
+# An entry without nets is a dummy with every terminal on the row's supply, which LVS drops as a shorted device.
 def device_row(kind, channel, x, entries):
     supply, tap = ("vss", "ptap1") if kind == "nmos" else ("vdd", "ntap1")
     y = channel.top + 1.5
