@@ -121,6 +121,10 @@ The drawn bias settles about 0.04 us later after ``en`` rises. Its
 extracted netlist adds the wiring capacitance and the junction areas that
 the schematic leaves at zero. The supply drift does not move.
 
+The gain bench at tt (``signoff sim signoff/huamix.toml gain --corner tt``)
+reads 7.67 dB typical and 7.20 dB at 85 C and 1.08 V with the drawn bias,
+the figures that ``doc/datasheet.rst`` gives with the bias schematic.
+
 The bench no longer prints ``iref_ua``. It read
 ``@n.xbias.xref.nsg13_lv_nmos[ids]``, and the extracted netlist names that
 device otherwise.
