@@ -1,6 +1,10 @@
 huamix bias start-up after the supply ramp and after enable
 
 .include cells/huamix_core.spice
+.include cells/rf_term.spice
+.include cells/rf_gm.spice
+.include cells/lo_quad.spice
+.include cells/if_load.spice
 .include cells/huamix_bias.spice
 .include cells/huamix_trim.spice
 
@@ -37,10 +41,6 @@ let supply = v(vdd)
 set supply = "$&supply"
 echo "ivdd_op en_rise" > startup_op.txt
 echo "$&ivdd_op $&en_rise" >> startup_op.txt
-
-* reference current of the bias loop
-let iref_ua = 1e6 * @n.xbias.xref.nsg13_lv_nmos[ids]
-print iref_ua
 
 * bias current at the supply ends against 1.2 V
 alter vdd dc = 1.2

@@ -14,7 +14,7 @@ def load(name):
         return tomllib.load(handle)
 
 
-BLOCKS = {"huamix_core.toml": "huamix_core", "huamix_trim.toml": "huamix_trim"}
+BLOCKS = {"huamix_core.toml": "huamix_core", "huamix_trim.toml": "huamix_trim", "huamix_bias.toml": "huamix_bias"}
 
 
 @pytest.mark.parametrize("name", BLOCKS)
