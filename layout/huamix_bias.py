@@ -3,23 +3,11 @@
 import os
 import sys
 
-KLAYOUT_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
-sys.path[:0] = [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api/source/python")]
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+from kit import METALS, cuts, label, pcell, place, rect, shapes, stack, start, write  # noqa: E402
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/huamix_bias.gds"
-
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
-    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
-}
-METALS = ["m1", "m2", "m3", "m4", "m5"]
-CUTS = ["via1", "via2", "via3", "via4"]
-CUT = 0.19
-CUT_PITCH = 0.48
 
 RB_UNITS = 6
 PORTS = ["vss", "vdd", "vbn", "vcm", "vlo", "vbp", "en"]
@@ -29,57 +17,7 @@ GAP = 2.2
 SOURCE_BAND = (0.5, 1.3)
 DRAIN_BAND = (-1.3, -0.5)
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("huamix_bias")
-
-
-# Draw shapes, labels and via stacks
-
-def layer(name):
-    return layout.layer(*LAYERS[name])
-
-
-def rect(name, x1, y1, x2, y2):
-    top.shapes(layer(name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def label(name, text, x1, y1, x2, y2):
-    pin = layout.layer(LAYERS[name][0], 2)
-    box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-    top.shapes(pin).insert(box)
-    top.shapes(pin).insert(db.DText(text, db.DTrans(box.center().x, box.center().y)))
-
-
-def cuts(name, x1, y1, x2, y2, inset=0.06, size=CUT, pitch=CUT_PITCH):
-    x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
-    columns = max(1, int((x2 - x1 - 2 * inset - size) / pitch + 1e-6) + 1)
-    rows = max(1, int((y2 - y1 - 2 * inset - size) / pitch + 1e-6) + 1)
-    x0 = (x1 + x2 - (columns - 1) * pitch - size) / 2
-    y0 = (y1 + y2 - (rows - 1) * pitch - size) / 2
-    for i in range(columns):
-        for j in range(rows):
-            rect(name, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
-
-
-def stack(bottom, upper, x1, y1, x2, y2):
-    low, high = METALS.index(bottom), METALS.index(upper)
-    for level in range(low, high + 1):
-        rect(METALS[level], x1, y1, x2, y2)
-    for level in range(low, high):
-        cuts(CUTS[level], x1, y1, x2, y2)
-
-
-def pcell(name, **params):
-    return layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
-
-
-def place(cell, x, y):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-
-
-def shapes(cell, name):
-    return sorted((shape.dbox for shape in cell.shapes(layer(name)).each()), key=lambda box: (box.left, box.bottom))
+start("huamix_bias")
 
 
 # Route each net on a Metal5 track in the channel under its row
@@ -403,6 +341,4 @@ for net, x in spines.items():
     rect("m4", x - 0.2, low, x + 0.2, high)
 
 # Write the GDS
-os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
-layout.write(OUTPUT)
-print(f"wrote {OUTPUT}, cell {top.name}, {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
+write(OUTPUT)

@@ -3,72 +3,15 @@
 import os
 import sys
 
-KLAYOUT_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
-sys.path[:0] = [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api/source/python")]
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+from kit import METALS, cuts, label, pcell, place, rect, shapes, stack, start, write  # noqa: E402
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/huamix_core.gds"
-
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0),
-    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "tm1": (126, 0),
-}
-METALS = ["m1", "m2", "m3", "m4", "m5"]
-CUTS = ["via1", "via2", "via3", "via4"]
-CUT = 0.19
-CUT_PITCH = 0.48  # 0.29 um space keeps any array size legal
 SIDES = (-1, 1)
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("huamix_core")
-
-
-# Draw shapes, labels and via stacks
-
-def layer(name):
-    return layout.layer(*LAYERS[name])
-
-
-def rect(name, x1, y1, x2, y2):
-    top.shapes(layer(name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def label(name, text, x1, y1, x2, y2):
-    pin = layout.layer(LAYERS[name][0], 2)
-    box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-    top.shapes(pin).insert(box)
-    top.shapes(pin).insert(db.DText(text, db.DTrans(box.center().x, box.center().y)))
-
-
-def cuts(name, x1, y1, x2, y2, inset=0.06, size=CUT, pitch=CUT_PITCH):
-    x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
-    columns = max(1, int((x2 - x1 - 2 * inset - size) / pitch + 1e-6) + 1)
-    rows = max(1, int((y2 - y1 - 2 * inset - size) / pitch + 1e-6) + 1)
-    x0 = (x1 + x2 - (columns - 1) * pitch - size) / 2
-    y0 = (y1 + y2 - (rows - 1) * pitch - size) / 2
-    for i in range(columns):
-        for j in range(rows):
-            rect(name, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
-
-
-def stack(bottom, upper, x1, y1, x2, y2):
-    low, high = METALS.index(bottom), METALS.index(upper)
-    for level in range(low, high + 1):
-        rect(METALS[level], x1, y1, x2, y2)
-    for level in range(low, high):
-        cuts(CUTS[level], x1, y1, x2, y2)
-
-
-def pcell(name, **params):
-    return layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
-
-
-def shapes(cell, name):
-    return sorted((shape.dbox for shape in cell.shapes(layer(name)).each()), key=lambda box: (box.left, box.bottom))
+start("huamix_core")
 
 
 # Cross two mirrored lines at the centre line
@@ -93,7 +36,7 @@ def crossing(metal, bridge, low, high, low_end, high_end):
 
 class Mos:
     def __init__(self, cell, x, y):
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+        place(cell, x, y)
         active = max(shapes(cell, "activ"), key=lambda box: box.area())
         self.y = y
         self.top = y + active.height()
@@ -146,7 +89,7 @@ def resistor_pair(kind, inner, y, w, l):
     found = []
     for s in SIDES:
         x = -inner - width if s < 0 else inner
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+        place(cell, x, y)
         metal = sorted(shapes(cell, "m1"), key=lambda box: box.bottom)
         found.append([box.moved(db.DVector(x, y)) for box in (metal[0], metal[-1])])
     return found
@@ -154,7 +97,7 @@ def resistor_pair(kind, inner, y, w, l):
 
 def tie_row(x1, x2, y):
     cell = pcell("ptap1", w=f"{x2 - x1:.2f}u", l="0.78u")
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x1, y)))
+    place(cell, x1, y)
     rect("m1", x1 + 0.21, y + 0.09, x2 - 0.21, y + 0.69)
     return y + 0.09, y + 0.69
 
@@ -308,7 +251,7 @@ load_metal = sorted(shapes(load_cell, "m1"), key=lambda box: box.bottom)
 segments = {}
 for index, name in enumerate(["dummy_left", "p2", "n1", "p1", "n2", "dummy_right"]):
     x = (index - 2.5) * SEGMENT_PITCH - 0.5
-    top.insert(db.DCellInstArray(load_cell.cell_index(), db.DTrans(x, LOAD_Y)))
+    place(load_cell, x, LOAD_Y)
     segments[name] = [box.moved(db.DVector(x, LOAD_Y)) for box in (load_metal[0], load_metal[-1])]
 
 # Draw the vdd bar above the loads
@@ -350,7 +293,7 @@ GATE_FEED = (GATE_MID - 0.15, GATE_MID + 0.15)
 cap_cell = pcell("cmim", w="18u", l="18u")
 for s in SIDES:
     x, y = (-CAP_INNER - 18.0 if s < 0 else CAP_INNER), CAP_Y
-    top.insert(db.DCellInstArray(cap_cell.cell_index(), db.DTrans(x, y)))
+    place(cap_cell, x, y)
     plate_edge = s * (CAP_INNER - 0.6)
     feed = s * 10.0
     rect("m5", plate_edge, GATE_FEED[0] - 0.3, feed, GATE_FEED[1] + 0.3)
@@ -378,6 +321,4 @@ for s, bar in zip(SIDES, (gp_bar, gn_bar)):
     rect("m1", s * 5.4, bar[0], s * 6.4, bar[1])
 
 # Write the GDS
-os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
-layout.write(OUTPUT)
-print(f"wrote {OUTPUT}, cell {top.name}, {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
+write(OUTPUT)

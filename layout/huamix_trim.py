@@ -4,95 +4,34 @@ import os
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-KLAYOUT_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
-sys.path[:0] = [os.path.join(HERE, "..", "tools"), KLAYOUT_PYTHON,
-                os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api/source/python")]
+sys.path[:0] = [HERE, os.path.join(HERE, "..", "tools")]
 
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
 from gen_trim import (BITS, COLUMNS, INVERTER_NMOS, INVERTER_PMOS, ROWS, STEERING, UNIT,  # noqa: E402
                       bit_at, check_array, switch_size)
+from kit import cuts, label, pcell, place, rect, shapes, stack, start, write  # noqa: E402
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/huamix_trim.gds"
 
-LAYERS = {
-    "nwell": (31, 0), "activ": (1, 0), "poly": (5, 0), "cont": (6, 0),
-    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-}
-METALS = ["m1", "m2", "m3"]
-CUTS = ["via1", "via2"]
-CUT = 0.19
-CUT_PITCH = 0.48
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("huamix_trim")
+start("huamix_trim")
 
 
-# Draw shapes, labels and via stacks
-
-def layer(name):
-    return layout.layer(*LAYERS[name])
-
-
-def rect(name, x1, y1, x2, y2):
-    top.shapes(layer(name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def label(name, text, x1, y1, x2, y2):
-    pin = layout.layer(LAYERS[name][0], 2)
-    box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-    top.shapes(pin).insert(box)
-    top.shapes(pin).insert(db.DText(text, db.DTrans(box.center().x, box.center().y)))
-
-
-def cuts(name, x1, y1, x2, y2, inset=0.06, size=CUT, pitch=CUT_PITCH):
-    x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
-    columns = max(1, int((x2 - x1 - 2 * inset - size) / pitch + 1e-6) + 1)
-    rows = max(1, int((y2 - y1 - 2 * inset - size) / pitch + 1e-6) + 1)
-    x0 = (x1 + x2 - (columns - 1) * pitch - size) / 2
-    y0 = (y1 + y2 - (rows - 1) * pitch - size) / 2
-    for i in range(columns):
-        for j in range(rows):
-            rect(name, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
-
-
-def stack(bottom, upper, x1, y1, x2, y2):
-    low, high = METALS.index(bottom), METALS.index(upper)
-    for level in range(low, high + 1):
-        rect(METALS[level], x1, y1, x2, y2)
-    for level in range(low, high):
-        cuts(CUTS[level], x1, y1, x2, y2)
-
-
-def pcell(name, **params):
-    return layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
-
+# Draw the kit's devices by the generator's sizes
 
 def device(kind, size):
     params = dict(item.split("=") for item in size.split())
     return pcell(kind, **params)
 
 
-# The kit's PMOS repeats its first strips and fingers, so keep one of each
-def shapes(cell, name):
-    boxes = {}
-    for shape in cell.shapes(layer(name)).each():
-        box = shape.dbox
-        boxes[(box.left, box.bottom, box.right, box.top)] = box
-    return [boxes[key] for key in sorted(boxes)]
-
-
 def tap(kind, x1, x2, y, length):
     cell = pcell(kind, w=f"{x2 - x1:.2f}u", l=f"{length}u")
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x1, y)))
+    place(cell, x1, y)
 
 
 # Place and wire the kit's devices
 
 class Mos:
     def __init__(self, cell, x, y):
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+        place(cell, x, y)
         active = max(shapes(cell, "activ"), key=lambda box: box.area())
         self.y = y
         self.top = y + active.height()
@@ -282,6 +221,4 @@ label("m1", "vss", slots[0] + 1.0, SUB_TAP + 0.09, slots[0] + 2.0, SUB_TAP + 0.6
 rect("nwell", ARRAY_LEFT - 0.5, PMOS_Y - 0.5, ARRAY_RIGHT + 0.5, ROWS * PITCH_Y + UNIT_HEIGHT + 0.5)
 
 # Write the GDS
-os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
-layout.write(OUTPUT)
-print(f"wrote {OUTPUT}, cell {top.name}, {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
+write(OUTPUT)
