@@ -10,7 +10,7 @@ plan, R18 to R27 by a review of the drawn core and of the plan that
 followed it, and R28 to R34 by a review of the LO window, and were handled
 in the same way. Every test and row named here is run
 by ``make test``, except the make targets ``trim-sweep``, ``crossings``,
-``lo-window``, ``model-sweeps``, ``model-check`` and ``noise-baseband``,
+``lo-window``, ``model-sweeps``, ``model-check``, ``noise-baseband`` and ``en-pulse``,
 which run outside CI and whose results are recorded in the documents
 named. The failing cases are the reviewers'
 hand figures and recorded figures, except R18, which comes from gain runs
@@ -286,8 +286,11 @@ figures on the schematic from the runs named in doc/design_notes.rst.
        fixture test would fail once the estimated loads leave the top
        level, and a DAC fault in the generated netlist alone breaks LVS.
      - blocks the macro's sign-off
-     - Not fixed yet. It comes with the drawn bias, DAC and macro.
-     - not covered yet; the macro is not drawn
+     - The DAC's circuit fault is now a slip in the generator's steering
+       table, which both of its views follow (R29). The macro's gain row
+       and the fixture test come with the macro.
+     - the DAC part as R29; the macro part is not covered yet, because
+       the macro is not drawn
    * - R27
      - CI was over its 30-minute aim before any new row (2133 s for 201 CPU
        minutes).
@@ -304,15 +307,26 @@ figures on the schematic from the runs named in doc/design_notes.rst.
        which an extracted bias renames, so every start-up run would be
        voided once the bias is drawn.
      - blocks the specification
-     - Not fixed yet. It comes with the drawn bias and DAC.
-     - not covered yet; the bias is not drawn
+     - The start-up bench prints no device figure; it reads the supply
+       current and the en rise time that the deck writes. With the three
+       leaves drawn, the startup runs of ``signoff/huamix.toml`` and the
+       bias configuration's own row, ``bias_startup_alone`` in
+       ``signoff/huamix_bias.toml``, give figures at every corner.
+     - bias_startup, bias_startup_enable, bias_supply_low and _high in the
+       CI run; ``bias_startup_alone``
    * - R29
      - The planned DAC circuit fault, a bit-5 unit given to bit 4 in the bit
        map, stops in the generator's own count check and catches nothing.
      - blocks coverage
-     - Not fixed yet. It comes with the drawn bias and DAC, as a slip in a
-       steering table, with the count check kept.
-     - not covered yet; the DAC is not drawn
+     - ``tools/gen_trim.py`` keeps ``check_array()`` and writes the steering
+       pairs from a table, ``STEERING``, that ``layout/huamix_trim.py``
+       also draws from. The circuit fault sends bit 5's pair to the wrong
+       outputs in that table and is rebuilt by the generator and
+       ``make gds``, so LVS still matches. The layout fault puts one
+       bit-5 unit on bit 4's tail in the layout script alone.
+     - fault trim_msb_swapped (row trim_monotonic_typ) in
+       ``signoff/huamix.toml``; fault layout_trim_unit_wrong_bit (lvs) in
+       ``signoff/huamix_trim.toml``
    * - R30
      - The window configuration's ff_bcs corner is the locked fast corner at
        1.08 V and 85 C, where the mixer's window and nominal gain rows
@@ -352,8 +366,12 @@ figures on the schematic from the runs named in doc/design_notes.rst.
      - An en low pulse shorter than the discharge of vcm restarts the bias
        with vcm still high, and no run covers it.
      - costs margin
-     - Not fixed yet. It comes with the drawn bias and DAC.
-     - not covered yet
+     - Run at slow and at its hot end with 30 pF of coupling, a 20 ns
+       pulse settled 2.43 us after en rose (bias from its schematic), so
+       the vcm switch that en drives is now 4 um wide and drains vcm
+       within 20 ns. With the three leaves drawn the worst of 20, 35 and
+       50 ns pulses is 1.78 us (20 ns, slow, 85 C).
+     - ``make en-pulse`` (``doc/design_notes.rst``)
    * - C1
      - The start-up row reads about 0 us when the loop never starts,
        because a dead bias is within 1% of its own final value at once.
