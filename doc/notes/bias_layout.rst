@@ -90,8 +90,11 @@ LVS    146 devices and 7 ports match
 PEX    1944 fF of wiring, written for the mixer's benches
 =====  =========================================================
 
-The configuration has no ``[[spec]]`` row yet, so a full ``signoff run``
-of it reports the spec check as failed.
+A full ``signoff run signoff/huamix_bias.toml`` also judges the
+configuration's own row, ``bias_startup_alone``: the start-up of the
+extracted bias at both temperature ends of each corner, with the core and
+the DAC from their schematics. It read 0.18 to 0.45 us (slow, 85 C) before
+the CI run, which gives the figures of record.
 
 Note that the extracted netlist keeps the two halves of the vbp capacitor,
 whose perimeter is 164 um longer than that of one 82 um plate. LVS
@@ -124,6 +127,10 @@ the schematic leaves at zero. The supply drift does not move.
 The gain bench at tt (``signoff sim signoff/huamix.toml gain --corner tt``)
 reads 7.67 dB typical and 7.20 dB at 85 C and 1.08 V with the drawn bias,
 the figures that ``doc/datasheet.rst`` gives with the bias schematic.
+
+The vcm switch of the enable logic was later widened to 4 um, so that a
+short en pulse drains vcm (``doc/design_notes.rst``). It is drawn in the
+same place in the cascode row, and the cell's size did not change.
 
 The bench no longer prints ``iref_ua``. It read
 ``@n.xbias.xref.nsg13_lv_nmos[ids]``, and the extracted netlist names that
