@@ -24,7 +24,7 @@ xvth gth gth xr 0 sg13_lv_nmos w=30u l=0.13u ng=10
 
 * 8 ps at the default reltol reads the figures of 5 ps at 1e-4 for a third
 * less CPU, where 10 ps misses the window's top (doc/notes/ci_budget.rst)
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -24,5 +24,5 @@ iif ifp ifn dc 0 pwl(0 0 {tstep} 0 {tstep+10p} {istep})
 * core supply current, the 10th pin of xcore
 .probe i(xcore,10)
 
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 klu
 .end

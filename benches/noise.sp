@@ -31,6 +31,7 @@ rcheck check check1 100
 rcheck_load check1 0 100 noisy=0
 
 * 8 ps and gear at reltol 1e-3, as in the gain bench
+* Sparse rather than KLU, because ngspice runs no .noise analysis with KLU
 .option method=gear reltol=1e-3
 .control
 set wr_singlescale

@@ -18,6 +18,7 @@ vsn sn 0 dc 0 ac -0.5
 ihp 0 xcore.xquad.gp dc 0
 ihn 0 xcore.xquad.gn dc 0
 
+* Sparse rather than KLU, because ngspice runs no .noise analysis with KLU
 .option method=gear reltol=1e-3
 .control
 set wr_singlescale

@@ -30,7 +30,7 @@ bsn sn 0 v = -0.5 * v(amp) * sin(2 * pi * frf * time)
 .include benches/fixture.inc
 
 * 8 ps at the default reltol, as in the gain deck (doc/notes/ci_budget.rst)
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -18,5 +18,5 @@ vsn sn 0 dc 0
 .include benches/fixture.inc
 
 * reltol 1e-3 with the 10 ps step of huamix/trimbench.py (doc/notes/ci_budget.rst)
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 klu
 .end

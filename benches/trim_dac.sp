@@ -34,7 +34,7 @@ vhn ghn 0 dc 0.9
 * corner fell back to ngspice's transient op. The direct Newton pass that
 * precedes source stepping failed at every point tried, so noopiter skips
 * its 100 iterations and leaves every reading as it was.
-.option method=gear gminsteps=0 rshunt=1e12 noopiter
+.option method=gear gminsteps=0 rshunt=1e12 noopiter klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -328,26 +328,57 @@ to 0.4 dB later.
 Layout
 ------
 
+huamix is drawn as three cells, each by a short script in ``layout/`` that
+places the kit's PCells and plain wires (``make gds``). Every locked row of
+``signoff/huamix.toml`` simulates all three as Magic extracts them, and
+each cell has a configuration of its own that judges its DRC, its LVS and
+one row on the cell alone, with the other two cells from their
+schematics.
+
+============== ==================== ========= ============================ ============================================
+Cell           Size (um)            Area      Configuration                Own row
+============== ==================== ========= ============================ ============================================
+huamix_core    84.66 x 84.93        7190 um²  ``signoff/huamix_core.toml`` conversion gain at tt
+huamix_trim    47.48 x 84.58        4016 um²  ``signoff/huamix_trim.toml`` largest DAC step in use, three corners
+huamix_bias    199.67 x 205.45      41022 um² ``signoff/huamix_bias.toml`` start-up at both temperature ends
+============== ==================== ========= ============================ ============================================
+
 .. image:: plots/layout_huamix_core.png
 
-The drawn core (``huamix_core``: termination, RF pair, quad and loads)
-measures 84.66 by 84.93 um, 7190 um². It is drawn from the kit's PCells by
-``layout/huamix_core.py`` (``make gds``). The kit's DRC deck reports no
-error and LVS matches it to ``cells/huamix_core.spice`` in the CI run.
-``make rules`` measures two of the kit's rules on the GDS:
+The core holds the termination, the RF pair, the quad and the loads.
 
-====================================================== ========= ====== ============
-Rule                                                   Measured  Limit  Unit
-====================================================== ========= ====== ============
-LU.b, farthest N+ active from a substrate tie          14.63     20     um
-M1.e, space beside Metal1 wider than 0.3 um            0.62      0.22   um
-M2.e to M5.e, space beside lines wider than 0.39 um    0.60      0.24   um
-M1.f to M5.f, width and run above 10 um                none      0.60   no such pair
-TM2.bR, TopMetal2 wider than 5 um                      none      5      no TopMetal2
-====================================================== ========= ====== ============
+.. image:: plots/layout_huamix_trim.png
 
-The M2.e to M5.e figure is the smallest of the four layers (Metal2).
-The core has no NWell, so every active area of it lies in the substrate.
+The DAC holds the 8 x 8 unit array in the bit map of ``tools/gen_trim.py``
+inside a ring of 36 dummy units, the steering pairs below their bits and
+the drivers below them (``doc/notes/trim_layout.rst``). The layout script
+imports the bit map and the steering table from the generator, so the
+schematic and the layout follow one source.
+
+.. image:: plots/layout_huamix_bias.png
+
+The bias holds the decoupling capacitors at the bottom (10 pF on vbp, as
+two halves), the 24 vbp diode units in a ring of dummies, one row of 75
+rsil segments all drawn alike, and the transistor rows in common centroid
+with their dummies (``doc/notes/bias_layout.rst``).
+
+The kit's DRC deck reports no error on any cell and LVS matches each to
+its schematic in the CI run. ``make rules`` measures two latch-up rules
+and the wide-line spaces on each GDS:
+
+====================================================== ======== ======== ======== ====== ============
+Rule                                                   core     trim     bias     Limit  Unit
+====================================================== ======== ======== ======== ====== ============
+LU.a, farthest P+ active in NWell from an NWell tie    none     4.9      6.0      20     um
+LU.b, farthest N+ active from a substrate tie          14.63    1.3      7.0      20     um
+M1.e, space beside Metal1 wider than 0.3 um            0.62     0.23     0.27     0.22   um
+M2.e to M5.e, space beside lines wider than 0.39 um    0.60     0.40     0.35     0.24   um
+M1.f to M5.f, width and run above 10 um                none     none     1.8      0.60   um
+TM2.bR, TopMetal2 wider than 5 um                      none     none     none     5      no TopMetal2
+====================================================== ======== ======== ======== ====== ============
+
+The M2.e to M5.e figure is the smallest of the four layers. The core has
+no NWell, so it has no LU.a figure.
 
 Faults caught by CI
 -------------------

@@ -177,6 +177,37 @@ figures, and a CPU total of 147.6 minutes, higher than held to two cores
 because eight busy cores run each thread slower. The two-core total is the
 budget's figure.
 
+The drawn bias and DAC, and KLU
+-------------------------------
+
+With the bias and the DAC drawn, every bench simulates 542 MOS devices
+in place of 349, because Magic extracts each finger, each half unit and
+each dummy as a device (the bias has 204 against 69 in its schematic, the
+DAC 158 against 100). The gain run at tt took 190 s in place of about
+145 s. The decks that run only operating points and transients now ask
+ngspice for its KLU solver (``klu`` on their ``.option`` line), which
+solves the same equations with another sparse factorization. The noise
+decks keep the Sparse solver, because ngspice runs no ``.noise`` analysis
+with KLU.
+
+Each bench was run at tt once with Sparse and once with KLU, in two clean
+clones of the change side by side, three runs at a time in each (``signoff
+sim signoff/huamix.toml BENCH --corner tt --samples 0 -j 3``, KLU given in
+``[spice]`` for the trial). Every figure that the benches print is the
+same to the digits printed:
+
+========== ========== ======== ============================================
+Bench      Sparse (s) KLU (s)  Figures
+========== ========== ======== ============================================
+gain       190        132      equal (one run of the same deck by hand)
+p1db       298        198      equal
+trim       124        80       equal
+trim_dac   97         92       equal
+model      506        315      equal, all fourteen figures of the fit
+startup    33         33       equal but 0.02 ns of one settling time
+noise      290        none     ngspice stops: no .noise with KLU
+========== ========== ======== ============================================
+
 The README's commands on a fresh clone
 --------------------------------------
 
