@@ -29,7 +29,7 @@ vln ln 0 dc 0
 
 .include benches/fixture.inc
 
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames

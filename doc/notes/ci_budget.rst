@@ -193,7 +193,8 @@ with KLU.
 Each bench was run at tt once with Sparse and once with KLU, in two clean
 clones of the change side by side, three runs at a time in each (``signoff
 sim signoff/huamix.toml BENCH --corner tt --samples 0 -j 3``, KLU given in
-``[spice]`` for the trial). Every figure that the benches print is the
+``[spice]`` for the trial; startup and gain alone, on a quieter machine).
+Every figure that the benches print is the
 same to the digits printed:
 
 ========== ========== ======== ============================================
@@ -204,7 +205,7 @@ p1db       298        198      equal
 trim       124        80       equal
 trim_dac   97         92       equal
 model      506        315      equal, all fourteen figures of the fit
-startup    33         33       equal but 0.02 ns of one settling time
+startup    33         37       equal but 0.02 ns of one settling time; not taken
 noise      290        none     ngspice stops: no .noise with KLU
 ========== ========== ======== ============================================
 
