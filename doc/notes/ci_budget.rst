@@ -183,8 +183,9 @@ The drawn bias and DAC, and KLU
 With the bias and the DAC drawn, every bench simulates 542 MOS devices
 in place of 349, because Magic extracts each finger, each half unit and
 each dummy as a device (the bias has 204 against 69 in its schematic, the
-DAC 158 against 100). The gain run at tt took 190 s in place of about
-145 s. The decks that run only operating points and transients now ask
+DAC 158 against 100). Run by hand at tt, the trim_dac deck took 74 s with
+the DAC extracted against 57 s with its schematic in the same netlist, and
+11 s of the difference went to the 37 dummies of the DAC. The decks that run only operating points and transients now ask
 ngspice for its KLU solver (``klu`` on their ``.option`` line), which
 solves the same equations with another sparse factorization. The noise
 decks keep the Sparse solver, because ngspice runs no ``.noise`` analysis
