@@ -160,8 +160,8 @@ other at the end.
 The project needs `signoff`, the project's sign-off command, with ngspice
 (with its shared library and OSDI support), OpenVAF for the Verilog-A
 model, Magic and Netgen for the extraction and LVS that `signoff` runs on
-the drawn core, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python
-3.11 with numpy and scipy, and pytest. The core's layout is drawn by the
+the drawn cells, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python
+3.11 with numpy and scipy, and pytest. The layouts are drawn by the
 Python that `$PYTHON_EXE` names, which must hold the klayout module. Only a
 `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line
 of `SIGNOFF OPEN` means that every failure is on the pending list.
@@ -170,32 +170,35 @@ of `SIGNOFF OPEN` means that every failure is on the pending list.
 
 `make test` runs the pytest cases, measures the layout rule figures and
 then runs `signoff run` on each configuration in `signoff/`, side by side:
-`huamix.toml` (the locked rows on the whole mixer with the extracted core,
-the LO window rows, the model bench and two planted circuit faults),
-`huamix_core.toml` (DRC, LVS, the core's own gain row and the planted
-layout fault) and `huamix_window.toml` (the LO window rows and the nominal
-gain at the hot, low-supply crossings of ss and ff MOS with bcs
-passives). `.ci/run` does the same on a fresh machine and prints the run
+`huamix.toml` (the locked rows on the whole mixer with all three cells
+extracted, the LO window rows, the model bench and two planted circuit
+faults), one configuration a drawn cell with its DRC, LVS and one row of
+its own (`huamix_core.toml` with the core's gain and a planted layout
+fault, `huamix_trim.toml` with the DAC's step in use and a planted layout
+fault, `huamix_bias.toml` with the bias start-up) and `huamix_window.toml`
+(the LO window rows and the nominal gain at the hot, low-supply crossings
+of ss and ff MOS with bcs passives). `.ci/run` does the same on a fresh machine and prints the run
 minutes of each bench, `signoff/pending`, its CPU total and its duration.
-Every target that simulates draws the core first, so each command below
+Every target that simulates draws the cells first, so each command below
 works alone on a fresh clone.
 
 | Target | What it does |
 |---|---|
 | `make sim` | the typical gain bench, with its figures |
 | `make model` | compiles `model/huamix.va` with OpenVAF into `build/model/huamix.osdi` |
-| `make gds` | draws the core into `build/gds/huamix_core.gds`; `make layout-plot` redraws `doc/plots/layout.png` |
-| `make rules` | the farthest N+ active from a substrate tie (LU.b) and the smallest space beside each wide metal line, with limits and margins, in `build/rules.txt` |
+| `make gds` | draws the core, the trim DAC and the bias into `build/gds/`; `make layout-plot` redraws `doc/plots/layout_*.png` |
+| `make rules` | on each drawn cell, the farthest P+ active in NWell from an NWell tie (LU.a), the farthest N+ active from a substrate tie (LU.b) and the smallest space beside each wide metal line, with limits and margins, in `build/rules.txt` |
 | `make model-sweeps` | fits the model at the three corners and sweeps LO amplitude, RF level, two-tone level and IF (`doc/notes/model.rst`) |
 | `make model-check` | fits the model at the three corners and at the window's binding point, and compares it with transistor runs that the fit never saw (`doc/notes/model.rst`) |
 | `make noise-baseband` | output noise from 1 kHz to 10 MHz with the quad held at five trim codes, and what the trim DAC adds (`doc/notes/noise.rst`) |
 | `make coupling` | start-up with 10 to 50 pF RF coupling a side (`doc/datasheet.rst`) |
+| `make en-pulse` | start-up after en low pulses of 20 to 50 ns with 30 pF RF coupling a side, at slow and its hot end (`doc/design_notes.rst`) |
 | `make trim-sweep` | compares the trim_dac bench with a 64-code sweep with the LO switching (`doc/notes/trim.rst`) |
 | `make crossings`, `make crossings-trim` | the shortest benches at the corner crossings (`doc/crossings.rst`) |
 | `make lo-window` | the LO window's ends over the whole grid and the crossings, slower LO edges, a sine LO and the LO pin impedance (`doc/notes/lo_window.rst`) |
 
 `make rules` reports a figure over its limit and does not stop, because the
-kit's DRC deck in `signoff run` remains the check. The last seven targets
+kit's DRC deck in `signoff run` remains the check. The last eight targets
 run outside CI, and their results are recorded in the documents named,
 failures too.
 
@@ -203,11 +206,11 @@ failures too.
 |---|---|
 | cells/ | one SPICE subcircuit a block, the trim DAC typed out by `tools/gen_trim.py` |
 | model/ | the Verilog-A model |
-| layout/ | KLayout Python that draws the core from the kit's PCells, its plot and its rule figures |
+| layout/ | one KLayout Python script a drawn cell, the shape and PCell helpers that they share, the plot script and the rule figures |
 | benches/ | ngspice decks: gain, p1db, trim_dac, startup, noise, baseband noise, the trim circuit, the trim sweep, the model's blocks and fixture, the fixture that places the three leaf cells, and the source and control impedances that both fixtures include |
 | huamix/ | tone and offset measurement, P1dB, settling, the SAR trim, the trim and model bench drivers, the model fit, sweeps and check, the noise estimate, the sweep comparison |
 | tests/ | pytest cases, inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| signoff/ | `huamix.toml`, `huamix_core.toml`, `huamix_window.toml`, the locked limits, the pending list |
+| signoff/ | `huamix.toml`, `huamix_core.toml`, `huamix_trim.toml`, `huamix_bias.toml`, `huamix_window.toml`, the locked limits, the pending list |
 | crossings/, sweeps/ | configurations for `make crossings`, `make trim-sweep`, `make lo-window` and `make noise-baseband`, which include `signoff/huamix.toml` |
-| tools/ | the trim DAC generator, the plot script, the table of run minutes and the side-by-side comparison of two runs' row figures |
-| doc/ | datasheet, design review, design notes, block, model, noise and CI budget notes, crossings, plots |
+| tools/ | the trim DAC generator with its bit map and steering table, the plot script, the table of run minutes and the side-by-side comparison of two runs' row figures |
+| doc/ | datasheet, design review, design notes, block, layout, model, noise and CI budget notes, crossings, plots |
