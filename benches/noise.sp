@@ -31,8 +31,7 @@ rcheck check check1 100
 rcheck_load check1 0 100 noisy=0
 
 * 8 ps and gear at reltol 1e-3, as in the gain bench
-* Sparse rather than KLU, because ngspice runs no .noise analysis with KLU
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 klu
 .control
 set wr_singlescale
 set wr_vecnames
@@ -59,6 +58,9 @@ echo "noise: largest gate split $peak V while switching"
 
 * The save list of the switching run leaves .noise with nothing to write
 delete all
+
+* Go back to Sparse, because ngspice runs no .noise analysis with KLU
+option sparse
 
 * held state with the source of use at 10 MHz
 alter rsp temp = $source_temp

@@ -386,13 +386,20 @@ Faults caught by CI
 CI applies each planted fault to a copy of the project and fails unless
 the named check fails.
 
-========================= ============================================================= ========================
-Fault                     Slip                                                          Caught by
-========================= ============================================================= ========================
-trim_msb_swapped          the MSB steering pair of the DAC drives the wrong outputs     row trim_monotonic_typ
-bias_rb_short             RB ends one rsil unit early, so the bias current runs high    row model_gain_typ
-layout_quad_gate_swapped  a quad gate is fed from the wrong LO phase in the layout      LVS
-========================= ============================================================= ========================
+=========================== ============================================================== =========================
+Fault                       Slip                                                           Caught by
+=========================== ============================================================== =========================
+trim_msb_swapped            bit 5's steering pair on the wrong outputs in the steering     row trim_monotonic_typ
+                            table, which the schematic and the layout follow
+bias_rb_short               RB one rsil unit short in the schematic and the layout         row model_gain_typ
+                            script, so the bias current runs high
+layout_quad_gate_swapped    a quad gate is fed from the wrong LO phase in the layout       LVS of the core
+layout_trim_unit_wrong_bit  one bit-5 unit of the DAC array on bit 4's tail in the layout  LVS of the DAC
+=========================== ============================================================== =========================
+
+The two circuit faults are planted in a source that both views of their
+block follow and are rebuilt by ``make gds`` (the DAC's by the generator
+first), so LVS still matches and the extracted netlists carry the slip.
 
 In the CI run of f9bce20 the first two failed their rows (-118 mV and
 8.88 dB) and the third failed LVS, so all three were caught. The CI run
