@@ -210,6 +210,25 @@ startup    33         37       equal but 0.02 ns of one settling time; not taken
 noise      290        none     ngspice stops: no .noise with KLU
 ========== ========== ======== ============================================
 
+The noise bench then ran its switching transient on KLU and went back to
+Sparse (``option sparse``) for its held runs: 189 s in place of 256 s at
+tt by hand, with every figure equal.
+
+The trim_dac bench solved each of its 128 held codes as an operating point
+from zero with source stepping, 60 s of a 92 s run at tt. It now sweeps
+the code from 0 to 63 in each switching state (``dc vcode 0 63 1``, the
+trim pins driven from the code by B sources), so each code starts from the
+solution of the last, in 42 s. Beside the CI run of c69e795 on eight
+cores, the sweep was run at tt, slow and fast with two samples each
+(``signoff sim signoff/huamix.toml trim_dac --corner tt,slow,fast
+--samples 2``). Over the seven runs that both made, the transfers agree
+within 5.6 uV at every code, and the range and step figures within
+2.1 uV.
+
+The DAC's own row in ``signoff/huamix_trim.toml`` runs at tt alone, with
+its reason, since the mixer's configuration runs the same deck on the
+extracted DAC at every corner under mismatch, as the core's gain row does.
+
 The README's commands on a fresh clone
 --------------------------------------
 
