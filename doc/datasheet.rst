@@ -65,7 +65,8 @@ Condition                        Value                              Notes
 Supply vdd                       1.08 to 1.32 V                     1.2 V typical
 Temperature                      -20 to 85 C
 RF source                        100 ohm differential, AC-coupled   the benches couple 5 pF a side
-RF coupling capacitance          at most 30 pF a side               start-up 1.68 us at slow, 85 C (below)
+RF coupling capacitance          at most 30 pF a side               start-up 1.73 us at slow, 85 C (below)
+en low pulse                     at least 20 ns                     start-up 1.78 us at slow, 85 C, 30 pF (below)
 RF pin bias vcm                  0.57 V at tt                       set on chip, extracted, ``make lo-window``
 LO frequency                     2.44 GHz                           IF to 10 MHz
 LO amplitude                     0.19 to 0.38 V a side              0.25 V nominal, at the pin (LO drive, below)
@@ -79,11 +80,18 @@ IF load                          1 pF a pin                         the next sta
 The RF pins are biased at vcm through the 50 ohm halves of the
 termination, so your coupling capacitors are charged by the vcm replica at
 start-up. ``make coupling`` runs the startup bench with 10, 20, 30 and
-50 pF a side at every corner and both temperature ends (extracted core,
-commit dec6dd7). The settling time after en grows by about 0.052 us a
-picofarad at slow, 85 C: 1.68 us at 30 pF and 2.72 us at 50 pF, which
-misses the 2 us of the specification, so the target exits with an error.
-Keep the coupling at 30 pF a side or less.
+50 pF a side at every corner and both temperature ends (all three cells
+extracted, a fresh clone of commit 24e8330). The settling time after en
+grows by about 0.052 us a picofarad at slow, 85 C: 1.73 us at 30 pF and
+2.77 us at 50 pF, which misses the 2 us of the specification, so the
+target exits with an error. Keep the coupling at 30 pF a side or less.
+
+en drains vcm while it is low, so a short en pulse leaves the loop to
+start afresh. ``make en-pulse`` runs en low pulses of 20, 35 and 50 ns
+with 30 pF a side at slow and at its hot end (the same fresh clone). The
+supply current settles within 1.78 us after en rises (20 ns, slow, 85 C).
+A pulse shorter than 20 ns was not run, so keep en low for at least
+20 ns.
 
 LO drive
 --------
@@ -233,7 +241,7 @@ tt, slow and fast and at each corner at 1.08 V and 85 C, and it misses
 is at trim code 32. The absolute noise below 10 MHz is not estimated,
 because a held quad passes the pair's slow noise straight to the IF. What
 the trim DAC adds there is: with the quad held, codes 0 and 63 add
-up to 0.33 dB to the floor at 10 MHz and 3.5 dB at 100 kHz, where the bias
+up to 0.32 dB to the floor at 10 MHz and 3.5 dB at 100 kHz, where the bias
 reference's flicker noise dominates (``make noise-baseband``,
 ``doc/notes/noise.rst``). If your baseband starts below 1 MHz, prefer a
 part whose trim code lies near 32, or budget for that share.
