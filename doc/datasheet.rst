@@ -17,29 +17,24 @@ on-chip capacitors and is re-biased at vlo, a switch replica, so the LO
 source's common mode does not matter. A current-steering DAC of 63 PMOS
 units adds (2k - 63)·Iu·RL to the output for the code k.
 
-Every figure below names its source. *Extracted* means the core as Magic
-extracts it from the drawn layout, with the bias and trim cells as
-schematics, which are not drawn. *Schematic* means all three cells as
-schematics. *Model* means the Verilog-A model fitted at that corner. The
-CI run is ``.ci/run`` on a clean clone of commit 69c4629, which
-simulates every row at the locked corners: tt; slow (ss, -20 C, 1.08 V,
-passives wcs); fast (ff, 85 C, 1.32 V, passives bcs). Figures marked as
-crossings come from ``make crossings``, ``make crossings-trim`` and
-``make lo-window`` at commit f9bce20, on the same circuit and layout
+Every figure below names its source. *Extracted* means all three cells
+(core, bias and trim DAC) as Magic extracts them from their drawn layouts,
+devices and wiring capacitance. *Model* means the Verilog-A model fitted at
+that corner to those cells. The CI run is ``.ci/run`` on a clean clone of
+commit 6756304, which simulates every row at the locked corners: tt; slow
+(ss, -20 C, 1.08 V, passives wcs); fast (ff, 85 C, 1.32 V, passives bcs).
+Figures marked as crossings come from ``make crossings``, ``make
+crossings-trim`` and ``make lo-window`` on fresh clones of the same commit
 (``doc/crossings.rst``, ``doc/notes/lo_window.rst``).
 
-Since f9bce20 the benches have changed, not the circuit or the layout:
-from commit 6c9c41d the gain and p1db decks step at 8 ps and the trim and
-trim_dac benches at 10 ps, and from commit e40125b the model's transistor
-blocks at 8 ps. They read the figures of the f9bce20 benches within
-0.012 dB of gain, 0.020 dB of P1dB, 1.3 mV of margin, 0.012 mV of offset
-and trim and 0.029 dB of the model's IIP3 (``doc/notes/ci_budget.rst``).
-Where the CI run reads a point below the f9bce20 record, the lower figure
-is given. From commit 18c3403 the bias filters ``vbp`` with 10 pF to
-``vdd`` (``doc/notes/noise.rst``), which moved none of the figures of the
-CI run of f0b14ac but the noise and model rows, which changed benches at
-the same time; ``make crossings`` and ``make crossings-trim`` on a fresh
-clone of 18c3403 passed as well.
+Before commit 6756304 only the core was drawn, and the bias and the DAC
+were simulated from their schematics. Drawing them moved no figure of the
+CI run by more than 0.01 dB of gain or P1dB, 0.03 dBm of the model's
+IIP3, 0.8 mV of trim range, 0.2 mV of offset, 0.1 mV of step and
+0.07 us of start-up. Figures that name an earlier commit come from that
+state, and from the benches of that commit, which read the figures of
+today's benches within 0.012 dB of gain, 0.020 dB of P1dB, 1.3 mV of
+margin and 0.012 mV of offset and trim (``doc/notes/ci_budget.rst``).
 
 Pinout
 ------
