@@ -191,19 +191,18 @@ Input P1dB (available power)      -11.6  -9.9   -7.9   dBm    3 corners; min at 
 Input P1dB, crossing              -8.6                 dBm    ff MOS, bcs passives, 85 C,    extracted
                                                               1.08 V
 Supply power, LO switching        1.27   1.75   2.48   mW     13 runs                        extracted
-Offset before trim (code 32)      -1.94         3.00   mV     3 corners, 8 seeds each        extracted
-Offset after trim                 -1.29         1.18   mV     trimmed at 27 C and 1.2 V,     extracted
+Offset before trim (code 32)      -1.98         2.84   mV     3 corners, 8 seeds each        extracted
+Offset after trim                 -1.10         1.12   mV     trimmed at 27 C and 1.2 V,     extracted
                                                               worst supply and temperature
                                                               end, 24 parts
-Trim range in use                 52.8          62.3   mV     smaller excursion from code    extracted
+Trim range in use                 52.0          61.9   mV     smaller excursion from code    extracted
                                                               32, 24 parts
 Trim range in use, crossings      53.9                 mV     sf and fs, 8 seeds each        extracted
-Trim step in use                  1.42   1.83   2.14   mV     24 parts; typ at tt without    extracted
+Trim step in use                  1.52   1.83   2.13   mV     24 parts; typ at tt without    extracted
                                                               mismatch
 Trim step in use, crossings       1.42          2.08   mV     sf and fs, 8 seeds each        extracted
-Bias start-up                                   0.38   us     after the ramp or en, 3        extracted
-                                                              corners and 4 crossings at
-                                                              -20 and 85 C
+Bias start-up                                   0.45   us     after the ramp or en, 3        extracted
+                                                              corners at -20 and 85 C
 Supply current, 1.08 V vs 1.2 V   -1.08         -0.87  %      LO static, 6 runs              extracted
 Supply current, 1.08 V vs 1.2 V,  -1.59                %      ss MOS, bcs passives, 85 C     extracted
 crossings
@@ -216,9 +215,9 @@ On-switch margin                  0.054         0.52   V      13 runs; min at fa
 DSB noise figure                  13.40  14.45  16.25  dB     held states over the LO cycle, extracted
                                                               3 corners and each at 1.08 V,
                                                               85 C, an estimate
-Two-tone IIP3                     -1.64  0.11   2.31   dBm    3 corners, tones 1 MHz apart,  model
+Two-tone IIP3                     -1.65  0.10   2.28   dBm    3 corners, tones 1 MHz apart,  model
                                                               -20 dBm each
-Model gain against transistors                  0.022  dB     3 corners, absolute, on a      model
+Model gain against transistors                  0.019  dB     3 corners, absolute, on a      model
                                                               record the fit never saw
 ================================= ====== ====== ====== ====== ============================== ==========
 

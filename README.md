@@ -35,22 +35,21 @@ resistance.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of
-commit 69c4629 with an empty HOME, held to two cores (`taskset -c 0,1 bash
-.ci/run`), which built the core's GDS and the model and called `signoff
-run` on the three configurations side by side. In `signoff/huamix.toml`
-every bench simulates the core as Magic extracts it from the drawn layout
-(devices and wiring capacitance), with the bias and trim cells as
-schematics, since they are not drawn; `signoff` therefore labels the rows
-"met on the schematic". The model rows come from the Verilog-A model
-fitted to those blocks at each corner. The corners are tt; slow: ss,
--20 C, 1.08 V, resistors and capacitors wcs; fast: ff, 85 C, 1.32 V, bcs.
-All three configurations ended `SIGNOFF PASS`. `signoff/pending` holds
-three rows of the project's own, which signoff does not judge, so that
-they stand in the list that CI prints: the stretch row
-lo_window_margin_top, missed at -0.082 V; the stretch rows of the noise
-figure, which the estimate misses at five of its six points; and the
-trim DAC's flicker noise at 100 kHz, which `make noise-baseband` records
-outside CI (`doc/notes/noise.rst`).
+commit 6756304 with an empty HOME, held to two cores (`taskset -c 0,1 bash
+.ci/run`), which drew the three cells, built the model and called `signoff
+run` on the five configurations side by side. In `signoff/huamix.toml`
+every bench simulates the core, the bias and the trim DAC as Magic
+extracts them from their drawn layouts (devices and wiring capacitance),
+so `signoff` labels the rows "met" without a schematic caveat. The model
+rows come from the Verilog-A model fitted to those cells at each corner.
+The corners are tt; slow: ss, -20 C, 1.08 V, resistors and capacitors
+wcs; fast: ff, 85 C, 1.32 V, bcs. All five configurations ended `SIGNOFF
+PASS`. `signoff/pending` holds three rows of the project's own, which
+signoff does not judge, so that they stand in the list that CI prints:
+the stretch row lo_window_margin_top, missed at -0.082 V; the stretch rows
+of the noise figure, which the estimate misses at five of its six points;
+and the trim DAC's flicker noise at 100 kHz, which `make noise-baseband`
+records outside CI (`doc/notes/noise.rst`).
 
 | Figure | Limit | Worst value | Where |
 |---|---|---|---|
@@ -59,14 +58,14 @@ outside CI (`doc/notes/noise.rst`).
 | Conversion gain spread (goal) | at most 3 dB | 0.75 dB | 7.20 to 7.95 dB |
 | Power with the LO switching | at most 3.2 mW | 1.75 mW | tt |
 | Input P1dB, available power | at least -15 dBm | -11.6 dBm | slow |
-| Offset before trim, 8 seeds a corner | within 40 mV | 3.00 mV | slow, seed 4 |
-| Offset after trim, worst supply and temperature end | within 8 mV | 1.29 mV | tt, seed 4 |
-| Trim range in use | at least 40 mV | 52.8 mV | fast, seed 2 |
-| Trim step in use, largest | at most 3 mV | 2.14 mV | slow, seed 8 |
-| Trim step in use, smallest | at least 0 mV | 1.42 mV | fast, seed 1 |
-| Bias start-up, worse of supply ramp and en | at most 2 us | 0.38 us | slow, 85 C |
-| Model gain against the transistors, a record that the fit never saw | at most 1 dB | 0.022 dB | fast |
-| Two-tone IIP3, model (stretch) | at least -5 dBm | -1.64 dBm | slow |
+| Offset before trim, 8 seeds a corner | within 40 mV | 2.84 mV | slow, seed 4 |
+| Offset after trim, worst supply and temperature end | within 8 mV | 1.12 mV | fast, seed 4 |
+| Trim range in use | at least 40 mV | 52.0 mV | fast, seed 7 |
+| Trim step in use, largest | at most 3 mV | 2.13 mV | slow, seed 1 |
+| Trim step in use, smallest | at least 0 mV | 1.52 mV | fast, seed 4 |
+| Bias start-up, worse of supply ramp and en | at most 2 us | 0.45 us | slow, 85 C |
+| Model gain against the transistors, a record that the fit never saw | at most 1 dB | 0.019 dB | fast |
+| Two-tone IIP3, model (stretch) | at least -5 dBm | -1.65 dBm | slow |
 | DSB noise figure, held `.noise` averaged over the LO cycle, an estimate that reads high (stretch; pending) | at most 14 dB | 15.57 dB, missed | fast |
 | DSB noise figure at 85 C, 1.08 V (own row, stretch; pending) | at most 14 dB | 16.25 dB, missed | slow, 85 C, 1.08 V |
 | Noise bench: held split error, and held gain over a square switch with the measured conversion gain (own rows) | at most 10 mV; at least 0 dB | 2 uV; 1.28 dB | tt; slow |
@@ -90,14 +89,21 @@ top 7.02 dB (at least 6 dB), and P1dB at its top at least -8.94 dBm. The
 on-switch margin at the top, -0.055 V there, is printed as a stretch row,
 since the margin is a proxy and the gain and P1dB rows that it feeds hold.
 
-`signoff/huamix_core.toml` judges the drawn core alone: the kit's DRC deck
-reports no error, LVS matches the extracted core to
-`cells/huamix_core.spice`, and the row core_conversion_gain reads 7.67 dB
-at tt, the one corner that it runs, since `huamix.toml` runs the same deck
-on the same netlists at every corner. The core measures 84.66 x 84.93 um
-(7190 um2). The three planted faults were caught: the swapped DAC MSB by
-trim_monotonic_typ, the shortened RB by model_gain_typ and a quad gate on
-the wrong LO phase in the layout by LVS.
+Each drawn cell has a configuration of its own, which runs the kit's DRC
+deck (no error on any cell), LVS against its schematic (each matched) and
+one row on the cell alone, with the other two cells from their
+schematics. `signoff/huamix_core.toml`: core_conversion_gain 7.67 dB at
+tt, the one corner that it runs, since `huamix.toml` runs the same deck at
+every corner with all three cells drawn. `signoff/huamix_trim.toml`:
+dac_step_in_use 1.87 mV at tt (at most 3 mV). `signoff/huamix_bias.toml`:
+bias_startup_alone at most 0.45 us at both temperature ends of the three
+corners (at most 2 us). The core measures 84.66 x 84.93 um (7190 um2),
+the DAC 47.48 x 84.58 um (4016 um2) and the bias 199.67 x 205.45 um
+(41022 um2). The four planted faults were caught: bit 5's steering pair on
+the wrong outputs in the generator's table by trim_monotonic_typ
+(-116.6 mV), RB one unit short in the bias schematic and layout by
+model_gain_typ (8.95 dB), a quad gate on the wrong LO phase in the core's
+layout by LVS, and a DAC unit on the wrong bit in the DAC's layout by LVS.
 
 ### CI time
 
