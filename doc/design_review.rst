@@ -17,7 +17,10 @@ hand figures and recorded figures, except R18, which comes from gain runs
 on the first drawn core. In the Fix column, figures with the extracted core come
 from the CI run of commit 5f5c381 for R1 to R17 and from the runs of
 commit f9bce20 named in ``doc/notes/lo_window.rst`` for R18 to R27, and
-figures on the schematic from the runs named in doc/design_notes.rst.
+figures on the schematic from the runs named in doc/design_notes.rst. For
+R28, R29 and R34 the figures with all three cells drawn come from the CI
+run of commit 6756304 and from ``make en-pulse`` on a fresh clone of
+commit 24e8330, which has the same circuit and layout.
 
 .. list-table::
    :header-rows: 1
