@@ -419,3 +419,16 @@ schematic). The vcm switch is now 4 um wide, which drains vcm and the
 coupling within 20 ns. The same runs then read 1.76 us for 20 ns, 1.52 us
 for 50 ns and 1.68 us for 3 us, and the supply drift rows did not move.
 ``make en-pulse`` repeats the runs with the bias as drawn.
+
+Held trim bench above the switching sweep with the DAC drawn
+------------------------------------------------------------
+
+Once the DAC was drawn, ``make trim-sweep`` found that the trim_dac bench,
+which reads the transfer with the quad held and scales it by four runs
+with the LO switching, reads up to 0.017 mV better than a sweep of every
+code with the LO switching at tt. The drawn tails differ in wiring
+capacitance from bit to bit, so the bits do not switch alike and one
+scale no longer fits every step. The excess is far inside the margins of
+the trim rows, and no fix is made yet: a bench that reads each step with
+the LO switching would cost 64 switching runs a sample. It is listed in
+``signoff/pending`` (``doc/notes/trim.rst``).

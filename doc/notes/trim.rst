@@ -222,7 +222,38 @@ a figure of the bench differs from the sweep by more than 2 % plus 0.01 mV,
 or reads better than the sweep by more than 0.01 mV. It takes about
 4 minutes on 3 cores and is not part of CI.
 
-The sweep was last run with the command above on commit 64d3c74, on the
+With all three cells drawn, ``make trim-sweep`` on a fresh clone of
+commit 6756304 (24 minutes on 3 cores beside other runs) fails, because
+the bench reads better than the sweep by more than the 0.01 mV allowed
+for noise in three figures:
+
+=========== =========== ======== ======== ============= ====================
+Run         Figure      Sweep    Bench    Bench - sweep Verdict
+=========== =========== ======== ======== ============= ====================
+tt          range_mv    56.8216  56.8159  -0.0057       agrees
+tt          step_max_mv 1.8517   1.8512   -0.0005       agrees
+tt          step_min_mv 1.8184   1.8322   +0.0138       agrees, reads better
+tt sample 1 range_mv    56.5205  56.5152  -0.0054       agrees
+tt sample 1 step_max_mv 1.9716   1.9582   -0.0134       agrees, reads better
+tt sample 1 step_min_mv 1.7760   1.7592   -0.0168       agrees
+tt sample 2 range_mv    57.1818  57.1777  -0.0041       agrees
+tt sample 2 step_max_mv 1.8741   1.8640   -0.0100       agrees, reads better
+tt sample 2 step_min_mv 1.7183   1.7024   -0.0159       agrees
+=========== =========== ======== ======== ============= ====================
+
+The bench's scale is now 0.927 to 0.929, against 0.948 with the DAC's
+schematic. The same comparison against the trim_dac runs of the CI run of
+c69e795, which solved each held code as an operating point rather than
+sweeping the code, gives the same verdicts within 1 uV, so the difference
+comes from the drawn DAC and not from the sweep. The six tails carry 64 to
+107 fF of wiring each once drawn, so the bits do not switch alike with the
+LO, and one scale for the held transfer no longer holds each step within
+0.01 mV. The largest excess, 0.017 mV, is 2 % of the margin of trim_step
+(2.13 mV against 3 mV) and 1 % of that of trim_monotonic (1.52 mV against
+0), so no row can change its verdict by it, but the bench is not shown to
+read no better than the circuit in use, and ``signoff/pending`` lists it.
+
+The sweep was run before with the command above on commit 64d3c74, on the
 extracted core (``signoff/huamix.toml`` names the core's layout), in about
 19 minutes beside other runs:
 

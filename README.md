@@ -44,12 +44,14 @@ so `signoff` labels the rows "met" without a schematic caveat. The model
 rows come from the Verilog-A model fitted to those cells at each corner.
 The corners are tt; slow: ss, -20 C, 1.08 V, resistors and capacitors
 wcs; fast: ff, 85 C, 1.32 V, bcs. All five configurations ended `SIGNOFF
-PASS`. `signoff/pending` holds three rows of the project's own, which
+PASS`. `signoff/pending` holds four rows of the project's own, which
 signoff does not judge, so that they stand in the list that CI prints:
 the stretch row lo_window_margin_top, missed at -0.082 V; the stretch rows
 of the noise figure, which the estimate misses at five of its six points;
-and the trim DAC's flicker noise at 100 kHz, which `make noise-baseband`
-records outside CI (`doc/notes/noise.rst`).
+the trim DAC's flicker noise at 100 kHz, which `make noise-baseband`
+records outside CI (`doc/notes/noise.rst`); and the trim_dac bench, which
+with the DAC drawn reads up to 0.017 mV better than `make trim-sweep`'s
+sweep of every code with the LO switching (`doc/notes/trim.rst`).
 
 | Figure | Limit | Worst value | Where |
 |---|---|---|---|
