@@ -244,8 +244,9 @@ The model's agreement with the transistors is a prediction: its
 parameters come from block runs, and the transistor gain record that the
 row compares with is run apart. At points the fit never saw (the LO
 window's ends, RF at -15 and -8 dBm, a 50 MHz IF, P1dB, a transistor
-two-tone) it stays within 0.36 dB, and its IIP3 is 0.59 dB above the
-transistor two-tone at tt (``make model-check``, ``doc/notes/model.rst``).
+two-tone) it stays within 0.35 dB, and its IIP3 is 0.57 dB above the
+transistor two-tone at tt (``make model-check`` on a fresh clone of commit
+6756304, ``doc/notes/model.rst``).
 
 Main curves
 -----------
@@ -321,11 +322,11 @@ IF bandwidth, 3 dB                  208     210     209     MHz
 
 The gains come from the CI run. The P1dB and the bandwidth come from
 ``make model-sweeps`` on a fresh clone of commit 18c3403, which steps the
-RF level at a 10 MHz IF with the model at 8 ps. ``make model-check``
-reads the model's P1dB at the p1db bench's levels and 40 MHz IF at 5 ps:
--9.52, -11.29 and -7.56 dBm. Against the p1db bench of the CI run (-9.87, -11.56 and
--7.90 dBm), which the model was not fitted to, the model compresses 0.3
-to 0.4 dB later.
+RF level at a 10 MHz IF with the model at 8 ps. ``make model-check`` on
+a fresh clone of commit 6756304 reads the model's P1dB at the p1db bench's
+levels and 40 MHz IF at 5 ps: -9.53, -11.29 and -7.57 dBm. Against the
+p1db bench (-9.87, -11.56 and -7.89 dBm), which the model was not fitted
+to, the model compresses 0.3 to 0.4 dB later.
 
 Layout
 ------

@@ -184,39 +184,41 @@ non-zero when an error exceeds 1 dB.
 =========== ============================================ =========== =========== ========
 Corner      Point                                        Transistors Model       Error
 =========== ============================================ =========== =========== ========
-tt          LO window bottom, 0.19 V a side              7.46 dB     7.61 dB     +0.16 dB
+tt          LO window bottom, 0.19 V a side              7.45 dB     7.61 dB     +0.15 dB
 tt          LO window top, 0.38 V, 45/55 duty, 10 ps     7.61 dB     7.64 dB     +0.03 dB
-tt          RF at -15 dBm                                7.38 dB     7.44 dB     +0.06 dB
+tt          RF at -15 dBm                                7.38 dB     7.43 dB     +0.06 dB
 tt          RF at -8 dBm                                 6.19 dB     6.29 dB     +0.10 dB
-tt          50 MHz IF                                    7.42 dB     7.45 dB     +0.03 dB
-tt          P1dB against the p1db bench                  -9.87 dBm   -9.52 dBm   +0.36 dB
-tt          IIP3, two-tone at 2.450 and 2.455 GHz        -0.48 dBm   0.11 dBm    +0.59 dB
-slow        LO window bottom                             7.58 dB     7.66 dB     +0.09 dB
+tt          50 MHz IF                                    7.37 dB     7.41 dB     +0.03 dB
+tt          P1dB against the p1db bench                  -9.87 dBm   -9.53 dBm   +0.35 dB
+tt          IIP3, two-tone at 2.450 and 2.455 GHz        -0.48 dBm   0.09 dBm    +0.57 dB
+slow        LO window bottom                             7.57 dB     7.66 dB     +0.09 dB
 slow        LO window top                                7.63 dB     7.65 dB     +0.02 dB
 slow        RF at -15 dBm                                7.27 dB     7.34 dB     +0.07 dB
-slow        RF at -8 dBm                                 5.52 dB     5.62 dB     +0.11 dB
-slow        50 MHz IF                                    7.46 dB     7.48 dB     +0.02 dB
-slow        P1dB against the p1db bench                  -11.56 dBm  -11.29 dBm  +0.28 dB
-fast        LO window bottom                             7.18 dB     7.25 dB     +0.06 dB
+slow        RF at -8 dBm                                 5.51 dB     5.62 dB     +0.10 dB
+slow        50 MHz IF                                    7.41 dB     7.44 dB     +0.03 dB
+slow        P1dB against the p1db bench                  -11.56 dBm  -11.29 dBm  +0.27 dB
+fast        LO window bottom                             7.18 dB     7.25 dB     +0.07 dB
 fast        LO window top                                7.64 dB     7.62 dB     -0.02 dB
-fast        RF at -15 dBm                                7.44 dB     7.49 dB     +0.05 dB
-fast        RF at -8 dBm                                 6.69 dB     6.80 dB     +0.11 dB
-fast        50 MHz IF                                    7.38 dB     7.41 dB     +0.03 dB
-fast        P1dB against the p1db bench                  -7.90 dBm   -7.56 dBm   +0.34 dB
+fast        RF at -15 dBm                                7.44 dB     7.48 dB     +0.05 dB
+fast        RF at -8 dBm                                 6.69 dB     6.79 dB     +0.10 dB
+fast        50 MHz IF                                    7.33 dB     7.36 dB     +0.03 dB
+fast        P1dB against the p1db bench                  -7.89 dBm   -7.57 dBm   +0.32 dB
 ss_bcs      LO window bottom                             6.51 dB     6.47 dB     -0.04 dB
 ss_bcs      LO window top                                7.02 dB     7.09 dB     +0.07 dB
-ss_bcs      RF at -15 dBm                                6.84 dB     6.94 dB     +0.10 dB
-ss_bcs      RF at -8 dBm                                 6.00 dB     6.25 dB     +0.24 dB
-ss_bcs      50 MHz IF                                    6.81 dB     6.87 dB     +0.06 dB
+ss_bcs      RF at -15 dBm                                6.83 dB     6.93 dB     +0.10 dB
+ss_bcs      RF at -8 dBm                                 6.00 dB     6.24 dB     +0.24 dB
+ss_bcs      50 MHz IF                                    6.76 dB     6.82 dB     +0.07 dB
 =========== ============================================ =========== =========== ========
 
-These come from ``make model-check`` on a fresh clone of commit 69c4629
-(``build/model_check/check.md``, exit 0 after 2297 s with three jobs);
-none misses 1 dB. The model reads a little high almost everywhere. It
+These come from ``make model-check`` on a fresh clone of commit 6756304,
+with all three cells extracted (``build/model_check/check.md``, exit 0
+after 2444 s with three jobs); none misses 1 dB. The same target on commit
+69c4629, with the bias and the DAC as schematics, read every point within
+0.05 dB of these. The model reads a little high almost everywhere. It
 compresses later than the transistors, by 0.1 dB of gain at -8 dBm and
 0.3 dB of P1dB at the locked corners. Its cubic term is fitted with the
 quad held in one state, which leaves out the LO crossings, and the cause
-was not traced further. At the window's bottom at tt it reads 0.16 dB high,
+was not traced further. At the window's bottom at tt it reads 0.15 dB high,
 because the pair's headroom at the LO crossing, which sets the bottom,
 is not in its equations; fitted at ss MOS with bcs passives, 85 C and
 1.08 V, where that bottom binds, it reads 0.04 dB low there. The
@@ -224,7 +226,7 @@ transistor two-tone's products at 5 and 20 MHz fall on the second-order
 products of the two IF tones (their difference and the first tone's
 second harmonic), so any even-order distortion of the extracted core adds
 to them and the transistor IIP3 can only read low; the model's IIP3 at
-the same tones is 0.59 dB higher. The P1dB of the p1db bench comes from
+the same tones is 0.57 dB higher. The P1dB of the p1db bench comes from
 ``signoff sim signoff/huamix.toml p1db`` in the same target.
 
 Long sweeps
