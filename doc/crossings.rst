@@ -23,16 +23,15 @@ p1db --corner fast_low -j 3``. The results land in ``build/crossings/``.
 The target fails when any crossing misses a row or fails to run, after all
 of them have run.
 
-Every figure in this document comes from the extracted core: the gain,
-startup, p1db and trim_dac benches simulate the core netlist that Magic
-extracts from ``build/gds/huamix_core.gds`` (capacitance only), with the
-bias and trim cells as schematics, since ``signoff/huamix.toml`` names the
-core's layout. The gain, startup and p1db runs were made on the design of
-commit f9bce20, with the wider quad switches and the 15-segment vlo lift
-(``doc/notes/lo_window.rst``), and the trim_dac runs with the bench of
-that commit, which reads its switching runs over their 16th LO period.
-Earlier sets of figures, on the
-first drawn core and on the schematic, are in the history of this file.
+Every figure in this document comes from all three cells extracted: the
+gain, startup, p1db and trim_dac benches simulate the netlists that Magic
+extracts from the drawn core, bias and trim DAC (capacitance only), since
+``signoff/huamix.toml`` names the layout of each. The figures are from
+``make crossings`` and ``make crossings-trim``, each run alone on a fresh
+clone of the design of commit 6756304 (commits 1532d85 and ed5f894, which
+differ from it in documents only). Earlier sets of figures, with the bias
+and the DAC as schematics, on the first drawn core and on the schematic,
+are in the history of this file.
 
 Core: gain bench
 ----------------
@@ -41,10 +40,10 @@ Core: gain bench
 Crossing   Supply  Temp   Gain (dB)  x node (V)  On-switch    Power (mW)
                                                  margin (V)
 =========  ======  =====  =========  ==========  ===========  ==========
-slow       1.08 V  -20 C  7.71       0.293       0.306        1.37
-fast_low   1.08 V  85 C   7.24       0.357       0.055        1.86
-ss_bcs     1.08 V  85 C   7.04       0.345       0.083        1.84
-ff_wcs     1.08 V  85 C   7.41       0.356       0.133        1.29
+slow       1.08 V  -20 C  7.71       0.294       0.305        1.37
+fast_low   1.08 V  85 C   7.24       0.359       0.054        1.86
+ss_bcs     1.08 V  85 C   7.04       0.347       0.082        1.84
+ff_wcs     1.08 V  85 C   7.40       0.357       0.132        1.29
 =========  ======  =====  =========  ==========  ===========  ==========
 
 The LO is the nominal 0.25 V a side. Every row of the gain bench holds at
@@ -52,7 +51,7 @@ every crossing: the conversion gain rows (at least 6 dB), the nominal gain
 (at least 7 dB on the locked grid, 6.5 dB at the crossings), power and
 onswitch_margin (at least 0 V). The lowest gain is 7.04 dB at ss_bcs,
 85 C, 1.08 V, where the first drawn core gave 6.76 dB, and the smallest
-on-switch margin is 55 mV at fast_low, where it gave 12 mV. The window's
+on-switch margin is 54 mV at fast_low, where it gave 12 mV. The window's
 ends at the crossings are in ``doc/notes/lo_window.rst``.
 
 The input P1dB at fast_low is -8.55 dBm (``signoff sim
@@ -62,21 +61,23 @@ specification's -15 dBm and the -13.5 dBm design target.
 Bias: startup bench
 -------------------
 
-=========  =====  =========  ==========  ==========  ===========
-Crossing   Temp   Iref (uA)  After en    1.08 V      1.32 V
-                             (us)        against     against
-                                         1.2 V       1.2 V
-=========  =====  =========  ==========  ==========  ===========
-slow       -20 C  47.6       0.28        -1.04 %     +0.83 %
-slow       85 C   44.4       0.38        -1.08 %     +0.86 %
-fast_low   -20 C  70.1       0.20        -0.87 %     +0.71 %
-fast_low   85 C   65.0       0.27        -0.93 %     +0.75 %
-ss_bcs     -20 C  70.4       0.27        -1.26 %     +0.89 %
-ss_bcs     85 C   64.7       0.36        -1.59 %     +0.94 %
-ff_wcs     -20 C  47.7       0.22        -0.80 %     +0.67 %
-ff_wcs     85 C   44.6       0.30        -0.84 %     +0.70 %
-=========  =====  =========  ==========  ==========  ===========
+=========  =====  ==========  ==========  ===========
+Crossing   Temp   After en    1.08 V      1.32 V
+                  (us)        against     against
+                              1.2 V       1.2 V
+=========  =====  ==========  ==========  ===========
+slow       -20 C  0.34        -1.04 %     +0.83 %
+slow       85 C   0.45        -1.08 %     +0.86 %
+fast_low   -20 C  0.24        -0.87 %     +0.71 %
+fast_low   85 C   0.31        -0.93 %     +0.75 %
+ss_bcs     -20 C  0.32        -1.26 %     +0.89 %
+ss_bcs     85 C   0.42        -1.59 %     +0.94 %
+ff_wcs     -20 C  0.26        -0.80 %     +0.67 %
+ff_wcs     85 C   0.34        -0.84 %     +0.70 %
+=========  =====  ==========  ==========  ===========
 
+The bench reads the supply current and no device figure, because the
+extracted bias renames its devices (``doc/design_review.rst``, R28).
 At every run the supply current was already within 1 % of its operating
 point when the supply ramp ended, so the start-up time is the settling
 after ``en`` rises. The rows bias_startup, bias_startup_enable,
@@ -102,16 +103,16 @@ each corner without mismatch and with the eight seeds of the locked rows.
 ======  ========  ===========  ===========  ==========  ==========  =========
 Corner  Range mV  Step max mV  Step min mV  dac_vgs V   dacgate V   Scale
 ======  ========  ===========  ===========  ==========  ==========  =========
-sf      59.75     2.082        1.581        0.411       0.816       0.929 to
-                                                                    0.933
-fs      53.86     1.881        1.418        0.373       0.722       0.926 to
-                                                                    0.930
+sf      58.79     2.064        1.702        0.411       0.816       0.930 to
+                                                                    0.934
+fs      52.95     1.862        1.527        0.373       0.722       0.927 to
+                                                                    0.931
 ======  ========  ===========  ===========  ==========  ==========  =========
 
 The range is the smallest and the steps the largest and smallest over the
 eight seeds; ``dac_vgs_v``, ``dac_gate_v`` are from the run without
 mismatch. The rows trim_range, trim_step, trim_monotonic and
-trim_monotonic_typ hold at both crossings, with the range 35 % above its
+trim_monotonic_typ hold at both crossings, with the range 32 % above its
 40 mV limit and the largest step 31 % below its 3 mV limit. At sf (the kit's
 NMOS slow, PMOS fast) the VGS of the NMOS sense device that sets the DAC
 current is largest, and so is the step, as at the slow corner.

@@ -197,12 +197,13 @@ Offset after trim                 -1.10         1.12   mV     trimmed at 27 C an
                                                               end, 24 parts
 Trim range in use                 52.0          61.9   mV     smaller excursion from code    extracted
                                                               32, 24 parts
-Trim range in use, crossings      53.9                 mV     sf and fs, 8 seeds each        extracted
+Trim range in use, crossings      52.9                 mV     sf and fs, 8 seeds each        extracted
 Trim step in use                  1.52   1.83   2.13   mV     24 parts; typ at tt without    extracted
                                                               mismatch
-Trim step in use, crossings       1.42          2.08   mV     sf and fs, 8 seeds each        extracted
+Trim step in use, crossings       1.53          2.06   mV     sf and fs, 8 seeds each        extracted
 Bias start-up                                   0.45   us     after the ramp or en, 3        extracted
-                                                              corners at -20 and 85 C
+                                                              corners and 4 crossings at
+                                                              -20 and 85 C
 Supply current, 1.08 V vs 1.2 V   -1.08         -0.87  %      LO static, 6 runs              extracted
 Supply current, 1.08 V vs 1.2 V,  -1.59                %      ss MOS, bcs passives, 85 C     extracted
 crossings
