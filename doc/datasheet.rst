@@ -318,11 +318,12 @@ Model figure, CI run                tt      slow    fast    Unit
 =================================== ======= ======= ======= ======
 Conversion gain of the model        7.69    7.72    7.64    dB
 Input P1dB of the model             -9.3    -11.1   -7.2    dBm
-IF bandwidth, 3 dB                  208     210     209     MHz
+IF bandwidth, 3 dB                  189     192     190     MHz
 =================================== ======= ======= ======= ======
 
 The gains come from the CI run. The P1dB and the bandwidth come from
-``make model-sweeps`` on a fresh clone of commit 18c3403, which steps the
+``make model-sweeps`` on a fresh clone of commit 7b34df3, the design of
+6756304 with all three cells extracted, which steps the
 RF level at a 10 MHz IF with the model at 8 ps. ``make model-check`` on
 a fresh clone of commit 6756304 reads the model's P1dB at the p1db bench's
 levels and 40 MHz IF at 5 ps: -9.53, -11.29 and -7.57 dBm. Against the

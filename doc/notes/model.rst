@@ -238,7 +238,12 @@ huamix.modelsweep`` on the three fitted cards, in the fixture of the
 benches, at 8 ps, where the model bench runs the model at 5 ps (the
 model's gain at 8 ps reads 0.04 dB lower). It was run on a fresh clone of
 commit 18c3403 (model fitted to the extracted core with bias and trim
-schematics). Every point ran; none failed.
+schematics). Every point ran; none failed. A rerun on a fresh clone of
+commit 7b34df3, with the model fitted to all three cells extracted, gave
+the same input P1dB at every corner, and the two-tone and IF tables below
+are from that rerun. The drawn DAC adds its steering drains and wiring to
+the IF pins, so the IF response is 3 dB down about 20 MHz lower than
+before.
 
 Gain at -30 dBm and 10 MHz IF against the LO amplitude (trapezoid with
 60 ps ramps, V a side, so 0.25 V is 1 V peak-to-peak differential):
@@ -289,14 +294,14 @@ Two-tone IIP3, tones at 2.450 and 2.451 GHz:
 Each tone, dBm       tt, dBm  slow     fast
 ==================== ======== ======== ========
 -35                  0.4      -1.2     2.5
--30                  0.4      -6.4     2.5
--25                  -0.0     -2.1     2.5
--20                  0.3      -1.2     1.9
+-30                  0.4      -4.5     2.5
+-25                  0.2      -2.2     2.4
+-20                  0.2      -1.2     2.0
 -15                  0.0      -1.9     2.5
 ==================== ======== ======== ========
 
 At -35 to -25 dBm the third-order products lie 50 to 70 dB below the
-tones, and the figures scatter, most at slow (-6.4 dBm at -30 dBm). The
+tones, and the figures scatter, most at slow (-4.5 dBm at -30 dBm). The
 switching function is smooth only to its first derivative, and the
 cause of the scatter was not traced. The row iip3 reads the model bench's
 -20 dBm run at 5 ps.
@@ -306,17 +311,17 @@ Gain at -30 dBm against the IF:
 ========== ======== ======== ========
 IF, MHz    tt, dB   slow, dB fast, dB
 ========== ======== ======== ========
-1          7.66     7.70     7.62
+1          7.66     7.70     7.61
 10         7.65     7.69     7.60
-20         7.62     7.66     7.57
-50         7.41     7.46     7.37
-100        6.75     6.81     6.71
-200        4.79     4.87     4.76
-500        -0.70    -0.59    -0.72
+20         7.61     7.65     7.57
+50         7.37     7.42     7.32
+100        6.59     6.66     6.55
+200        4.41     4.51     4.37
+500        -1.36    -1.22    -1.39
 ========== ======== ======== ========
 
-The IF response is 3 dB down at 208 MHz at tt (210 at slow and 209 at
-fast), set by RL and about 1.35 pF a side, of which 1 pF is the next
+The IF response is 3 dB down at 189 MHz at tt (192 at slow and 190 at
+fast), set by RL and about 1.5 pF a side, of which 1 pF is the next
 stage.
 
 Limits of the model
