@@ -23,9 +23,11 @@ devices and wiring capacitance. *Model* means the Verilog-A model fitted at
 that corner to those cells. The CI run is ``.ci/run`` on a clean clone of
 commit 6756304, which simulates every row at the locked corners: tt; slow
 (ss, -20 C, 1.08 V, passives wcs); fast (ff, 85 C, 1.32 V, passives bcs).
-Figures marked as crossings come from ``make crossings``, ``make
-crossings-trim`` and ``make lo-window`` on fresh clones of the same commit
-(``doc/crossings.rst``, ``doc/notes/lo_window.rst``).
+Figures marked as crossings come from ``make crossings`` and ``make
+crossings-trim`` on fresh clones of the same design (``doc/crossings.rst``).
+The LO window's figures outside the CI run come from ``make lo-window`` at
+commit f9bce20, with the bias and the DAC as schematics
+(``doc/notes/lo_window.rst``).
 
 Before commit 6756304 only the core was drawn, and the bias and the DAC
 were simulated from their schematics. Drawing them moved no figure of the
