@@ -8,17 +8,8 @@ huamix trim DAC transfer in use, quad held and LO switching
 .include cells/huamix_bias.spice
 .include cells/huamix_trim.spice
 
-* supply and enable, and the trim pins from one code source, 32 until the
-* control block sweeps it
-vdd vdd 0 dc {vdd}
-ven en_src 0 dc {vdd}
-vcode code 0 dc 32
-btrim0 trim0_src 0 v = v(vdd) * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
-btrim1 trim1_src 0 v = v(vdd) * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
-btrim2 trim2_src 0 v = v(vdd) * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
-btrim3 trim3_src 0 v = v(vdd) * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
-btrim4 trim4_src 0 v = v(vdd) * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
-btrim5 trim5_src 0 v = v(vdd) * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+* code 32 until the control block sets each code
+.include benches/controls.inc
 
 * RF silent, LO switching once the holders below are released
 vsp sp 0 dc 0
@@ -48,39 +39,61 @@ vhn ghn 0 dc 0.9
 set wr_singlescale
 set wr_vecnames
 
-* find vlo with the gates near their bias, and print the DAC reference
+* find vlo and the supply with the gates near their bias, and print the DAC reference
 op
 let dac_vgs_v = v(xbias.dacres)
 let dac_gate_v = v(xbias.dacgate)
 print dac_vgs_v dac_gate_v
+let supply = v(vdd)
 let high = v(vlo) + 0.23
 let low = v(vlo) - 0.23
+set supply = "$&supply"
 set high = "$&high"
 set low = "$&low"
 destroy all
 echo "state code vdiff" > trim_dac.txt
 
-* every code in each switching state, swept from code 0
-* The sweep starts each code from the solution of the last, which reads
-* the transfer of separate operating points in a third less time
-* (doc/notes/ci_budget.rst).
-foreach state 1 2
-  if $state = 1
+* every code as an operating point in each switching state
+* The loop vectors live in the const plot because every op opens a new plot.
+setplot const
+let code = 0
+let state = 1
+while state < 3
+  if state = 1
     alter vhp dc = $high
     alter vhn dc = $low
   else
     alter vhp dc = $low
     alter vhn dc = $high
   end
-  dc vcode 0 63 1
-  let vdiff = v(ifp) - v(ifn)
   let code = 0
   while code < 64
-    let reading = vdiff[code]
-    echo "$state $&code $&reading" >> trim_dac.txt
+    let rest = code
+    let l0 = $supply * (rest - 2 * floor(rest / 2))
+    let rest = floor(rest / 2)
+    let l1 = $supply * (rest - 2 * floor(rest / 2))
+    let rest = floor(rest / 2)
+    let l2 = $supply * (rest - 2 * floor(rest / 2))
+    let rest = floor(rest / 2)
+    let l3 = $supply * (rest - 2 * floor(rest / 2))
+    let rest = floor(rest / 2)
+    let l4 = $supply * (rest - 2 * floor(rest / 2))
+    let rest = floor(rest / 2)
+    let l5 = $supply * (rest - 2 * floor(rest / 2))
+    alter vtrim0 dc = $&l0
+    alter vtrim1 dc = $&l1
+    alter vtrim2 dc = $&l2
+    alter vtrim3 dc = $&l3
+    alter vtrim4 dc = $&l4
+    alter vtrim5 dc = $&l5
+    op
+    let vdiff = v(ifp) - v(ifn)
+    echo "$&state $&code $&vdiff" >> trim_dac.txt
+    destroy
+    setplot const
     let code = code + 1
   end
-  destroy
+  let state = state + 1
 end
 
 * release the gates to the LO and run the codes of the scale
@@ -91,7 +104,24 @@ alter rhp = 1e12
 alter rhn = 1e12
 save v(ifp) v(ifn)
 foreach code 0 31 32 63
-  alter vcode dc = $code
+  let rest = $code
+  let l0 = $supply * (rest - 2 * floor(rest / 2))
+  let rest = floor(rest / 2)
+  let l1 = $supply * (rest - 2 * floor(rest / 2))
+  let rest = floor(rest / 2)
+  let l2 = $supply * (rest - 2 * floor(rest / 2))
+  let rest = floor(rest / 2)
+  let l3 = $supply * (rest - 2 * floor(rest / 2))
+  let rest = floor(rest / 2)
+  let l4 = $supply * (rest - 2 * floor(rest / 2))
+  let rest = floor(rest / 2)
+  let l5 = $supply * (rest - 2 * floor(rest / 2))
+  alter vtrim0 dc = $&l0
+  alter vtrim1 dc = $&l1
+  alter vtrim2 dc = $&l2
+  alter vtrim3 dc = $&l3
+  alter vtrim4 dc = $&l4
+  alter vtrim5 dc = $&l5
   tran 10p 6.557377n 0 10p
   let vdiff = v(ifp) - v(ifn)
   wrdata trim_dac_lo{$code}.txt vdiff

@@ -29,7 +29,10 @@ extracts from the drawn core, bias and trim DAC (capacitance only), since
 ``signoff/huamix.toml`` names the layout of each. The figures are from
 ``make crossings`` and ``make crossings-trim``, each run alone on a fresh
 clone of the design of commit 6756304 (commits 1532d85 and ed5f894, which
-differ from it in documents only). Earlier sets of figures, with the bias
+differ from it in documents only). Their trim_dac deck swept the held
+codes from one solution to the next, which read the transfer within
+5.6 uV of separate operating points where both were run and was later
+reverted (``doc/design_notes.rst``). Earlier sets of figures, with the bias
 and the DAC as schematics, on the first drawn core and on the schematic,
 are in the history of this file.
 

@@ -21,7 +21,7 @@ Every figure below names its source. *Extracted* means all three cells
 (core, bias and trim DAC) as Magic extracts them from their drawn layouts,
 devices and wiring capacitance. *Model* means the Verilog-A model fitted at
 that corner to those cells. The CI run is ``.ci/run`` on a clean clone of
-commit 6756304, which simulates every row at the locked corners: tt; slow
+commit c69e795, which simulates every row at the locked corners: tt; slow
 (ss, -20 C, 1.08 V, passives wcs); fast (ff, 85 C, 1.32 V, passives bcs).
 Figures marked as crossings come from ``make crossings`` and ``make
 crossings-trim`` on fresh clones of the same design (``doc/crossings.rst``).
@@ -29,7 +29,7 @@ The LO window's figures outside the CI run come from ``make lo-window`` at
 commit f9bce20, with the bias and the DAC as schematics
 (``doc/notes/lo_window.rst``).
 
-Before commit 6756304 only the core was drawn, and the bias and the DAC
+Before the bias and the DAC were drawn (commit 942b13b), only the core was drawn, and the bias and the DAC
 were simulated from their schematics. Drawing them moved no figure of the
 CI run by more than 0.01 dB of gain or P1dB, 0.03 dBm of the model's
 IIP3, 0.8 mV of trim range, 0.2 mV of offset, 0.1 mV of step and

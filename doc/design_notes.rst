@@ -432,3 +432,16 @@ scale no longer fits every step. The excess is far inside the margins of
 the trim rows, and no fix is made yet: a bench that reads each step with
 the LO switching would cost 64 switching runs a sample. It is listed in
 ``signoff/pending`` (``doc/notes/trim.rst``).
+
+Swept trim codes without an operating point
+-------------------------------------------
+
+A trim_dac deck that drove the trim pins from one code source through B
+sources and swept that source from 0 to 63 read the transfer within
+5.6 uV of separate operating points at tt, slow and fast with two samples.
+In the two-core CI run of commit 6756304 its first operating point failed
+at fast, sample 5: source stepping scales the code source with the supply,
+so the B sources flip the trim bits part way, the steps did not converge,
+and ngspice's transient op fell back and failed too. The deck solves each
+code as an operating point again, as in the CI run of c69e795, where all
+25 runs passed.

@@ -19,7 +19,7 @@ from the CI run of commit 5f5c381 for R1 to R17 and from the runs of
 commit f9bce20 named in ``doc/notes/lo_window.rst`` for R18 to R27, and
 figures on the schematic from the runs named in doc/design_notes.rst. For
 R28, R29 and R34 the figures with all three cells drawn come from the CI
-run of commit 6756304 and from ``make en-pulse`` on a fresh clone of
+run of commit c69e795 and from ``make en-pulse`` on a fresh clone of
 commit 24e8330, which has the same circuit and layout.
 
 .. list-table::

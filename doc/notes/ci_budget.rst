@@ -214,8 +214,8 @@ The noise bench then ran its switching transient on KLU and went back to
 Sparse (``option sparse``) for its held runs: 189 s in place of 256 s at
 tt by hand, with every figure equal.
 
-The trim_dac bench solved each of its 128 held codes as an operating point
-from zero with source stepping, 60 s of a 92 s run at tt. It now sweeps
+The trim_dac bench solves each of its 128 held codes as an operating point
+from zero with source stepping, 60 s of a 92 s run at tt. A trial swept
 the code from 0 to 63 in each switching state (``dc vcode 0 63 1``, the
 trim pins driven from the code by B sources), so each code starts from the
 solution of the last, in 42 s. Beside the CI run of c69e795 on eight
@@ -223,42 +223,64 @@ cores, the sweep was run at tt, slow and fast with two samples each
 (``signoff sim signoff/huamix.toml trim_dac --corner tt,slow,fast
 --samples 2``). Over the seven runs that both made, the transfers agree
 within 5.6 uV at every code, and the range and step figures within
-2.1 uV.
+2.1 uV. In the two-core CI run below its first operating point failed at
+fast, sample 5, and the sweep was not taken.
 
 The DAC's own row in ``signoff/huamix_trim.toml`` runs at tt alone, with
 its reason, since the mixer's configuration runs the same deck on the
 extracted DAC at every corner under mismatch, as the core's gain row does.
 
+Result with the three cells drawn
+---------------------------------
+
+``.ci/run`` on a clean clone of commit 6756304, held to two cores in the
+same way and beside the fresh-clone runs below on the other six cores,
+took 6961 s and printed a CPU total of 224.7 minutes, over the budget of
+150 CPU minutes, and ``signoff/pending`` lists it. It exited 2: the swept
+trim_dac deck failed its first operating point at fast, sample 5, so the
+three trim rows had no value there, and the deck is reverted to separate
+operating points (``doc/design_notes.rst``). The other four configurations
+ended ``SIGNOFF PASS``, and every other row of ``signoff/huamix.toml`` was
+met with the figures of the eight-core run below. The same run on all eight
+cores, on a clean clone of commit c69e795 (before the noise bench's KLU
+transient and the swept trim_dac codes), took 1949 s, over the aim of 30
+minutes, with a CPU total of 200.4 minutes. The extracted bias and DAC
+add 193 MOS devices to every netlist, 85 of them dummies, and the gain
+run at tt took 128 s of CPU with all three cells extracted against 80 s
+with the bias and the DAC from their schematics (both on KLU, one run
+each on an idle core). Nothing was cut that drops a row, a corner or a
+sample. The candidates for leaner benches, each to be shown once to read
+the same figures, are the trim bench's thirteen readings a run (the
+largest share), the gain deck's 20 ns of settling before its 100 ns window
+in the gain, window and noise runs, and the held runs of the noise bench.
+
 The README's commands on a fresh clone
 --------------------------------------
 
 Each target that the README gives was run alone in its own fresh clone,
-with the machine's Python and tools and nothing built, at commit 18c3403
-or at 69c4629, which differs from it only in the model's block deck
-(a second RF tone, off unless the two-tone check sets it) and documents.
-Two chains of targets ran side by side with ``JOBS=3``, beside the CI run
-on two cores:
+with the machine's Python and tools and nothing built, with ``JOBS=3``, in
+two chains of three cores each beside the CI runs. The commits differ in
+documents and benches only where named: 24e8330 has the design of 6756304
+with the trim_dac deck that solves each code as an operating point, and
+1532d85, 7b34df3 and ed5f894 differ from 6756304 in documents alone.
 
 ===================== ======= ===== ======== ========================================================================
 Command               Commit  Exit  Seconds  Result
 ===================== ======= ===== ======== ========================================================================
-make sim              18c3403 0     150      the tt gain runs, with the core drawn first
-make model            18c3403 0     0
-make gds              18c3403 0     1
-make layout-plot      18c3403 0     1
-make rules            18c3403 0     1
-make noise-baseband   18c3403 2     28       the recorded misses of doc/notes/noise.rst: the DAC's share at 100 kHz and the flicker-corner figure
-make crossings-trim   18c3403 0     491
-make model-sweeps     18c3403 0     590
-make crossings        18c3403 0     588
-make coupling         69c4629 2     148      50 pF a side misses 2 us at slow, 85 C, as recorded in the datasheet
-make trim-sweep       69c4629 0     699      the trim_dac bench agrees with the sweep
-make model-check      69c4629 0     2297     no point misses 1 dB (doc/notes/model.rst)
-make lo-window        69c4629 2     2858     the recorded misses of doc/notes/lo_window.rst: the printed top margins and the 120 ps ramps at the bottom
+make sim              24e8330 0     293      the tt gain runs, with the three cells drawn first
+make model            24e8330 0     1
+make gds              24e8330 0     2        the core, the DAC and the bias
+make layout-plot      24e8330 0     2        the three PNGs equal the committed ones
+make rules            24e8330 0     5
+make en-pulse         24e8330 0     69       at most 1.78 us (doc/design_notes.rst)
+make coupling         24e8330 2     275      50 pF a side misses 2 us at slow, 85 C, as recorded in the datasheet
+make noise-baseband   24e8330 2     38       the recorded misses of doc/notes/noise.rst
+make trim-sweep       6756304 2     1438     the bench reads up to 0.017 mV better than the sweep (doc/notes/trim.rst)
+make model-check      6756304 0     2444     no point misses 1 dB (doc/notes/model.rst)
+make crossings-trim   ed5f894 0     661
+make crossings        1532d85 0     980
+make model-sweeps     7b34df3 0     541
+make lo-window        1532d85                started, and still running when these notes were written
 ===================== ======= ===== ======== ========================================================================
 
-An earlier ``make model-check`` in the working tree at commit ebac271
-failed in its transistor two-tone, because the block deck had no second
-tone, so the fresh-clone run of 18c3403 was ended after 68 s and the
-target was run on 69c4629, which gives the block deck that tone. ``make test`` is what ``.ci/run`` calls, and ran in the CI
-runs above.
+``make test`` is what ``.ci/run`` calls, and ran in the CI runs above.

@@ -35,8 +35,7 @@ resistance.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of
-commit 6756304 with an empty HOME, held to two cores (`taskset -c 0,1 bash
-.ci/run`), which drew the three cells, built the model and called `signoff
+commit c69e795 with an empty HOME on all eight cores, which drew the three cells, built the model and called `signoff
 run` on the five configurations side by side. In `signoff/huamix.toml`
 every bench simulates the core, the bias and the trim DAC as Magic
 extracts them from their drawn layouts (devices and wiring capacitance),
@@ -114,15 +113,18 @@ the least that the machine kind guarantees, with room for a machine that
 runs slow, so the budget is kept in CPU minutes: the whole of `.ci/run`
 under 150, aiming at 120. `.ci/run` prints its CPU total, the user and
 system time of everything that it started, beside the table of run
-minutes of each bench. The run above took 4146 s held to two cores and
-printed a CPU total of 128.5 minutes, under the 150 and over the aim of
-120: the noise bench now runs a switching transient at six points (about
-10 CPU minutes more than its three held runs took). The run of commit
-f0b14ac, before the noise and model work, took 3711 s and 118.9 CPU
-minutes. A run of commit 463457a, which moves shared code without
-changing what it computes, took 3989 s and 128.3 CPU minutes with the
-same figures. On commit b0c6499 `.ci/run` took 192 CPU minutes (1920 s on 8
-cores), and 5703 s held to two cores.
+minutes of each bench. The run above took 1949 s on eight cores, over the
+aim of 30 minutes. Held to two cores, a run of commit 6756304 took 6961 s
+and printed a CPU total of 224.7 minutes, over the 150: with the bias and
+the DAC drawn, every bench simulates 542 MOS devices in place of 349. KLU
+for the transient and operating-point decks, shown to read the same
+figures (`doc/notes/ci_budget.rst`), won part of that back, and
+`signoff/pending` lists the rest. That run also tried a trim_dac bench
+that sweeps the held codes, which failed its first operating point at one
+fast sample and is reverted (`doc/design_notes.rst`). The run
+of commit 69c4629, with only the core drawn, took 4146 s and 128.5 CPU
+minutes held to two cores. On commit b0c6499 `.ci/run` took 192 CPU
+minutes (1920 s on 8 cores), and 5703 s held to two cores.
 
 The cuts judge every figure at every corner, point and sample where it was
 judged before, by the same limits (`doc/notes/ci_budget.rst`). The window
