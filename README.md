@@ -141,26 +141,29 @@ of margin, 0.012 mV of offset and trim, and 0.029 dB of the model's IIP3.
 The table gives the minutes of each bench's runs in that run, from the
 first file that signoff writes in a run folder to its last
 (`python3 tools/cpu_table.py build/signoff/*/spec`, printed by `.ci/run`).
-Each run is one ngspice thread, but up to six runs shared the two cores
-while the three configurations ran side by side, so these minutes
-overstate the CPU time, most for the benches that ran first.
+Each run is one ngspice thread; on eight cores up to sixteen runs shared
+them while the five configurations ran side by side, so these minutes
+overstate the CPU time, most for the benches that ran first. The DAC's
+own row ran at three corners in that run and runs at tt alone since.
 
 | Configuration | Bench | Runs | Run minutes | Longest run (min) |
 |---|---|---|---|---|
-| huamix | gain | 13 | 35.9 | 4.2 |
-| huamix | lo_window_gain | 6 | 9.4 | 1.8 |
-| huamix | lo_window_p1db | 3 | 7.8 | 2.8 |
-| huamix | model | 3 | 12.2 | 5.3 |
-| huamix | noise | 6 | 10.8 | 1.9 |
-| huamix | p1db | 3 | 5.7 | 2.0 |
-| huamix | startup | 6 | 1.3 | 0.3 |
-| huamix | trim | 24 | 25.6 | 1.6 |
-| huamix | trim_dac | 25 | 18.4 | 1.1 |
-| huamix_core | gain | 1 | 4.1 | 4.1 |
-| huamix_window | gain | 1 | 4.8 | 4.8 |
-| huamix_window | lo_window_gain | 2 | 8.3 | 4.2 |
-| huamix_window | lo_window_p1db | 2 | 10.3 | 5.5 |
-| all | | | 154.6 | |
+| huamix | gain | 13 | 41.7 | 3.8 |
+| huamix | lo_window_gain | 6 | 14.9 | 2.8 |
+| huamix | lo_window_p1db | 3 | 11.6 | 3.9 |
+| huamix | model | 3 | 17.1 | 5.9 |
+| huamix | noise | 6 | 24.1 | 5.1 |
+| huamix | p1db | 3 | 9.6 | 3.4 |
+| huamix | startup | 6 | 2.9 | 0.5 |
+| huamix | trim | 24 | 39.0 | 1.8 |
+| huamix | trim_dac | 25 | 30.5 | 1.8 |
+| huamix_bias | startup | 6 | 3.7 | 0.8 |
+| huamix_core | gain | 1 | 2.5 | 2.5 |
+| huamix_trim | trim_dac | 3 | 4.0 | 1.7 |
+| huamix_window | gain | 1 | 3.7 | 3.7 |
+| huamix_window | lo_window_gain | 2 | 6.7 | 3.4 |
+| huamix_window | lo_window_p1db | 2 | 9.4 | 4.9 |
+| all | | | 221.5 | |
 
 The fault runs rerun the model bench and the trim_dac bench one after the
 other at the end.
