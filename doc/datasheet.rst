@@ -144,7 +144,8 @@ that record. The on-switch margin is a
 proxy for headroom and no limit: at the top the on-switch leaves
 saturation at the LO peak at 85 C and 1.08 V, while the gain and P1dB
 rows that the headroom feeds still hold. With 45/55 duty and 10 ps of
-skew at the bottom too, the gain there is at least 6.32 dB.
+skew at the bottom too, the gain there is at least 6.31 dB (``make
+lo-window`` with all three cells extracted, ``doc/notes/ci_budget.rst``).
 
 The rows assume the benches' trapezoid with 60 ps ramps. Slower edges and
 a sine keep the quad near its crossing for longer, which lowers the gain

@@ -280,7 +280,16 @@ make model-check      6756304 0     2444     no point misses 1 dB (doc/notes/mod
 make crossings-trim   ed5f894 0     661
 make crossings        1532d85 0     980
 make model-sweeps     7b34df3 0     541
-make lo-window        1532d85                started, and still running when these notes were written
+make lo-window        1532d85 none  >4300    stopped unfinished; its window ends on the grid and at the crossings ran (below)
 ===================== ======= ===== ======== ========================================================================
 
 ``make test`` is what ``.ci/run`` calls, and ran in the CI runs above.
+
+``make lo-window`` was stopped when the work ended, after its window ends
+on the locked grid and at the two hot, low-supply crossings had run and
+before its slow-edge, sine and LO pin runs. Those ends, with all three
+cells extracted, read the figures of the datasheet's window table: at
+least 6.68 dB at the bottom on the grid and 6.51 dB at ss MOS with bcs
+passives, 7.02 dB at the top, P1dB at least -11.40 dBm, and on-switch
+margins of 0.105 V and -0.082 V; the bottom with 45/55 duty and 10 ps of
+skew reads 6.31 dB.
