@@ -29,7 +29,7 @@ The LO window's figures outside the CI run come from ``make lo-window`` at
 commit f9bce20, with the bias and the DAC as schematics
 (``doc/notes/lo_window.rst``).
 
-Before the bias and the DAC were drawn (commit 942b13b), only the core was drawn, and the bias and the DAC
+Up to commit 942b13b only the core was drawn, and the bias and the DAC
 were simulated from their schematics. Drawing them moved no figure of the
 CI run by more than 0.01 dB of gain or P1dB, 0.03 dBm of the model's
 IIP3, 0.8 mV of trim range, 0.2 mV of offset, 0.1 mV of step and
