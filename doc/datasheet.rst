@@ -347,7 +347,7 @@ schematics.
 Cell           Size (um)            Area      Configuration                Own row
 ============== ==================== ========= ============================ ============================================
 huamix_core    84.66 x 84.93        7190 um²  ``signoff/huamix_core.toml`` conversion gain at tt
-huamix_trim    47.48 x 84.58        4016 um²  ``signoff/huamix_trim.toml`` largest DAC step in use, three corners
+huamix_trim    47.48 x 84.58        4016 um²  ``signoff/huamix_trim.toml`` largest DAC step in use at tt
 huamix_bias    199.67 x 205.45      41022 um² ``signoff/huamix_bias.toml`` start-up at both temperature ends
 ============== ==================== ========= ============================ ============================================
 
@@ -412,4 +412,7 @@ first), so LVS still matches and the extracted netlists carry the slip.
 In the CI run of f9bce20 the first two failed their rows (-118 mV and
 8.88 dB) and the third failed LVS, so all three were caught. The CI run
 of 69c4629 caught all three again (-115.9 mV and 8.96 dB, the latter from
-the model fitted to the faulty blocks through the held quad).
+the model fitted to the faulty blocks through the held quad). With the
+bias and the DAC drawn and the circuit faults planted in both views, the
+CI run of c69e795 caught all four: -116.6 mV, 8.95 dB, and LVS of the
+core and of the DAC.
