@@ -23,8 +23,11 @@ vxr xr 0 dc 0.4
 xvth gth gth xr 0 sg13_lv_nmos w=30u l=0.13u ng=10
 
 * 8 ps at the default reltol reads the figures of 5 ps at 1e-4 for a third
-* less CPU, where 10 ps misses the window's top (doc/notes/ci_budget.rst)
-.option method=gear reltol=1e-3 klu
+* less CPU, where 10 ps misses the window's top. trtol=1 lets the step
+* control cut the steps at the corners of the LO trapezoid, which no
+* breakpoint marks, so the gate peaks at the window's top read as with the
+* corners marked (doc/notes/ci_budget.rst).
+.option method=gear reltol=1e-3 klu trtol=1
 .control
 set wr_singlescale
 set wr_vecnames

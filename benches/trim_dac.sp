@@ -8,8 +8,23 @@ huamix trim DAC transfer in use, quad held and LO switching
 .include cells/huamix_bias.spice
 .include cells/huamix_trim.spice
 
-* code 32 until the control block sets each code
-.include benches/controls.inc
+* supply, enable, and the trim pins driven from one swept code
+* vcode holds the code as a voltage; each trim pin follows its bit of the
+* code, and between two adjacent codes the pins that differ ramp linearly,
+* so a dc sweep of vcode moves the DAC from code to code by continuation
+* from the last solution (doc/notes/ci_budget.rst). At a whole code every
+* pin sits at 0 or vdd, as with the held sources of the other benches.
+vdd vdd 0 dc {vdd}
+ven en_src 0 dc {vdd}
+vcode code 0 dc 32
+.func trimbit(n, w) {floor(n / w) - 2 * floor(n / (2 * w))}
+.func trimlevel(c, w) {trimbit(floor(c + 1e-6), w) + (c - floor(c + 1e-6)) * (trimbit(floor(c + 1e-6) + 1, w) - trimbit(floor(c + 1e-6), w))}
+btrim5 trim5_src 0 v = {vdd} * trimlevel(v(code), 32)
+btrim4 trim4_src 0 v = {vdd} * trimlevel(v(code), 16)
+btrim3 trim3_src 0 v = {vdd} * trimlevel(v(code), 8)
+btrim2 trim2_src 0 v = {vdd} * trimlevel(v(code), 4)
+btrim1 trim1_src 0 v = {vdd} * trimlevel(v(code), 2)
+btrim0 trim0_src 0 v = {vdd} * trimlevel(v(code), 1)
 
 * RF silent, LO switching once the holders below are released
 vsp sp 0 dc 0
@@ -34,7 +49,8 @@ vhn ghn 0 dc 0.9
 * corner fell back to ngspice's transient op. The direct Newton pass that
 * precedes source stepping failed at every point tried, so noopiter skips
 * its 100 iterations and leaves every reading as it was.
-.option method=gear gminsteps=0 rshunt=1e12 noopiter klu
+* trtol=1 resolves the LO corners in the switching runs, as in the gain deck
+.option method=gear gminsteps=0 rshunt=1e12 noopiter klu trtol=1
 .control
 set wr_singlescale
 set wr_vecnames
@@ -53,10 +69,14 @@ set low = "$&low"
 destroy all
 echo "state code vdiff" > trim_dac.txt
 
-* every code as an operating point in each switching state
-* The loop vectors live in the const plot because every op opens a new plot.
+* every code as a point of one dc sweep in each switching state
+* The sweep steps an eighth of a code: the first point is an operating point
+* solved as above, and each next one starts from the last solution. A point
+* that fails to converge from there is solved from zero by source stepping
+* as before, so every reading is the operating point at its code; the held
+* readings match the separate operating points within 0.3 uV
+* (doc/notes/ci_budget.rst). The loop vectors live in the const plot.
 setplot const
-let code = 0
 let state = 1
 while state < 3
   if state = 1
@@ -66,33 +86,16 @@ while state < 3
     alter vhp dc = $low
     alter vhn dc = $high
   end
+  dc vcode 0 63 0.125
+  let vdiff = v(ifp) - v(ifn)
   let code = 0
   while code < 64
-    let rest = code
-    let l0 = $supply * (rest - 2 * floor(rest / 2))
-    let rest = floor(rest / 2)
-    let l1 = $supply * (rest - 2 * floor(rest / 2))
-    let rest = floor(rest / 2)
-    let l2 = $supply * (rest - 2 * floor(rest / 2))
-    let rest = floor(rest / 2)
-    let l3 = $supply * (rest - 2 * floor(rest / 2))
-    let rest = floor(rest / 2)
-    let l4 = $supply * (rest - 2 * floor(rest / 2))
-    let rest = floor(rest / 2)
-    let l5 = $supply * (rest - 2 * floor(rest / 2))
-    alter vtrim0 dc = $&l0
-    alter vtrim1 dc = $&l1
-    alter vtrim2 dc = $&l2
-    alter vtrim3 dc = $&l3
-    alter vtrim4 dc = $&l4
-    alter vtrim5 dc = $&l5
-    op
-    let vdiff = v(ifp) - v(ifn)
-    echo "$&state $&code $&vdiff" >> trim_dac.txt
-    destroy
-    setplot const
+    let reading = vdiff[8 * code]
+    echo "$&state $&code $&reading" >> trim_dac.txt
     let code = code + 1
   end
+  destroy
+  setplot const
   let state = state + 1
 end
 
@@ -104,24 +107,7 @@ alter rhp = 1e12
 alter rhn = 1e12
 save v(ifp) v(ifn)
 foreach code 0 31 32 63
-  let rest = $code
-  let l0 = $supply * (rest - 2 * floor(rest / 2))
-  let rest = floor(rest / 2)
-  let l1 = $supply * (rest - 2 * floor(rest / 2))
-  let rest = floor(rest / 2)
-  let l2 = $supply * (rest - 2 * floor(rest / 2))
-  let rest = floor(rest / 2)
-  let l3 = $supply * (rest - 2 * floor(rest / 2))
-  let rest = floor(rest / 2)
-  let l4 = $supply * (rest - 2 * floor(rest / 2))
-  let rest = floor(rest / 2)
-  let l5 = $supply * (rest - 2 * floor(rest / 2))
-  alter vtrim0 dc = $&l0
-  alter vtrim1 dc = $&l1
-  alter vtrim2 dc = $&l2
-  alter vtrim3 dc = $&l3
-  alter vtrim4 dc = $&l4
-  alter vtrim5 dc = $&l5
+  alter vcode dc = $code
   tran 10p 6.557377n 0 10p
   let vdiff = v(ifp) - v(ifn)
   wrdata trim_dac_lo{$code}.txt vdiff

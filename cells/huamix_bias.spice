@@ -13,14 +13,14 @@ xenable_p enable disable vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice the NMOS
 * reference, the multiplier and the RF pair all run at a low drain voltage.
 * With a plain diode at about 0.5 V the gain fell to 6.59 dB at the slow,
 * cold, low-supply end (doc/design_notes.rst).
-xref_source refmid pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; PMOS unit, saturated at 0.2 V drop
-xref_cascode nref pcas refmid vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; same unit as the source to match
+xref_source refmid pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; PMOS unit, saturated at 0.2 V drop
+xref_cascode nref pcas refmid vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; same unit as the source to match
 xref_ncas nref vcm refdrain vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; pair unit at Iref, drain at the tail level
 xref refdrain nref vss vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; RF pair unit, sets the gm density
 
 * Mirror the multiplier side
-xmul_source mulmid pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; PMOS unit, pairs with xref_source
-xmul_cascode pgate pcas mulmid vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; same unit as the source to match
+xmul_source mulmid pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; PMOS unit, pairs with xref_source
+xmul_cascode pgate pcas mulmid vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; same unit as the source to match
 
 * Bias the PMOS cascodes from the branch current
 * The chain drops about 0.17 V so the PMOS sources sit just above
@@ -60,17 +60,17 @@ xrb5 rb4 rb5 vss rsil w=1u l=44u                     ; RB unit
 xrb6 rb5 vss vss rsil w=1u l=44u                     ; RB unit
 
 * Feed the replicas
-xvbn_source vbnmid pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; PMOS unit, Iref
-xvbn_cascode vbn pcas vbnmid vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; same unit as the source to match
-xvcm_source vcmmid pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; PMOS unit, Iref
-xvcm_cascode vcm pcas vcmmid vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; same unit as the source to match
-xvlo_source vlo pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; PMOS unit, no cascode (headroom)
+xvbn_source vbnmid pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; PMOS unit, Iref
+xvbn_cascode vbn pcas vbnmid vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; same unit as the source to match
+xvcm_source vcmmid pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; PMOS unit, Iref
+xvcm_cascode vcm pcas vcmmid vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; same unit as the source to match
+xvlo_source vlo pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; PMOS unit, no cascode (headroom)
 
 * Derive vbn from a tail unit
 * The cascode holds the tail unit drain at the pair source voltage,
 * so a mixer tail unit copies Iref closely at its own drain voltage.
 xtail_cascode vbn vcm tailmid vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; pair unit, same VGS as the RF pair
-xtail tailmid vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ; one mixer tail unit
+xtail tailmid vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=1 ; one mixer tail unit
 
 * Derive vcm from a pair unit
 xvcm_replica vcm vcm cmsource vss sg13_lv_nmos w=10.9u l=0.45u ng=2 ; RF pair unit at Iref
@@ -108,9 +108,11 @@ xrlo15 rlo14 vss vss rsil w=1u l=44u                 ; x node lift unit
 * the vbp diodes and the rdac string until xdacv_sense carries Iref/4.
 * Its VGS falls with temperature, which balances the load rsil and the
 * switching shunt, and it moves only 0.15 to 0.3 % for 1 % of Iref.
-xdacv_source dacgate pgate vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ; quarter PMOS unit, no cascode (headroom at 1.08 V)
+* The quarter unit is one finger of the PMOS unit's 10 um, because a finger
+* of another width has another threshold, which the DAC current follows.
+xdacv_source dacgate pgate vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 ; quarter PMOS unit, no cascode (headroom at 1.08 V)
 xdacv_sense dacgate dacres vss vss sg13_lv_nmos w=5u l=2u ng=1 ; moderate inversion sets the VGS slope, 10 um2 for 0.3 %
-xdacv_follow vbp dacgate dacres vss sg13_lv_nmos w=20u l=1u ng=4 ; wide, holds dacgate below 0.9 V at slow
+xdacv_follow vbp dacgate dacres vss sg13_lv_nmos w=20u l=1u ng=2 ; wide, holds dacgate below 0.9 V at slow
 xrdac1 dacres rdac1 vss rsil w=1u l=44u              ; 32 load units put Iu*RL near 0.9 mV in use
 xrdac2 rdac1 rdac2 vss rsil w=1u l=44u               ; DAC reference unit
 xrdac3 rdac2 rdac3 vss rsil w=1u l=44u               ; DAC reference unit

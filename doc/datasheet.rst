@@ -346,9 +346,9 @@ schematics.
 ============== ==================== ========= ============================ ============================================
 Cell           Size (um)            Area      Configuration                Own row
 ============== ==================== ========= ============================ ============================================
-huamix_core    84.66 x 84.93        7190 um²  ``signoff/huamix_core.toml`` conversion gain at tt
+huamix_core    84.66 x 96.93        8206 um²  ``signoff/huamix_core.toml`` conversion gain at tt
 huamix_trim    47.48 x 84.58        4016 um²  ``signoff/huamix_trim.toml`` largest DAC step in use at tt
-huamix_bias    199.67 x 205.45      41022 um² ``signoff/huamix_bias.toml`` start-up at both temperature ends
+huamix_bias    197.55 x 220.00      43461 um² ``signoff/huamix_bias.toml`` start-up at both temperature ends
 ============== ==================== ========= ============================ ============================================
 
 .. image:: plots/layout_huamix_core.png
@@ -377,8 +377,8 @@ and the wide-line spaces on each GDS:
 ====================================================== ======== ======== ======== ====== ============
 Rule                                                   core     trim     bias     Limit  Unit
 ====================================================== ======== ======== ======== ====== ============
-LU.a, farthest P+ active in NWell from an NWell tie    none     4.9      6.0      20     um
-LU.b, farthest N+ active from a substrate tie          14.63    1.3      7.0      20     um
+LU.a, farthest P+ active in NWell from an NWell tie    none     4.9      11.0     20     um
+LU.b, farthest N+ active from a substrate tie          14.63    1.3      17.0     20     um
 M1.e, space beside Metal1 wider than 0.3 um            0.62     0.23     0.27     0.22   um
 M2.e to M5.e, space beside lines wider than 0.39 um    0.60     0.40     0.35     0.24   um
 M1.f to M5.f, width and run above 10 um                none     none     1.8      0.60   um

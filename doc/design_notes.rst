@@ -445,3 +445,26 @@ so the B sources flip the trim bits part way, the steps did not converge,
 and ngspice's transient op fell back and failed too. The deck solves each
 code as an operating point again, as in the CI run of c69e795, where all
 25 runs passed.
+
+DAC current moved by the finger width of the bias PMOS
+------------------------------------------------------
+
+The bias's PMOS units were first redrawn from eight fingers of 5 um to two
+of 20 um, which keeps each unit's W and L. The quarter unit
+``xdacv_source`` of the DAC reference stayed at 5 um fingers. In the
+kit's model a 20 um PMOS finger needs about 36 mV more gate drive than a
+5 um one at the same current density (``pgate`` moved from 0.713 V to
+0.677 V at tt), so the quarter unit ran at a larger share of Iref, the
+sense device's VGS rose from 0.392 V to 0.437 V, and the DAC current with
+it by 11.7 %. The smallest step in use at tt read 2.043 mV against
+1.832 mV (``signoff sim signoff/huamix.toml trim_dac --corner tt
+--samples 0`` on the two layouts). The units are now four fingers of
+10 um, and the quarter unit is one finger of the same 10 um, so unit and
+quarter share their finger width again. The DAC reference voltage then
+reads 0.393 V at tt, against 0.392 V with fingers of 5 um (operating
+points at tt by hand on the extracted cells of each layout).
+
+The follower ``xdacv_follow`` went to one finger of 20 um in the same
+step, and ``make rules`` then put the farthest N+ active of the bias
+21 um from a substrate tie, past the 20 um of LU.b, although the kit's
+deck passed the cell. It is two fingers of 10 um, and the figure is 17 um.

@@ -7,8 +7,10 @@ against the kit's files and then fixed in the plan. The last column names what
 in this project now covers the case. R8 to R12 were found later by runs on
 the first transistor-level mixer, R13 to R17 by a review of the revised
 plan, R18 to R27 by a review of the drawn core and of the plan that
-followed it, and R28 to R34 by a review of the LO window, and were handled
-in the same way. Every test and row named here is run
+followed it, R28 to R34 by a review of the LO window, and R35 to R41 by
+a review of the drawn bias and DAC and of the work planned from it. They
+were handled in the same way, except R35, R36 and R38 to R40, which are
+open and stand in ``signoff/pending``. Every test and row named here is run
 by ``make test``, except the make targets ``trim-sweep``, ``crossings``,
 ``lo-window``, ``model-sweeps``, ``model-check``, ``noise-baseband`` and ``en-pulse``,
 which run outside CI and whose results are recorded in the documents
@@ -375,6 +377,66 @@ commit 24e8330, which has the same circuit and layout.
        within 20 ns. With the three leaves drawn the worst of 20, 35 and
        50 ns pulses is 1.78 us (20 ns, slow, 85 C).
      - ``make en-pulse`` (``doc/design_notes.rst``)
+   * - R35
+     - The drawn gain ratio carries metal that no run simulates: the links
+       of the rsil strings, RB's top and RB's return. With Magic's
+       resistance on the three cells the gain reads 7.27 dB at tt against
+       7.67 dB, and 5.86 dB at the LO window's bottom with ss MOS and bcs
+       passives, 85 C and 1.08 V.
+     - blocks the stated LO window
+     - Not fixed yet. The strings and returns are to be drawn so that the
+       metal's net error on RL/RB stays under 0.3 %, with a hand table and
+       a record with resistance extraction beside the capacitance-only
+       runs.
+     - not covered yet; listed in ``signoff/pending`` (rc_record)
+   * - R36
+     - With en low and the LO running a node has no DC path, and ngspice
+       stops at 3.7 ns at the fast corner. No bench runs en low with the LO
+       running.
+     - blocks a mode change
+     - Not fixed yet. Each such node is to get a level in power-down from
+       a switch on en, with a power-down current row at both window ends
+       and a record of en rising with the LO running.
+     - not covered yet; listed in ``signoff/pending`` (powerdown_lo)
+   * - R37
+     - A budget of 150 CPU minutes does not land on a slow machine of two
+       cores: a two-core run takes about 0.52 wall minutes a CPU minute.
+     - blocks landing
+     - The budget is at most 120 CPU minutes for every landing. The DC
+       devices were drawn with fewer, longer fingers (542 simulated MOS
+       devices to 426), and the benches' LO is computed from time, so no
+       LO corner cuts the time step (``doc/notes/ci_budget.rst``).
+     - the two-core run of ``.ci/run`` in the README, which prints its CPU
+       total
+   * - R38
+     - A 0.3 % bound on each wire in series with a string is out of reach
+       as drawn and the wrong quantity, since equal metal in RL and RB
+       cancels and the reference's own source metal counts the other way.
+     - blocks the repair
+     - Not fixed yet. The bound is to be the net error on the ratio, with
+       segments drawn alike so that the equal part cancels.
+     - not covered yet; with R35
+   * - R39
+     - A resistance record on the leaves alone misses two of the failing
+       crossings and the wiring between the cells.
+     - costs coverage
+     - Not fixed yet. The record is to run the three crossings, and the
+       macro's routes join it once drawn.
+     - not covered yet; with R35
+   * - R40
+     - A power-down row at the window's top alone, or a recorded en run
+       that may record a failure, passes the fault of R36.
+     - costs coverage
+     - Not fixed yet. The row is to run at both window ends and fail when
+       the run stops.
+     - not covered yet; with R36
+   * - R41
+     - Fewer held splits in the noise bench would ease noise_quad_held and
+       noise_held_state, which take the worst over the splits.
+     - eases a gate
+     - The noise bench keeps its 19 splits. Its cost was cut only through
+       the devices and the LO source that every bench shares.
+     - noise_quad_held, noise_held_state and their hot, low-supply rows
    * - C1
      - The start-up row reads about 0 us when the loop never starts,
        because a dead bias is within 1% of its own final value at once.

@@ -272,21 +272,23 @@ for first, last, units in runs:
 row_y = RESISTOR_Y + 46.0
 
 # Place the multiplier row in common centroid, the reference unit at the centre, and the PMOS sources beside it
-# Each PMOS unit of ng=8 is drawn as two halves of ng=4 mirrored about the centre, which LVS merges back.
+# Each PMOS unit of ng=4 is drawn as two halves of ng=2 mirrored about the centre, which LVS merges back.
+# The quarter unit of the DAC reference is one finger of the same width, at the left end, with a dummy
+# finger at the right end to keep the row symmetric.
 PAIR = (10.9, 0.45, 2)
 MULTIPLIER = PAIR + ("rbtop", "nref", "muldrain")
-HALF = (20, 0.5, 4, "vdd", "pgate")
+HALF = (20, 0.5, 2, "vdd", "pgate")
 SOURCES = ["vlo", "vcmmid", "vbnmid", "mulmid", "refmid"]
 channel = Channel(row_y, ["vss", "vdd", "rbtop", "nref", "muldrain", "refdrain", "tailmid", "vbn", "losource",
                           "vlo", "dacres", "dacgate", "vbp", "vcmmid", "vbnmid", "mulmid", "refmid", "pgate"])
 row_y = max(device_row("nmos", channel, X0, [
     PAIR, MULTIPLIER, MULTIPLIER, MULTIPLIER, MULTIPLIER, PAIR + ("vss", "nref", "refdrain"),
     MULTIPLIER, MULTIPLIER, MULTIPLIER, MULTIPLIER, PAIR,
-    (16, 0.5, 4, "vss", "vbn", "tailmid"), (12, 0.13, 2, "losource", "vlo", "vlo"),
-    (5, 2, 1, "vss", "dacres", "dacgate"), (20, 1, 4, "dacres", "dacgate", "vbp"),
-]), device_row("pmos", channel, PMOS_X, [HALF[:3], (5, 0.5, 1, "vdd", "pgate", "dacgate")]
+    (16, 0.5, 1, "vss", "vbn", "tailmid"), (12, 0.13, 2, "losource", "vlo", "vlo"),
+    (5, 2, 1, "vss", "dacres", "dacgate"), (20, 1, 2, "dacres", "dacgate", "vbp"),
+]), device_row("pmos", channel, PMOS_X, [HALF[:3], (10, 0.5, 1, "vdd", "pgate", "dacgate")]
                + [HALF + (net,) for net in SOURCES + SOURCES[::-1]]
-               + [(5, 0.5, 1, "vdd", "pgate", "dacgate"), HALF[:3]]))
+               + [(10, 0.5, 1), HALF[:3]]))
 
 # Place the NMOS cascodes on vcm and the PMOS cascodes above their sources, each row with its part of the enable logic
 MULTIPLIER_CASCODE = PAIR + ("muldrain", "vcm", "pcas")

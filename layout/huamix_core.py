@@ -104,7 +104,8 @@ def tie_row(x1, x2, y):
 
 # Lay the substrate ties and the vss frame
 EDGE = 42.6
-tail_tie = tie_row(-EDGE + 0.3, EDGE - 0.3, -1.4)
+TAIL_Y = -12.0
+tail_tie = tie_row(-EDGE + 0.3, EDGE - 0.3, TAIL_Y - 1.4)
 pair_tie = tie_row(-EDGE + 0.3, EDGE - 0.3, 5.2)
 quad_tie = tie_row(-7.0, 7.0, 18.4)
 for s in SIDES:
@@ -112,19 +113,21 @@ for s in SIDES:
 rect("m1", -EDGE + 0.3, quad_tie[0], EDGE - 0.3, quad_tie[1])
 label("m1", "vss", -2.0, tail_tie[0], 2.0, tail_tie[1])
 
-# Place the tail row, two halves of ten units and a dummy unit at each end
+# Place the tail row, two halves of ten single-finger units and a dummy unit at each end
+# The fingers run down from the pair row, so the drain bus stays under the pair sources.
 TAIL_BUS = (1.0, 3.0)
-tail = mos_pair(0.4, 0.0, 160, 0.5, 40)
+tail = mos_pair(0.4, TAIL_Y, 160, 0.5, 10)
 for half in tail:
     half.strap("source", tail_tie[1] - 0.1)
     half.to_bus("drain", *TAIL_BUS)
 vbn_bar = tail[0].gate("top", right=0.8)
 tail[1].gate("top", left=0.8)
 label("m1", "vbn", -0.3, vbn_bar[0], 0.3, vbn_bar[1])
-for dummy in mos_pair(36.7, 0.0, 16, 0.5, 4):
+for dummy in mos_pair(tail[1].right + 0.8, TAIL_Y, 16, 0.5, 1):
     dummy.strap("all", tail_tie[1] - 0.1)
-    outer = dummy.left < 0
-    dummy.gate("top", left=1.9 if outer else 0.0, right=0.0 if outer else 1.9)
+    bar = dummy.gate("top", left=0.3, right=0.3)
+    for xc in dummy.strips:
+        rect("m1", xc - 0.08, dummy.top - 0.5, xc + 0.08, bar[1])
 
 # Place the pair row A B B A between two dummy units, A on rfp and xp
 PAIR_Y = 6.6
@@ -148,7 +151,7 @@ for dummy in mos_pair(19.2, PAIR_Y, 10.9, 0.45, 2):
 
 # Join the tail drains to the pair sources
 for s in SIDES:
-    for x in (2.5, 9.4, 16.0):
+    for x in (2.5, 5.5, 8.5):
         stack("m3", "m4", s * x - 0.3, TAIL_BUS[0], s * x + 0.3, TAIL_BUS[1])
         stack("m3", "m4", s * x - 0.3, PAIR_SOURCE[0], s * x + 0.3, PAIR_SOURCE[1])
         rect("m4", s * x - 0.3, TAIL_BUS[0], s * x + 0.3, PAIR_SOURCE[1])

@@ -1,10 +1,22 @@
 # Drawing on the kit's layers and PCells
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 KLAYOUT_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api/source/python")]
+
+# Give the PCell library a temporary folder of this build's own
+# The library writes its preprocessed modules to the temporary folder under
+# fixed names and removes them after loading, so two builds that share the
+# system folder delete each other's modules.
+BUILD = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build")
+os.makedirs(os.path.join(BUILD, "tmp"), exist_ok=True)
+tempfile.tempdir = tempfile.mkdtemp(prefix="layout-", dir=os.path.join(BUILD, "tmp"))
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401

@@ -31,14 +31,14 @@ comes from the loop current itself, the only other equilibrium is the zero
 current state, which the start-up circuit leaves.
 
 Every output branch is fed with Iref from one PMOS unit (w=40u l=0.5u
-ng=8) and one cascode unit. The exception is ``vlo``, which has no cascode
+ng=4) and one cascode unit. The exception is ``vlo``, which has no cascode
 because it sits close to vdd at the low supply end.
 
 ========  ===========================================================
 Port      Function
 ========  ===========================================================
 en        Enable, static CMOS input, high = on
-vbn       Gate of the 20 mixer tail units (w=16u l=0.5u ng=4)
+vbn       Gate of the 20 mixer tail units (w=16u l=0.5u ng=1)
 vbp       Gate of the 63 trim DAC PMOS units (w=4u l=2u ng=1)
 vcm       RF pair gate common mode, through the 2x50 ohm termination
 vlo       LO switch gate bias, through the 2 kohm resistors

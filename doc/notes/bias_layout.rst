@@ -4,8 +4,8 @@ Bias block layout
 The layout of ``huamix_bias`` is drawn by ``layout/huamix_bias.py`` from the
 kit's PCells (SG13_dev) and plain rectangles, in the style of the core's
 script. ``make gds`` writes it to ``build/gds/huamix_bias.gds``. The cell
-measures 199.67 um by 205.45 um, and signoff reports
-``huamix_bias.area_um2`` = 41022 and 1944 fF of wiring capacitance.
+measures 197.55 um by 220.00 um, and signoff reports
+``huamix_bias.area_um2`` = 43461 and 1928 fF of wiring capacitance.
 
 Arrangement
 -----------
@@ -32,11 +32,22 @@ From the bottom edge up, the cell contains:
   round the reference cascode, vcm replica) with the NMOS enable logic, and
   the PMOS cascode row with the PMOS enable logic and start-up load.
 
-Each PMOS unit of ng=8 is drawn as two halves of ng=4 mirrored about the
-centre of its row, so the source row reads D dacv vlo vcm vbn mul ref ref
-mul vbn vcm vlo dacv D and the cascode row D vcm vbn mul ref ref mul vbn
-vcm D. LVS merges the halves back into one device. The quarter unit
-``xdacv_source`` is drawn as two w=5u halves at the ends of the source row.
+The fingers of the DC devices were made fewer and longer (the PMOS units
+from eight fingers of 5 um, the tail replica and the follower from four),
+which keeps each unit's W and L and cuts the devices that every bench
+simulates (``doc/notes/ci_budget.rst``). A PMOS finger's threshold follows
+its width, so the quarter unit is drawn at the units' finger width
+(``doc/design_notes.rst``).
+
+Each PMOS unit of ng=4 (four fingers of 10 um) is drawn as two halves of
+ng=2 mirrored about the centre of its row, so the source row reads D dacv
+vlo vcm vbn mul ref ref mul vbn vcm vlo D' D and the cascode row D vcm vbn
+mul ref ref mul vbn vcm D. LVS merges the halves back into one device. The
+quarter unit ``xdacv_source`` is one finger of the same 10 um at the left
+end of the source row, and a dummy finger D' of that size stands at the
+right end, so the other units keep their mirrored places. The tail
+replica ``xtail`` is one finger of 16 um, as the core's tail units are,
+and the DAC reference follower ``xdacv_follow`` two fingers of 10 um.
 Every row of transistors ends in dummy units with every terminal on the
 row's supply, which LVS drops as shorted devices, and has a substrate or
 n-well tie strip along its top.
@@ -87,7 +98,7 @@ Check  Result
 DRC    no violation in the kit's KLayout deck (density and
        antenna rules are not run)
 LVS    146 devices and 7 ports match
-PEX    1944 fF of wiring, written for the mixer's benches
+PEX    1928 fF of wiring, written for the mixer's benches
 =====  =========================================================
 
 A full ``signoff run signoff/huamix_bias.toml`` also judges the
@@ -108,16 +119,17 @@ benches run the extracted bias. The start-up bench was run at tt with::
 
     signoff sim signoff/huamix.toml startup --corner tt -j 1 --out /tmp/bias_startup_tt
 
-and once more with ``--schematic``. The bench runs at -20 C and 85 C.
+and once more with ``--schematic``, on the bias as now drawn. The bench
+runs at -20 C and 85 C.
 
 =======================  =========  ==========  =========  ==========
 Figure                   Schematic  Drawn       Schematic  Drawn
                          -20 C      -20 C       85 C       85 C
 =======================  =========  ==========  =========  ==========
-settle_en_us             0.202      0.240       0.282      0.327
+settle_en_us             0.203      0.237       0.282      0.321
 settle_ramp_us           0          0           0          0
-bias_drift_low_pct       -0.950     -0.950      -0.998     -0.999
-bias_drift_high_pct      0.771      0.770       0.804      0.804
+bias_drift_low_pct       -0.945     -0.945      -1.001     -1.001
+bias_drift_high_pct      0.769      0.769       0.806      0.806
 =======================  =========  ==========  =========  ==========
 
 The drawn bias settles about 0.04 us later after ``en`` rises. Its

@@ -87,8 +87,8 @@ Device              Size                             Reason
 Unit source         w=4u l=2u ng=1                   8 um2 for a unit sigma near 0.9 % at gm/ID of about 12
 Reference diodes    24 units, same size              Reference sigma near 0.2 %
 ``xdacv_sense``     w=5u l=2u ng=1                   VGS slope over the corners, 10 um2 for 0.3 %
-``xdacv_follow``    w=20u l=1u ng=4                  Low VGS keeps ``dacgate`` below 0.9 V at slow
-``xdacv_source``    w=10u l=0.5u ng=2                A quarter of the bias PMOS unit, no cascode
+``xdacv_follow``    w=20u l=1u ng=2                  Low VGS keeps ``dacgate`` below 0.9 V at slow
+``xdacv_source``    w=10u l=0.5u ng=1                A quarter of the bias PMOS unit, one of its fingers, no cascode
 Reference string    32 ``rsil`` w=1u l=44u           Step in use near 1.8 mV at tt
 Steering switch     w = 1 um per unit, l=0.13u       Small drop beside the unit at the slow corner
 Inverter            PMOS w=1u, NMOS w=0.5u, l=0.13u  Static inputs, no speed needed
