@@ -26,6 +26,8 @@ bsp sp 0 v = 0.5 * v(amp) * sin(2 * pi * frf * time)
 bsn sn 0 v = -0.5 * v(amp) * sin(2 * pi * frf * time)
 
 .include benches/lo_source.inc
+* the LO corners as breakpoints, which the window P1dB needs (benches/lo_source.inc)
+.param locorners=1
 
 .include benches/fixture.inc
 

@@ -14,6 +14,8 @@ vtrim0 trim0_src 0 dc 0
 vsp sp 0 dc 0
 vsn sn 0 dc 0
 .include benches/lo_source.inc
+* the LO corners as breakpoints, which the trim offsets need (benches/lo_source.inc)
+.param locorners=1
 
 .include benches/fixture.inc
 

@@ -14,17 +14,23 @@ huamix trim DAC transfer in use, quad held and LO switching
 * so a dc sweep of vcode moves the DAC from code to code by continuation
 * from the last solution (doc/notes/ci_budget.rst). At a whole code every
 * pin sits at 0 or vdd, as with the held sources of the other benches.
+* Source stepping scales vcode with vdd; the pins read the code as
+* v(code) * vdd / v(vdd) and scale their level with v(vdd), so while ngspice
+* steps the sources every pin holds its bit and follows the supply, as a
+* held source of its own would (the floor of 1 mV only keeps the division
+* finite where every level is below 1 mV).
 vdd vdd 0 dc {vdd}
 ven en_src 0 dc {vdd}
 vcode code 0 dc 32
 .func trimbit(n, w) {floor(n / w) - 2 * floor(n / (2 * w))}
-.func trimlevel(c, w) {trimbit(floor(c + 1e-6), w) + (c - floor(c + 1e-6)) * (trimbit(floor(c + 1e-6) + 1, w) - trimbit(floor(c + 1e-6), w))}
-btrim5 trim5_src 0 v = {vdd} * trimlevel(v(code), 32)
-btrim4 trim4_src 0 v = {vdd} * trimlevel(v(code), 16)
-btrim3 trim3_src 0 v = {vdd} * trimlevel(v(code), 8)
-btrim2 trim2_src 0 v = {vdd} * trimlevel(v(code), 4)
-btrim1 trim1_src 0 v = {vdd} * trimlevel(v(code), 2)
-btrim0 trim0_src 0 v = {vdd} * trimlevel(v(code), 1)
+.func trimramp(c, w) {trimbit(floor(c + 1e-6), w) + (c - floor(c + 1e-6)) * (trimbit(floor(c + 1e-6) + 1, w) - trimbit(floor(c + 1e-6), w))}
+.func trimlevel(c, s, w) {s * trimramp(c * vdd / max(s, 1e-3), w)}
+btrim5 trim5_src 0 v = trimlevel(v(code), v(vdd), 32)
+btrim4 trim4_src 0 v = trimlevel(v(code), v(vdd), 16)
+btrim3 trim3_src 0 v = trimlevel(v(code), v(vdd), 8)
+btrim2 trim2_src 0 v = trimlevel(v(code), v(vdd), 4)
+btrim1 trim1_src 0 v = trimlevel(v(code), v(vdd), 2)
+btrim0 trim0_src 0 v = trimlevel(v(code), v(vdd), 1)
 
 * RF silent, LO switching once the holders below are released
 vsp sp 0 dc 0

@@ -446,6 +446,20 @@ and ngspice's transient op fell back and failed too. The deck solves each
 code as an operating point again, as in the CI run of c69e795, where all
 25 runs passed.
 
+The deck sweeps the codes again, with two changes. The pins read the code
+as ``v(code) * vdd / v(vdd)`` and scale their level with ``v(vdd)``, so
+while ngspice steps the sources each pin holds its bit and follows the
+supply, as the held source of each pin did; the first operating point and
+any point that falls back to source stepping are then solved as the
+separate operating points were. And the sweep steps an eighth of a code, the
+pins that differ between two codes ramping linearly: with whole-code steps
+the sweep fell back to source stepping at many codes, with eighths it fell
+back at none at tt and at two to nineteen points a run at fast (sixteenths
+fell back more often again, at points where a trim inverter sits near its
+threshold). All 25 runs of the mixer's trim_dac bench passed, and the held
+readings equal those of the separate operating points within 0.3 uV
+(``doc/notes/ci_budget.rst``).
+
 DAC current moved by the finger width of the bias PMOS
 ------------------------------------------------------
 
