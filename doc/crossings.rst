@@ -28,11 +28,9 @@ gain, startup, p1db and trim_dac benches simulate the netlists that Magic
 extracts from the drawn core, bias and trim DAC (capacitance only), since
 ``signoff/huamix.toml`` names the layout of each. The figures are from
 ``make crossings`` and ``make crossings-trim``, each run alone on a fresh
-clone of the design of commit 6756304 (commits 1532d85 and ed5f894, which
-differ from it in documents only). Their trim_dac deck swept the held
-codes from one solution to the next, which read the transfer within
-5.6 uV of separate operating points where both were run and was later
-reverted (``doc/design_notes.rst``). Earlier sets of figures, with the bias
+clone of commit dc37029, with the core's and the bias's DC units at fewer
+fingers and the trim_dac deck that reaches each held code from the last by
+a dc sweep (``doc/notes/ci_budget.rst``). Earlier sets of figures, with the bias
 and the DAC as schematics, on the first drawn core and on the schematic,
 are in the history of this file.
 
@@ -43,10 +41,10 @@ Core: gain bench
 Crossing   Supply  Temp   Gain (dB)  x node (V)  On-switch    Power (mW)
                                                  margin (V)
 =========  ======  =====  =========  ==========  ===========  ==========
-slow       1.08 V  -20 C  7.71       0.294       0.305        1.37
-fast_low   1.08 V  85 C   7.24       0.359       0.054        1.86
-ss_bcs     1.08 V  85 C   7.04       0.347       0.082        1.84
-ff_wcs     1.08 V  85 C   7.40       0.357       0.132        1.29
+slow       1.08 V  -20 C  7.71       0.294       0.304        1.38
+fast_low   1.08 V  85 C   7.27       0.358       0.050        1.87
+ss_bcs     1.08 V  85 C   7.04       0.346       0.081        1.84
+ff_wcs     1.08 V  85 C   7.45       0.355       0.128        1.30
 =========  ======  =====  =========  ==========  ===========  ==========
 
 The LO is the nominal 0.25 V a side. Every row of the gain bench holds at
@@ -54,10 +52,10 @@ every crossing: the conversion gain rows (at least 6 dB), the nominal gain
 (at least 7 dB on the locked grid, 6.5 dB at the crossings), power and
 onswitch_margin (at least 0 V). The lowest gain is 7.04 dB at ss_bcs,
 85 C, 1.08 V, where the first drawn core gave 6.76 dB, and the smallest
-on-switch margin is 54 mV at fast_low, where it gave 12 mV. The window's
+on-switch margin is 50 mV at fast_low, where it gave 12 mV. The window's
 ends at the crossings are in ``doc/notes/lo_window.rst``.
 
-The input P1dB at fast_low is -8.55 dBm (``signoff sim
+The input P1dB at fast_low is -8.57 dBm (``signoff sim
 crossings/huamix.toml p1db --corner fast_low -j 3``), against the
 specification's -15 dBm and the -13.5 dBm design target.
 
@@ -69,14 +67,14 @@ Crossing   Temp   After en    1.08 V      1.32 V
                   (us)        against     against
                               1.2 V       1.2 V
 =========  =====  ==========  ==========  ===========
-slow       -20 C  0.34        -1.04 %     +0.83 %
+slow       -20 C  0.34        -1.04 %     +0.82 %
 slow       85 C   0.45        -1.08 %     +0.86 %
 fast_low   -20 C  0.24        -0.87 %     +0.71 %
-fast_low   85 C   0.31        -0.93 %     +0.75 %
-ss_bcs     -20 C  0.32        -1.26 %     +0.89 %
-ss_bcs     85 C   0.42        -1.59 %     +0.94 %
+fast_low   85 C   0.30        -0.94 %     +0.75 %
+ss_bcs     -20 C  0.32        -1.23 %     +0.89 %
+ss_bcs     85 C   0.42        -1.60 %     +0.93 %
 ff_wcs     -20 C  0.26        -0.80 %     +0.67 %
-ff_wcs     85 C   0.34        -0.84 %     +0.70 %
+ff_wcs     85 C   0.33        -0.85 %     +0.70 %
 =========  =====  ==========  ==========  ===========
 
 The bench reads the supply current and no device figure, because the
@@ -93,7 +91,7 @@ left saturation, so the multiplier drains and Iref followed the supply.
 The cascode drop was shortened from 13 to 10 ``rsil`` segments, which gave
 -1.82 % on the schematic core and -1.85 % on the first extracted core,
 within the 2 % of the row. The wider vlo replica of this design leaves its
-uncascoded PMOS source more headroom, and the figure is now -1.59 %. A row's ``at`` cannot reach a process or passive
+uncascoded PMOS source more headroom, and the figure is now -1.60 %. A row's ``at`` cannot reach a process or passive
 corner, so only ``make crossings`` checks this case, and CI does not.
 
 Trim DAC: sf and fs
@@ -106,17 +104,17 @@ each corner without mismatch and with the eight seeds of the locked rows.
 ======  ========  ===========  ===========  ==========  ==========  =========
 Corner  Range mV  Step max mV  Step min mV  dac_vgs V   dacgate V   Scale
 ======  ========  ===========  ===========  ==========  ==========  =========
-sf      58.79     2.064        1.702        0.411       0.816       0.930 to
-                                                                    0.934
-fs      52.95     1.862        1.527        0.373       0.722       0.927 to
+sf      58.94     2.261        1.781        0.412       0.798       0.930 to
+                                                                    0.933
+fs      53.06     2.047        1.601        0.373       0.705       0.928 to
                                                                     0.931
 ======  ========  ===========  ===========  ==========  ==========  =========
 
 The range is the smallest and the steps the largest and smallest over the
 eight seeds; ``dac_vgs_v``, ``dac_gate_v`` are from the run without
 mismatch. The rows trim_range, trim_step, trim_monotonic and
-trim_monotonic_typ hold at both crossings, with the range 32 % above its
-40 mV limit and the largest step 31 % below its 3 mV limit. At sf (the kit's
+trim_monotonic_typ hold at both crossings, with the range 33 % above its
+40 mV limit and the largest step 25 % below its 3 mV limit. At sf (the kit's
 NMOS slow, PMOS fast) the VGS of the NMOS sense device that sets the DAC
 current is largest, and so is the step, as at the slow corner.
 

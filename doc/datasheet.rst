@@ -21,7 +21,7 @@ Every figure below names its source. *Extracted* means all three cells
 (core, bias and trim DAC) as Magic extracts them from their drawn layouts,
 devices and wiring capacitance. *Model* means the Verilog-A model fitted at
 that corner to those cells. The CI run is ``.ci/run`` on a clean clone of
-commit c69e795, which simulates every row at the locked corners: tt; slow
+commit dc37029, which simulates every row at the locked corners: tt; slow
 (ss, -20 C, 1.08 V, passives wcs); fast (ff, 85 C, 1.32 V, passives bcs).
 Figures marked as crossings come from ``make crossings`` and ``make
 crossings-trim`` on fresh clones of the same design (``doc/crossings.rst``).
@@ -33,10 +33,16 @@ Up to commit 942b13b only the core was drawn, and the bias and the DAC
 were simulated from their schematics. Drawing them moved no figure of the
 CI run by more than 0.01 dB of gain or P1dB, 0.03 dBm of the model's
 IIP3, 0.8 mV of trim range, 0.2 mV of offset, 0.1 mV of step and
-0.07 us of start-up. Figures that name an earlier commit come from that
-state, and from the benches of that commit, which read the figures of
-today's benches within 0.012 dB of gain, 0.020 dB of P1dB, 1.3 mV of
-margin and 0.012 mV of offset and trim (``doc/notes/ci_budget.rst``).
+0.07 us of start-up. The DC devices of the core and the bias were then
+redrawn with fewer, longer fingers (commit fcef6d4), which moved the CI
+run's figures by up to +0.047 dB of gain and -4.4 mV of on-switch margin
+and drew new mismatch samples. Figures that name an earlier commit come
+from that state, and from the benches of that commit. The benches before
+4c5fe6d read the figures of its benches within 0.012 dB of gain, 0.020 dB
+of P1dB, 1.3 mV of margin and 0.012 mV of offset and trim; today's benches
+read those of 4c5fe6d on the same cells within 0.018 dB of gain, 1.9 mV of
+margin, 0.0053 mV of trim and 0.011 dB of noise figure, and the trim and
+p1db decks read them to the digit (``doc/notes/ci_budget.rst``).
 
 Pinout
 ------
@@ -78,9 +84,9 @@ The RF pins are biased at vcm through the 50 ohm halves of the
 termination, so your coupling capacitors are charged by the vcm replica at
 start-up. ``make coupling`` runs the startup bench with 10, 20, 30 and
 50 pF a side at every corner and both temperature ends (all three cells
-extracted, a fresh clone of commit 24e8330). The settling time after en
+extracted, a fresh clone of commit dc37029). The settling time after en
 grows by about 0.052 us a picofarad at slow, 85 C: 1.73 us at 30 pF and
-2.77 us at 50 pF, which misses the 2 us of the specification, so the
+2.78 us at 50 pF, which misses the 2 us of the specification, so the
 target exits with an error. Keep the coupling at 30 pF a side or less.
 
 en drains vcm while it is low, so a short en pulse leaves the loop to
@@ -121,31 +127,31 @@ where the RF pair has the least headroom at the LO crossing.
 =============================== ======= ======= ====== ============================= ==========
 Figure                          LO (V)  Worst   Limit  Where                         Source
 =============================== ======= ======= ====== ============================= ==========
-Conversion gain, window bottom  0.19    6.68    6.0    locked corners, fast, 85 C,   extracted
+Conversion gain, window bottom  0.19    6.69    6.0    locked corners, fast, 85 C,   extracted
                                                        1.08 V
-Conversion gain, window bottom  0.19    6.51    6.0    crossing, ss MOS with bcs     extracted
+Conversion gain, window bottom  0.19    6.50    6.0    crossing, ss MOS with bcs     extracted
                                                        passives, 85 C, 1.08 V
-Conversion gain, window top     0.38    7.02    6.0    crossing, ss MOS with bcs     extracted
+Conversion gain, window top     0.38    7.03    6.0    crossing, ss MOS with bcs     extracted
 (45/55, 10 ps)                                         passives, 85 C, 1.08 V
 Input P1dB, window top          0.38    -11.40  -15.0  locked corners, slow, -20 C,  extracted
 (45/55, 10 ps), dBm                                    1.08 V
-On-switch margin, window        0.19    0.105          fast, 85 C, 1.08 V            extracted
+On-switch margin, window        0.19    0.101          fast, 85 C, 1.08 V            extracted
 bottom, V
-On-switch margin, window top    0.38    -0.082         fast, 85 C, 1.08 V            extracted
+On-switch margin, window top    0.38    -0.087         fast, 85 C, 1.08 V            extracted
 (45/55, 10 ps), V
 =============================== ======= ======= ====== ============================= ==========
 
 The gains are in dB. The worst figures are over the locked corners at both
 supply and temperature ends and the two hot, low-supply crossings, from
-``make lo-window`` on this design's extracted core
-(``doc/notes/lo_window.rst`` has every point), and the top's gain and the
-bottom's margin from the CI run, which reads them 0.01 dB and 1 mV below
-that record. The on-switch margin is a
+``make lo-window`` on a fresh clone of commit dc37029 with all three
+cells extracted, whose window ends on the grid and at the crossings read
+the CI run's figures to the digit where both ran a point
+(``doc/notes/lo_window.rst`` has every point of an earlier record). The on-switch margin is a
 proxy for headroom and no limit: at the top the on-switch leaves
 saturation at the LO peak at 85 C and 1.08 V, while the gain and P1dB
 rows that the headroom feeds still hold. With 45/55 duty and 10 ps of
-skew at the bottom too, the gain there is at least 6.31 dB (``make
-lo-window`` with all three cells extracted, ``doc/notes/ci_budget.rst``).
+skew at the bottom too, the gain there is at least 6.32 dB (the same
+``make lo-window``).
 
 The rows assume the benches' trapezoid with 60 ps ramps. Slower edges and
 a sine keep the quad near its crossing for longer, which lowers the gain
@@ -154,7 +160,7 @@ at the window's bottom.
 ========================== ======= ========== ================================ ==========
 LO waveform                LO (V)  Gain (dB)  Lowest point                     Source
 ========================== ======= ========== ================================ ==========
-trapezoid, 60 ps ramps     0.19    6.51       ss MOS, bcs passives, 85 C,      extracted
+trapezoid, 60 ps ramps     0.19    6.50       ss MOS, bcs passives, 85 C,      extracted
                                               1.08 V
 trapezoid, 120 ps ramps    0.19    5.53       ss MOS, bcs passives, 85 C,      extracted
                                               1.08 V
@@ -186,7 +192,7 @@ crossings where a second line is marked so. Typical is tt at 27 C and
 ================================= ====== ====== ====== ====== ============================== ==========
 Parameter                         Min    Typ    Max    Unit   Conditions                     Source
 ================================= ====== ====== ====== ====== ============================== ==========
-Conversion gain                   7.20   7.67   7.95   dB     13 runs; min at tt, 85 C,      extracted
+Conversion gain                   7.21   7.67   7.95   dB     13 runs; min at tt, 85 C,      extracted
                                                               1.08 V
 Conversion gain, crossings        7.04                 dB     ss MOS, bcs passives, 85 C,    extracted
                                                               1.08 V
@@ -194,34 +200,34 @@ Input P1dB (available power)      -11.6  -9.9   -7.9   dBm    3 corners; min at 
 Input P1dB, crossing              -8.6                 dBm    ff MOS, bcs passives, 85 C,    extracted
                                                               1.08 V
 Supply power, LO switching        1.27   1.75   2.48   mW     13 runs                        extracted
-Offset before trim (code 32)      -1.98         2.84   mV     3 corners, 8 seeds each        extracted
-Offset after trim                 -1.10         1.12   mV     trimmed at 27 C and 1.2 V,     extracted
+Offset before trim (code 32)      -3.22         3.70   mV     3 corners, 8 seeds each        extracted
+Offset after trim                 -1.53         1.12   mV     trimmed at 27 C and 1.2 V,     extracted
                                                               worst supply and temperature
                                                               end, 24 parts
-Trim range in use                 52.0          61.9   mV     smaller excursion from code    extracted
+Trim range in use                 52.1          61.8   mV     smaller excursion from code    extracted
                                                               32, 24 parts
-Trim range in use, crossings      52.9                 mV     sf and fs, 8 seeds each        extracted
-Trim step in use                  1.52   1.83   2.13   mV     24 parts; typ at tt without    extracted
+Trim range in use, crossings      53.1                 mV     sf and fs, 8 seeds each        extracted
+Trim step in use                  1.58   1.84   2.34   mV     24 parts; typ at tt without    extracted
                                                               mismatch
-Trim step in use, crossings       1.53          2.06   mV     sf and fs, 8 seeds each        extracted
+Trim step in use, crossings       1.60          2.26   mV     sf and fs, 8 seeds each        extracted
 Bias start-up                                   0.45   us     after the ramp or en, 3        extracted
                                                               corners and 4 crossings at
                                                               -20 and 85 C
 Supply current, 1.08 V vs 1.2 V   -1.08         -0.87  %      LO static, 6 runs              extracted
-Supply current, 1.08 V vs 1.2 V,  -1.59                %      ss MOS, bcs passives, 85 C     extracted
+Supply current, 1.08 V vs 1.2 V,  -1.60                %      ss MOS, bcs passives, 85 C     extracted
 crossings
 Supply current, 1.32 V vs 1.2 V   0.71          0.86   %      LO static, 6 runs              extracted
-Supply current, 1.32 V vs 1.2 V,                0.94   %      ss MOS, bcs passives, 85 C     extracted
+Supply current, 1.32 V vs 1.2 V,                0.93   %      ss MOS, bcs passives, 85 C     extracted
 crossings
-On-switch margin                  0.054         0.52   V      13 runs; min at fast, 85 C,    extracted
+On-switch margin                  0.050         0.52   V      13 runs; min at fast, 85 C,    extracted
                                                               1.08 V, also the lowest of
                                                               the crossings
 DSB noise figure                  13.40  14.45  16.25  dB     held states over the LO cycle, extracted
                                                               3 corners and each at 1.08 V,
                                                               85 C, an estimate
-Two-tone IIP3                     -1.65  0.10   2.28   dBm    3 corners, tones 1 MHz apart,  model
+Two-tone IIP3                     -1.67  0.09   2.30   dBm    3 corners, tones 1 MHz apart,  model
                                                               -20 dBm each
-Model gain against transistors                  0.019  dB     3 corners, absolute, on a      model
+Model gain against transistors                  0.020  dB     3 corners, absolute, on a      model
                                                               record the fit never saw
 ================================= ====== ====== ====== ====== ============================== ==========
 
@@ -250,7 +256,7 @@ row compares with is run apart. At points the fit never saw (the LO
 window's ends, RF at -15 and -8 dBm, a 50 MHz IF, P1dB, a transistor
 two-tone) it stays within 0.35 dB, and its IIP3 is 0.57 dB above the
 transistor two-tone at tt (``make model-check`` on a fresh clone of commit
-6756304, ``doc/notes/model.rst``).
+dc37029, ``doc/notes/model.rst``).
 
 Main curves
 -----------
@@ -275,8 +281,8 @@ with the LO switching (dots).
 Supply current through the 10 us supply ramp and the en pulse from 14 to
 17 us, every start-up run.
 
-Every plot is made from the tables of the CI run of f9bce20 by
-``python3 tools/plot_results.py build/signoff/huamix/spec --run "CI run of f9bce20"``.
+Every plot is made from the tables of the CI run of dc37029 by
+``python3 tools/plot_results.py build/signoff/huamix/spec --run "CI run of dc37029"``.
 
 Offset trim
 -----------
@@ -319,18 +325,18 @@ parameters and the model's errors at points that the fit never saw.
 =================================== ======= ======= ======= ======
 Model figure, CI run                tt      slow    fast    Unit
 =================================== ======= ======= ======= ======
-Conversion gain of the model        7.69    7.72    7.64    dB
-Input P1dB of the model             -9.3    -11.1   -7.2    dBm
+Conversion gain of the model        7.69    7.72    7.67    dB
+Input P1dB of the model             -9.3    -10.9   -7.2    dBm
 IF bandwidth, 3 dB                  189     192     190     MHz
 =================================== ======= ======= ======= ======
 
 The gains come from the CI run. The P1dB and the bandwidth come from
-``make model-sweeps`` on a fresh clone of commit 7b34df3, the design of
-6756304 with all three cells extracted, which steps the
+``make model-sweeps`` on a fresh clone of commit dc37029, with all
+three cells extracted, which steps the
 RF level at a 10 MHz IF with the model at 8 ps. ``make model-check`` on
-a fresh clone of commit 6756304 reads the model's P1dB at the p1db bench's
-levels and 40 MHz IF at 5 ps: -9.53, -11.29 and -7.57 dBm. Against the
-p1db bench (-9.87, -11.56 and -7.89 dBm), which the model was not fitted
+a fresh clone of commit dc37029 reads the model's P1dB at the p1db bench's
+levels and 40 MHz IF at 5 ps: -9.53, -11.28 and -7.55 dBm. Against the
+p1db bench (-9.88, -11.57 and -7.88 dBm), which the model was not fitted
 to, the model compresses 0.3 to 0.4 dB later.
 
 Layout
@@ -415,4 +421,5 @@ of 69c4629 caught all three again (-115.9 mV and 8.96 dB, the latter from
 the model fitted to the faulty blocks through the held quad). With the
 bias and the DAC drawn and the circuit faults planted in both views, the
 CI run of c69e795 caught all four: -116.6 mV, 8.95 dB, and LVS of the
-core and of the DAC.
+core and of the DAC, and the CI run of dc37029 caught all four again
+(-116.8 mV, 8.96 dB and both LVS).

@@ -404,10 +404,13 @@ commit 24e8330, which has the same circuit and layout.
      - blocks landing
      - The budget is at most 120 CPU minutes for every landing. The DC
        devices were drawn with fewer, longer fingers (542 simulated MOS
-       devices to 426), and the benches' LO is computed from time, so no
-       LO corner cuts the time step (``doc/notes/ci_budget.rst``).
+       devices to 427), the gain, noise, model and trim_dac decks compute
+       the LO from time, so no LO corner cuts their time step, and the
+       trim_dac deck reaches each held code from the last by a dc sweep
+       (``doc/notes/ci_budget.rst``).
      - the two-core run of ``.ci/run`` in the README, which prints its CPU
-       total
+       total: 214.8 minutes for dc37029, over the budget, so
+       ``signoff/pending`` lists ci_cpu_budget
    * - R38
      - A 0.3 % bound on each wire in series with a string is out of reach
        as drawn and the wrong quantity, since equal metal in RL and RB

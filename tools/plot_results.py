@@ -18,7 +18,7 @@ from huamix.post import LO_FREQUENCY, SWITCHING_SETTLE  # noqa: E402
 from huamix.post import build_parser, gain  # noqa: E402
 from huamix.waveform import read_table  # noqa: E402
 
-SOURCE = "extracted core, schematic bias and trim"
+SOURCE = "core, bias and trim DAC extracted"
 RUN = "sign-off run"
 
 # Gain runs at each corner's own supply and temperature

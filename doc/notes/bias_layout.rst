@@ -137,8 +137,11 @@ extracted netlist adds the wiring capacitance and the junction areas that
 the schematic leaves at zero. The supply drift does not move.
 
 The gain bench at tt (``signoff sim signoff/huamix.toml gain --corner tt``)
-reads 7.67 dB typical and 7.20 dB at 85 C and 1.08 V with the drawn bias,
-the figures that ``doc/datasheet.rst`` gives with the bias schematic.
+read 7.67 dB typical and 7.20 dB at 85 C and 1.08 V with the first drawn
+bias, the figures that the datasheet then gave with the bias schematic.
+With the DC units at fewer fingers and the LO computed from time, ``make
+sim`` on a fresh clone of commit dc37029 reads 7.67 dB typical and 7.21 dB
+at 85 C and 1.08 V (all three cells extracted).
 
 The vcm switch of the enable logic was later widened to 4 um, so that a
 short en pulse drains vcm (``doc/design_notes.rst``). It is drawn in the

@@ -164,6 +164,18 @@ with the top's duty and skew, and the crossings at -20 C as well as at
 their own 85 C. The target exits non-zero, because the printed margin at
 the top and the gain with 120 ps ramps miss, as the tables show.
 
+``make lo-window`` on a fresh clone of commit dc37029, with all three cells
+extracted and the DC units at fewer fingers, ran the window's ends on the
+grid and at the two hot, low-supply crossings before it was stopped when
+the work ended, during its slow-edge runs (its sine and LO pin runs had
+not started). Its
+worst figures: at the bottom 6.69 dB on the grid (fast, 85 C, 1.08 V) and
+6.50 dB at ss MOS with bcs passives, 6.32 dB there with 45/55 duty and
+10 ps of skew; at the top 7.11 dB on the grid (slow, 85 C, 1.08 V) and
+7.03 dB at ss MOS with bcs passives; P1dB at the top at least -11.40 dBm;
+on-switch margins 0.101 V at the bottom and -0.087 V at the top (fast,
+85 C, 1.08 V). The tables below are the record of f9bce20.
+
 Bottom, 0.19 V a side, gain (dB) and on-switch margin (V):
 
 ========  ======  =====  =========  ==========  =====================

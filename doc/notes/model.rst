@@ -184,44 +184,46 @@ non-zero when an error exceeds 1 dB.
 =========== ============================================ =========== =========== ========
 Corner      Point                                        Transistors Model       Error
 =========== ============================================ =========== =========== ========
-tt          LO window bottom, 0.19 V a side              7.45 dB     7.61 dB     +0.15 dB
-tt          LO window top, 0.38 V, 45/55 duty, 10 ps     7.61 dB     7.64 dB     +0.03 dB
-tt          RF at -15 dBm                                7.38 dB     7.43 dB     +0.06 dB
+tt          LO window bottom, 0.19 V a side              7.46 dB     7.62 dB     +0.16 dB
+tt          LO window top, 0.38 V, 45/55 duty, 10 ps     7.63 dB     7.64 dB     +0.02 dB
+tt          RF at -15 dBm                                7.38 dB     7.44 dB     +0.06 dB
 tt          RF at -8 dBm                                 6.19 dB     6.29 dB     +0.10 dB
-tt          50 MHz IF                                    7.37 dB     7.41 dB     +0.03 dB
-tt          P1dB against the p1db bench                  -9.87 dBm   -9.53 dBm   +0.35 dB
-tt          IIP3, two-tone at 2.450 and 2.455 GHz        -0.48 dBm   0.09 dBm    +0.57 dB
-slow        LO window bottom                             7.57 dB     7.66 dB     +0.09 dB
-slow        LO window top                                7.63 dB     7.65 dB     +0.02 dB
+tt          50 MHz IF                                    7.38 dB     7.41 dB     +0.03 dB
+tt          P1dB against the p1db bench                  -9.88 dBm   -9.53 dBm   +0.35 dB
+tt          IIP3, two-tone at 2.450 and 2.455 GHz        -0.49 dBm   0.08 dBm    +0.57 dB
+slow        LO window bottom                             7.58 dB     7.67 dB     +0.09 dB
+slow        LO window top                                7.64 dB     7.65 dB     +0.01 dB
 slow        RF at -15 dBm                                7.27 dB     7.34 dB     +0.07 dB
-slow        RF at -8 dBm                                 5.51 dB     5.62 dB     +0.10 dB
-slow        50 MHz IF                                    7.41 dB     7.44 dB     +0.03 dB
-slow        P1dB against the p1db bench                  -11.56 dBm  -11.29 dBm  +0.27 dB
-fast        LO window bottom                             7.18 dB     7.25 dB     +0.07 dB
-fast        LO window top                                7.64 dB     7.62 dB     -0.02 dB
-fast        RF at -15 dBm                                7.44 dB     7.48 dB     +0.05 dB
-fast        RF at -8 dBm                                 6.69 dB     6.79 dB     +0.10 dB
-fast        50 MHz IF                                    7.33 dB     7.36 dB     +0.03 dB
-fast        P1dB against the p1db bench                  -7.89 dBm   -7.57 dBm   +0.32 dB
-ss_bcs      LO window bottom                             6.51 dB     6.47 dB     -0.04 dB
-ss_bcs      LO window top                                7.02 dB     7.09 dB     +0.07 dB
-ss_bcs      RF at -15 dBm                                6.83 dB     6.93 dB     +0.10 dB
-ss_bcs      RF at -8 dBm                                 6.00 dB     6.24 dB     +0.24 dB
-ss_bcs      50 MHz IF                                    6.76 dB     6.82 dB     +0.07 dB
+slow        RF at -8 dBm                                 5.51 dB     5.63 dB     +0.11 dB
+slow        50 MHz IF                                    7.42 dB     7.45 dB     +0.03 dB
+slow        P1dB against the p1db bench                  -11.57 dBm  -11.28 dBm  +0.29 dB
+fast        LO window bottom                             7.21 dB     7.24 dB     +0.04 dB
+fast        LO window top                                7.69 dB     7.66 dB     -0.04 dB
+fast        RF at -15 dBm                                7.47 dB     7.52 dB     +0.05 dB
+fast        RF at -8 dBm                                 6.73 dB     6.83 dB     +0.10 dB
+fast        50 MHz IF                                    7.37 dB     7.40 dB     +0.03 dB
+fast        P1dB against the p1db bench                  -7.88 dBm   -7.55 dBm   +0.33 dB
+ss_bcs      LO window bottom                             6.50 dB     6.44 dB     -0.06 dB
+ss_bcs      LO window top                                7.03 dB     7.09 dB     +0.06 dB
+ss_bcs      RF at -15 dBm                                6.84 dB     6.94 dB     +0.10 dB
+ss_bcs      RF at -8 dBm                                 6.01 dB     6.25 dB     +0.24 dB
+ss_bcs      50 MHz IF                                    6.76 dB     6.83 dB     +0.07 dB
 =========== ============================================ =========== =========== ========
 
-These come from ``make model-check`` on a fresh clone of commit 6756304,
-with all three cells extracted (``build/model_check/check.md``, exit 0
-after 2444 s with three jobs); none misses 1 dB. The same target on commit
-69c4629, with the bias and the DAC as schematics, read every point within
-0.05 dB of these. The model reads a little high almost everywhere. It
+These come from ``make model-check`` on a fresh clone of commit dc37029,
+with all three cells extracted and the DC units at fewer fingers
+(``build/model_check/check.md``, exit 0 after 3624 s with ``JOBS=2``
+beside other runs); none misses 1 dB. On commit 6756304, before that
+redraw, the same target read every point within 0.05 dB of these, and on
+commit 69c4629, with the bias and the DAC as schematics, it read every
+point within 0.05 dB of the 6756304 figures. The model reads a little high almost everywhere. It
 compresses later than the transistors, by 0.1 dB of gain at -8 dBm and
 0.3 dB of P1dB at the locked corners. Its cubic term is fitted with the
 quad held in one state, which leaves out the LO crossings, and the cause
-was not traced further. At the window's bottom at tt it reads 0.15 dB high,
+was not traced further. At the window's bottom at tt it reads 0.16 dB high,
 because the pair's headroom at the LO crossing, which sets the bottom,
 is not in its equations; fitted at ss MOS with bcs passives, 85 C and
-1.08 V, where that bottom binds, it reads 0.04 dB low there. The
+1.08 V, where that bottom binds, it reads 0.06 dB low there. The
 transistor two-tone's products at 5 and 20 MHz fall on the second-order
 products of the two IF tones (their difference and the first tone's
 second harmonic), so any even-order distortion of the extracted core adds
@@ -238,12 +240,12 @@ huamix.modelsweep`` on the three fitted cards, in the fixture of the
 benches, at 8 ps, where the model bench runs the model at 5 ps (the
 model's gain at 8 ps reads 0.04 dB lower). It was run on a fresh clone of
 commit 18c3403 (model fitted to the extracted core with bias and trim
-schematics). Every point ran; none failed. A rerun on a fresh clone of
-commit 7b34df3, with the model fitted to all three cells extracted, gave
-the same input P1dB at every corner, and the two-tone and IF tables below
-are from that rerun. The drawn DAC adds its steering drains and wiring to
-the IF pins, so the IF response is 3 dB down about 20 MHz lower than
-before.
+schematics). Every point ran; none failed. The tables below are from a
+rerun on a fresh clone of commit dc37029, with the model fitted to all
+three cells extracted and the DC units at fewer fingers (exit 0 after
+881 s with ``JOBS=2`` beside other runs); every point ran. The drawn DAC
+adds its steering drains and wiring to the IF pins, so the IF response is
+3 dB down about 20 MHz lower than with the DAC's schematic.
 
 Gain at -30 dBm and 10 MHz IF against the LO amplitude (trapezoid with
 60 ps ramps, V a side, so 0.25 V is 1 V peak-to-peak differential):
@@ -251,18 +253,18 @@ Gain at -30 dBm and 10 MHz IF against the LO amplitude (trapezoid with
 ============= ======== ======== ========
 LO, V a side  tt, dB   slow, dB fast, dB
 ============= ======== ======== ========
-0.05          -0.78    0.66     -2.57
-0.10          4.70     5.86     3.11
-0.15          7.11     7.55     5.99
-0.175         7.54     7.61     6.85
-0.20          7.60     7.64     7.38
-0.22          7.63     7.66     7.55
-0.25          7.65     7.69     7.60
-0.30          7.70     7.71     7.65
+0.05          -0.85    0.59     -2.65
+0.10          4.63     5.81     3.03
+0.15          7.07     7.54     5.93
+0.175         7.53     7.60     6.81
+0.20          7.59     7.64     7.37
+0.22          7.62     7.66     7.57
+0.25          7.65     7.68     7.63
+0.30          7.68     7.70     7.68
 ============= ======== ======== ========
 
 The model's gain is 1 dB below its value at 0.25 V at 0.141 V a side at
-tt, 0.125 V at slow and 0.168 V at fast. The transistors lose more at
+tt, 0.125 V at slow and 0.170 V at fast. The transistors lose more at
 the window's bottom, where the pair's headroom binds at the LO crossing
 (``doc/notes/lo_window.rst``), so the LO window of the datasheet comes
 from the transistor runs, and the model check above gives the model's
@@ -273,18 +275,18 @@ Gain at 10 MHz IF against the available RF power:
 =============== ======== ======== ========
 RF level, dBm   tt, dB   slow, dB fast, dB
 =============== ======== ======== ========
--40             7.66     7.70     7.61
--30             7.65     7.69     7.60
--20             7.58     7.56     7.56
--16             7.45     7.40     7.48
--12             7.16     6.93     7.29
--10             6.84     6.44     7.12
--8              6.31     5.66     6.81
--6              5.49     4.51     6.29
--4              4.31     3.02     5.49
+-40             7.66     7.69     7.64
+-30             7.65     7.68     7.63
+-20             7.58     7.56     7.59
+-16             7.44     7.40     7.51
+-12             7.16     6.95     7.30
+-10             6.85     6.46     7.12
+-8              6.33     5.68     6.85
+-6              5.51     4.54     6.34
+-4              4.32     3.05     5.54
 =============== ======== ======== ========
 
-The model's input P1dB is -9.3 dBm at tt, -11.1 dBm at slow and
+The model's input P1dB is -9.3 dBm at tt, -10.9 dBm at slow and
 -7.2 dBm at fast. Its compression now comes from the held quad at
 -12 dBm, and the check above compares it with the p1db bench.
 
@@ -293,15 +295,17 @@ Two-tone IIP3, tones at 2.450 and 2.451 GHz:
 ==================== ======== ======== ========
 Each tone, dBm       tt, dBm  slow     fast
 ==================== ======== ======== ========
--35                  0.4      -1.2     2.5
--30                  0.4      -4.5     2.5
--25                  0.2      -2.2     2.4
--20                  0.2      -1.2     2.0
--15                  0.0      -1.9     2.5
+-35                  0.4      -1.3     2.5
+-30                  0.3      -1.5     2.5
+-25                  -0.2     -1.7     2.4
+-20                  0.1      -0.9     1.9
+-15                  0.2      -1.8     2.6
 ==================== ======== ======== ========
 
 At -35 to -25 dBm the third-order products lie 50 to 70 dB below the
-tones, and the figures scatter, most at slow (-4.5 dBm at -30 dBm). The
+tones, and the figures scatter by up to 0.9 dB at a corner (-1.8 to
+-0.9 dBm at slow). At commit 7b34df3 the slow corner read -4.5 dBm at
+-30 dBm. The
 switching function is smooth only to its first derivative, and the
 cause of the scatter was not traced. The row iip3 reads the model bench's
 -20 dBm run at 5 ps.
@@ -311,13 +315,13 @@ Gain at -30 dBm against the IF:
 ========== ======== ======== ========
 IF, MHz    tt, dB   slow, dB fast, dB
 ========== ======== ======== ========
-1          7.66     7.70     7.61
-10         7.65     7.69     7.60
-20         7.61     7.65     7.57
-50         7.37     7.42     7.32
-100        6.59     6.66     6.55
-200        4.41     4.51     4.37
-500        -1.36    -1.22    -1.39
+1          7.67     7.69     7.64
+10         7.65     7.68     7.63
+20         7.62     7.64     7.60
+50         7.37     7.41     7.35
+100        6.60     6.65     6.58
+200        4.41     4.50     4.41
+500        -1.36    -1.23    -1.35
 ========== ======== ======== ========
 
 The IF response is 3 dB down at 189 MHz at tt (192 at slow and 190 at

@@ -189,8 +189,11 @@ start-up runs at tt and slow read the same with 5 pF and 10 pF (0.385 us
 at slow, 85 C) as with 1 pF.
 
 The table is from ``make noise-baseband`` on a fresh clone of commit
-24e8330, run folder ``build/noise_baseband``, with the 10 pF filter and all
-three cells extracted. With the bias and the DAC as schematics the same
+dc37029, run folder ``build/noise_baseband``, with the 10 pF filter and all
+three cells extracted (the bias with its DC units at fewer fingers,
+``doc/notes/ci_budget.rst``); a fresh clone of 24e8330, before that
+redraw, read 3.46 dB at tt at 100 kHz, flicker-corner figures of 6682 and
+6330 kHz, and the same shares at 10 MHz. With the bias and the DAC as schematics the same
 target read 0.27 and 0.33 dB at 10 MHz, a flicker-corner figure of 6470
 and 6130 kHz, and the same 3.46 and 3.49 dB at 100 kHz. ``dac_added_db_100k`` is the
 share at 100 kHz of the worst code in dB over the code-32 floor at
@@ -201,8 +204,8 @@ baseband.
 Figure                     tt       slow     Limit    Status
 ========================== ======== ======== ======== ========
 ``dac_added_db_10m``       0.26     0.32     0.5      met
-``dac_flicker_corner_khz`` 6682     6330     100      missed
-``dac_added_db_100k``      3.46     3.49     0.5      missed
+``dac_flicker_corner_khz`` 6681     6331     100      missed
+``dac_added_db_100k``      3.43     3.49     0.5      missed
 ========================== ======== ======== ======== ========
 
 The filter holds the share at 10 MHz, but it cannot reach the flicker

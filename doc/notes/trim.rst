@@ -222,8 +222,29 @@ a figure of the bench differs from the sweep by more than 2 % plus 0.01 mV,
 or reads better than the sweep by more than 0.01 mV. It takes about
 4 minutes on 3 cores and is not part of CI.
 
-With all three cells drawn, ``make trim-sweep`` on a fresh clone of
-commit 6756304 (24 minutes on 3 cores beside other runs) fails, because
+With the DC units of the bias at fewer fingers and the held codes of the
+trim_dac bench reached by a dc sweep (``doc/notes/ci_budget.rst``),
+``make trim-sweep`` on a fresh clone of commit dc37029 (39 minutes with
+``JOBS=2`` beside other runs) fails in two figures, where the bench reads
+better than the sweep by more than the 0.01 mV allowed:
+
+=========== =========== ======== ======== ============= ====================
+Run         Figure      Sweep    Bench    Bench - sweep Verdict
+=========== =========== ======== ======== ============= ====================
+tt          range_mv    56.9274  56.9274  +0.0000       agrees
+tt          step_max_mv 1.8551   1.8547   -0.0005       agrees
+tt          step_min_mv 1.8217   1.8357   +0.0140       agrees, reads better
+tt sample 1 range_mv    56.8497  56.8494  -0.0003       agrees
+tt sample 1 step_max_mv 2.0247   2.0244   -0.0003       agrees
+tt sample 1 step_min_mv 1.7029   1.6869   -0.0160       agrees
+tt sample 2 range_mv    57.2685  57.2683  -0.0002       agrees
+tt sample 2 step_max_mv 1.9216   1.9087   -0.0130       agrees, reads better
+tt sample 2 step_min_mv 1.7500   1.7340   -0.0160       agrees
+=========== =========== ======== ======== ============= ====================
+
+The samples are new draws, because the redrawn bias changed the device
+list. Before that, on commit 6756304 with all three cells drawn (24
+minutes on 3 cores beside other runs), the same target failed, because
 the bench reads better than the sweep by more than the 0.01 mV allowed
 for noise in three figures:
 
@@ -248,9 +269,9 @@ sweeping the code, gives the same verdicts within 1 uV, so the difference
 comes from the drawn DAC and not from the sweep. The six tails carry 64 to
 107 fF of wiring each once drawn, so the bits do not switch alike with the
 LO, and one scale for the held transfer no longer holds each step within
-0.01 mV. The largest excess, 0.017 mV, is 2 % of the margin of trim_step
-(2.13 mV against 3 mV) and 1 % of that of trim_monotonic (1.52 mV against
-0), so no row can change its verdict by it, but the bench is not shown to
+0.01 mV. The largest excess, 0.014 mV at dc37029 (0.017 mV at 6756304),
+is 2 % of the margin of trim_step and 1 % of that of trim_monotonic, so
+no row can change its verdict by it, but the bench is not shown to
 read no better than the circuit in use, and ``signoff/pending`` lists it.
 
 The sweep was run before with the command above on commit 64d3c74, on the

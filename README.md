@@ -35,8 +35,9 @@ resistance.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of
-commit c69e795 with an empty HOME on all eight cores, which drew the three cells, built the model and called `signoff
-run` on the five configurations side by side. In `signoff/huamix.toml`
+commit dc37029 with an empty HOME, held to two cores, which drew the three
+cells, built the model and called `signoff run` on the five configurations
+side by side. In `signoff/huamix.toml`
 every bench simulates the core, the bias and the trim DAC as Magic
 extracts them from their drawn layouts (devices and wiring capacitance),
 so `signoff` labels the rows "met" without a schematic caveat. The model
@@ -45,38 +46,38 @@ The corners are tt; slow: ss, -20 C, 1.08 V, resistors and capacitors
 wcs; fast: ff, 85 C, 1.32 V, bcs. All five configurations ended `SIGNOFF
 PASS`. `signoff/pending` holds four rows of the project's own, which
 signoff does not judge, so that they stand in the list that CI prints:
-the stretch row lo_window_margin_top, missed at -0.082 V; the stretch rows
+the stretch row lo_window_margin_top, missed at -0.087 V; the stretch rows
 of the noise figure, which the estimate misses at five of its six points;
 the trim DAC's flicker noise at 100 kHz, which `make noise-baseband`
 records outside CI (`doc/notes/noise.rst`); and the trim_dac bench, which
-with the DAC drawn reads up to 0.017 mV better than `make trim-sweep`'s
+with the DAC drawn reads up to 0.014 mV better than `make trim-sweep`'s
 sweep of every code with the LO switching (`doc/notes/trim.rst`).
 
 | Figure | Limit | Worst value | Where |
 |---|---|---|---|
 | Conversion gain, tt alone | at least 6 dB | 7.67 dB | tt |
-| Conversion gain, every corner at the supply and temperature ends | at least 6 dB | 7.20 dB | tt, 85 C, 1.08 V |
-| Conversion gain spread (goal) | at most 3 dB | 0.75 dB | 7.20 to 7.95 dB |
+| Conversion gain, every corner at the supply and temperature ends | at least 6 dB | 7.21 dB | tt, 85 C, 1.08 V |
+| Conversion gain spread (goal) | at most 3 dB | 0.74 dB | 7.21 to 7.95 dB |
 | Power with the LO switching | at most 3.2 mW | 1.75 mW | tt |
 | Input P1dB, available power | at least -15 dBm | -11.6 dBm | slow |
-| Offset before trim, 8 seeds a corner | within 40 mV | 2.84 mV | slow, seed 4 |
-| Offset after trim, worst supply and temperature end | within 8 mV | 1.12 mV | fast, seed 4 |
-| Trim range in use | at least 40 mV | 52.0 mV | fast, seed 7 |
-| Trim step in use, largest | at most 3 mV | 2.13 mV | slow, seed 1 |
-| Trim step in use, smallest | at least 0 mV | 1.52 mV | fast, seed 4 |
+| Offset before trim, 8 seeds a corner | within 40 mV | 3.70 mV | slow, seed 4 |
+| Offset after trim, worst supply and temperature end | within 8 mV | -1.53 mV | fast, seed 6 |
+| Trim range in use | at least 40 mV | 52.1 mV | fast, seed 8 |
+| Trim step in use, largest | at most 3 mV | 2.34 mV | slow, seed 3 |
+| Trim step in use, smallest | at least 0 mV | 1.58 mV | fast, seed 1 |
 | Bias start-up, worse of supply ramp and en | at most 2 us | 0.45 us | slow, 85 C |
-| Model gain against the transistors, a record that the fit never saw | at most 1 dB | 0.019 dB | fast |
-| Two-tone IIP3, model (stretch) | at least -5 dBm | -1.65 dBm | slow |
-| DSB noise figure, held `.noise` averaged over the LO cycle, an estimate that reads high (stretch; pending) | at most 14 dB | 15.57 dB, missed | fast |
+| Model gain against the transistors, a record that the fit never saw | at most 1 dB | 0.020 dB | tt |
+| Two-tone IIP3, model (stretch) | at least -5 dBm | -1.67 dBm | slow |
+| DSB noise figure, held `.noise` averaged over the LO cycle, an estimate that reads high (stretch; pending) | at most 14 dB | 15.55 dB, missed | fast |
 | DSB noise figure at 85 C, 1.08 V (own row, stretch; pending) | at most 14 dB | 16.25 dB, missed | slow, 85 C, 1.08 V |
-| Noise bench: held split error, and held gain over a square switch with the measured conversion gain (own rows) | at most 10 mV; at least 0 dB | 2 uV; 1.28 dB | tt; slow |
+| Noise bench: held split error, and held gain over a square switch with the measured conversion gain (own rows) | at most 10 mV; at least 0 dB | 1 uV; 1.28 dB | tt; slow |
 | Supply current at 1.08 V and 1.32 V against 1.2 V (own rows) | within 2% | -1.08% | slow, 85 C |
-| On-switch margin at the nominal LO, every corner at the supply and temperature ends (own row) | at least 0 V | 0.054 V | fast, 85 C, 1.08 V |
-| Conversion gain at the nominal LO of 0.25 V (own row) | at least 7 dB | 7.20 dB | tt, 85 C, 1.08 V |
-| Conversion gain at the LO window's bottom, 0.19 V (own row) | at least 6 dB | 6.68 dB | fast, 85 C, 1.08 V |
-| Conversion gain at the LO window's top, 0.38 V, 45/55 duty, 10 ps skew (own row) | at least 6 dB | 7.10 dB | slow, 85 C, 1.08 V |
+| On-switch margin at the nominal LO, every corner at the supply and temperature ends (own row) | at least 0 V | 0.050 V | fast, 85 C, 1.08 V |
+| Conversion gain at the nominal LO of 0.25 V (own row) | at least 7 dB | 7.21 dB | tt, 85 C, 1.08 V |
+| Conversion gain at the LO window's bottom, 0.19 V (own row) | at least 6 dB | 6.69 dB | fast, 85 C, 1.08 V |
+| Conversion gain at the LO window's top, 0.38 V, 45/55 duty, 10 ps skew (own row) | at least 6 dB | 7.11 dB | slow, 85 C, 1.08 V |
 | Input P1dB at the LO window's top, 45/55 duty, 10 ps skew (own row) | at least -15 dBm | -11.4 dBm | slow, -20 C, 1.08 V |
-| On-switch margin at the window's bottom and top (printed, stretch) | at least 0 V | 0.105 V and -0.082 V | fast, 85 C, 1.08 V |
+| On-switch margin at the window's bottom and top (printed, stretch) | at least 0 V | 0.101 V and -0.087 V | fast, 85 C, 1.08 V |
 | Model gain at tt (own row, aimed at by the bias fault) | 7.0 to 8.5 dB | 7.69 dB | tt |
 
 `signoff/huamix_window.toml` runs the window's rows and the nominal gain
@@ -85,9 +86,9 @@ and the P1dB at the window's top there and with ff MOS and bcs passives,
 all on the extracted core. With ff MOS the other rows would repeat runs of
 `huamix.toml`, whose fast corner at 1.08 V and 85 C is that point
 (`doc/design_review.rst`, R30). Nominal gain 7.04 dB (at least 6.5 dB),
-on-switch margin 0.082 V, gain at the window's bottom 6.51 dB and at its
-top 7.02 dB (at least 6 dB), and P1dB at its top at least -8.94 dBm. The
-on-switch margin at the top, -0.055 V there, is printed as a stretch row,
+on-switch margin 0.081 V, gain at the window's bottom 6.50 dB and at its
+top 7.03 dB (at least 6 dB), and P1dB at its top at least -8.96 dBm. The
+on-switch margin at the top, -0.058 V there, is printed as a stretch row,
 since the margin is a proxy and the gain and P1dB rows that it feeds hold.
 
 Each drawn cell has a configuration of its own, which runs the kit's DRC
@@ -96,74 +97,75 @@ one row on the cell alone, with the other two cells from their
 schematics. `signoff/huamix_core.toml`: core_conversion_gain 7.67 dB at
 tt, the one corner that it runs, since `huamix.toml` runs the same deck at
 every corner with all three cells drawn. `signoff/huamix_trim.toml`:
-dac_step_in_use 1.87 mV at tt (at most 3 mV). `signoff/huamix_bias.toml`:
+dac_step_in_use 1.88 mV at tt (at most 3 mV). `signoff/huamix_bias.toml`:
 bias_startup_alone at most 0.45 us at both temperature ends of the three
-corners (at most 2 us). The core measures 84.66 x 84.93 um (7190 um2),
-the DAC 47.48 x 84.58 um (4016 um2) and the bias 199.67 x 205.45 um
-(41022 um2). The four planted faults were caught: bit 5's steering pair on
+corners (at most 2 us). The core measures 84.66 x 96.93 um (8206 um2),
+the DAC 47.48 x 84.58 um (4016 um2) and the bias 197.55 x 220.00 um
+(43461 um2). The four planted faults were caught: bit 5's steering pair on
 the wrong outputs in the generator's table by trim_monotonic_typ
-(-116.6 mV), RB one unit short in the bias schematic and layout by
-model_gain_typ (8.95 dB), a quad gate on the wrong LO phase in the core's
+(-116.8 mV), RB one unit short in the bias schematic and layout by
+model_gain_typ (8.96 dB), a quad gate on the wrong LO phase in the core's
 layout by LVS, and a DAC unit on the wrong bit in the DAC's layout by LVS.
 
 ### CI time
 
 A landing's CI must finish within 120 minutes on a machine of two cores,
 the least that the machine kind guarantees, with room for a machine that
-runs slow, so the budget is kept in CPU minutes: the whole of `.ci/run`
-under 150, aiming at 120. `.ci/run` prints its CPU total, the user and
-system time of everything that it started, beside the table of run
-minutes of each bench. The run above took 1949 s on eight cores, over the
-aim of 30 minutes. Held to two cores, a run of commit 6756304 took 6961 s
-and printed a CPU total of 224.7 minutes, over the 150: with the bias and
-the DAC drawn, every bench simulates 542 MOS devices in place of 349. KLU
-for the transient and operating-point decks, shown to read the same
-figures (`doc/notes/ci_budget.rst`), won part of that back, and
-`signoff/pending` lists the rest. That run also tried a trim_dac bench
-that sweeps the held codes, which failed its first operating point at one
-fast sample and is reverted (`doc/design_notes.rst`). The run
-of commit 69c4629, with only the core drawn, took 4146 s and 128.5 CPU
-minutes held to two cores. On commit b0c6499 `.ci/run` took 192 CPU
-minutes (1920 s on 8 cores), and 5703 s held to two cores.
+runs slow, so the budget is at most 120 CPU minutes for the whole of
+`.ci/run` (`doc/design_review.rst`, R37). `.ci/run` prints its CPU total,
+the user and system time of everything that it started, beside the table
+of run minutes of each bench.
 
-The cuts judge every figure at every corner, point and sample where it was
-judged before, by the same limits (`doc/notes/ci_budget.rst`). The window
-configuration no longer repeats the mixer's runs at ff MOS with bcs
-passives, 85 C and 1.08 V, and the core's gain row runs at tt alone. The
-gain and p1db decks step at 8 ps and the trim and trim_dac benches and the
-model's transistor blocks at 8 or 10 ps, with reltol 1e-3 in place of
-1e-4, and the trim_dac bench skips the direct Newton pass that failed at
-every operating point before source stepping. Each lean bench was run
-once beside the old one at the corners where its rows are worst, and
-reads the same figures within 0.012 dB of gain, 0.020 dB of P1dB, 1.3 mV
-of margin, 0.012 mV of offset and trim, and 0.029 dB of the model's IIP3.
+Held to two cores (`taskset -c 0,1 bash .ci/run`) on a clean clone of
+commit dc37029 with an empty HOME, `CI=true` and `../shared` beside it,
+while the README's commands ran on the other six cores, `.ci/run` exited 0
+after 6643 s with a CPU total of 214.8 minutes, and all five
+configurations ended `SIGNOFF PASS`. That misses both the 120 CPU minutes
+and the 65 minutes of duration, and `signoff/pending` keeps ci_cpu_budget.
+On eight cores commit fcef6d4, before the trim_dac sweep, took 2138 s and
+222.0 CPU minutes. The machine ran slower on this day than when commit
+4c5fe6d took 185.0 CPU minutes held to two cores: 4c5fe6d's own gain deck
+took 141.5 s alone then and 245.6 s here beside one other run, so one
+day's CPU minutes do not compare with another's.
+
+The DC devices of the core and the bias are drawn with fewer, longer
+fingers (542 simulated MOS devices to 427), the gain, noise, model and
+trim_dac decks compute the LO from time so that no LO corner cuts their
+time step, and the trim_dac deck reaches each of its 128 held codes from
+the last by a dc sweep instead of solving each from zero. A profile of
+every bench at tt, run beside 4c5fe6d's, puts this state at 0.65 of that
+commit's simulation time (`doc/notes/ci_budget.rst`). Every row, corner,
+point and sample is judged where it was before, by the same limits; each
+changed bench was run beside the old one and reads the same figures within
+0.018 dB of gain, 1.9 mV of margin, 0.0053 mV of trim reading and
+0.011 dB of noise figure, and the trim and p1db decks keep their LO
+corners and read the old figures to the digit.
 
 The table gives the minutes of each bench's runs in that run, from the
 first file that signoff writes in a run folder to its last
 (`python3 tools/cpu_table.py build/signoff/*/spec`, printed by `.ci/run`).
-Each run is one ngspice thread; on eight cores up to sixteen runs shared
-them while the five configurations ran side by side, so these minutes
-overstate the CPU time, most for the benches that ran first. The DAC's
-own row ran at three corners in that run and runs at tt alone since.
+Each run is one ngspice thread; held to two cores, up to sixteen runs
+shared them while the five configurations ran side by side, so these
+minutes overstate the CPU time.
 
 | Configuration | Bench | Runs | Run minutes | Longest run (min) |
 |---|---|---|---|---|
-| huamix | gain | 13 | 41.7 | 3.8 |
-| huamix | lo_window_gain | 6 | 14.9 | 2.8 |
-| huamix | lo_window_p1db | 3 | 11.6 | 3.9 |
-| huamix | model | 3 | 17.1 | 5.9 |
-| huamix | noise | 6 | 24.1 | 5.1 |
-| huamix | p1db | 3 | 9.6 | 3.4 |
-| huamix | startup | 6 | 2.9 | 0.5 |
-| huamix | trim | 24 | 39.0 | 1.8 |
-| huamix | trim_dac | 25 | 30.5 | 1.8 |
-| huamix_bias | startup | 6 | 3.7 | 0.8 |
-| huamix_core | gain | 1 | 2.5 | 2.5 |
-| huamix_trim | trim_dac | 3 | 4.0 | 1.7 |
-| huamix_window | gain | 1 | 3.7 | 3.7 |
-| huamix_window | lo_window_gain | 2 | 6.7 | 3.4 |
-| huamix_window | lo_window_p1db | 2 | 9.4 | 4.9 |
-| all | | | 221.5 | |
+| huamix | gain | 13 | 55.2 | 7.0 |
+| huamix | lo_window_gain | 6 | 10.7 | 1.9 |
+| huamix | lo_window_p1db | 3 | 10.8 | 3.6 |
+| huamix | model | 3 | 16.6 | 5.8 |
+| huamix | noise | 6 | 19.0 | 3.4 |
+| huamix | p1db | 3 | 12.4 | 4.2 |
+| huamix | startup | 6 | 4.3 | 0.9 |
+| huamix | trim | 24 | 46.8 | 2.3 |
+| huamix | trim_dac | 25 | 31.6 | 1.6 |
+| huamix_bias | startup | 6 | 11.0 | 2.6 |
+| huamix_core | gain | 1 | 5.5 | 5.5 |
+| huamix_trim | trim_dac | 1 | 4.4 | 4.4 |
+| huamix_window | gain | 1 | 7.0 | 7.0 |
+| huamix_window | lo_window_gain | 2 | 11.6 | 6.8 |
+| huamix_window | lo_window_p1db | 2 | 21.4 | 11.1 |
+| all | | | 268.3 | |
 
 The fault runs rerun the model bench and the trim_dac bench one after the
 other at the end.
