@@ -311,7 +311,11 @@ That is over the budget of 120 minutes and the 65 minutes of duration, and
 commit fcef6d4 (the redraw and the LO from time, the trim_dac codes still
 solved one by one) on all eight cores exited 0 after 2138 s with 222.0 CPU
 minutes. With 6756304's two-core run (224.7 minutes), these are the three
-recorded attempts.
+recorded attempts. A clean clone of commit 84f3535, which differs from
+dc37029 in documents, plots and the plot script's title alone, then ran on
+all eight cores with nothing else running: exit 0 after 1984 s with 202.7
+CPU minutes, all five configurations ``SIGNOFF PASS``, and every row figure
+equal to that of the two-core run.
 
 The profile above ran both states side by side and puts this one at 0.65
 of 4c5fe6d's simulation time; 4c5fe6d's own two-core run took 185.0

@@ -122,8 +122,11 @@ while the README's commands ran on the other six cores, `.ci/run` exited 0
 after 6643 s with a CPU total of 214.8 minutes, and all five
 configurations ended `SIGNOFF PASS`. That misses both the 120 CPU minutes
 and the 65 minutes of duration, and `signoff/pending` keeps ci_cpu_budget.
-On eight cores commit fcef6d4, before the trim_dac sweep, took 2138 s and
-222.0 CPU minutes. The machine ran slower on this day than when commit
+On all eight cores, with nothing else running, a clean clone of commit
+84f3535 (dc37029 with documents and plots refreshed) exited 0 after 1984 s
+with 202.7 CPU minutes and the same row figures, all five configurations
+`SIGNOFF PASS`; commit fcef6d4, before the trim_dac sweep, took 2138 s and
+222.0 CPU minutes there. The machine ran slower on this day than when commit
 4c5fe6d took 185.0 CPU minutes held to two cores: 4c5fe6d's own gain deck
 took 141.5 s alone then and 245.6 s here beside one other run, so one
 day's CPU minutes do not compare with another's.
