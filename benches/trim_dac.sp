@@ -45,14 +45,17 @@ rhn xcore.xquad.gn ghn 50
 vhp ghp 0 dc 0.9
 vhn ghn 0 dc 0.9
 
-* Source stepping for every operating point: on the extracted core the
-* first Newton pass meets a singular matrix, and the point that dynamic gmin
+* Source stepping for the first operating point, the first point of each
+* sweep and any point that falls back: on the extracted core the first
+* Newton pass meets a singular matrix, and the point that dynamic gmin
 * stepping returned was off by 1.3 mV at one code of one sample, where a
 * short transient from it moved back onto the transfer within 1 ns. Source
-* stepping gives the point on the transfer (doc/design_notes.rst). A 1 Tohm
-* shunt on every node (1 pA at 1 V) lets source stepping start where every
-* transistor is off; without it the first operating point at the slow
-* corner fell back to ngspice's transient op. The direct Newton pass that
+* stepping gives the point on the transfer (doc/design_notes.rst). The
+* 1 Tohm shunt on every node (rshunt, 1 pA at 1 V) is there because source
+* stepping starts with every source at zero and every transistor off, where
+* nodes between off devices have no DC path; without it source stepping
+* failed at all eight slow samples and ngspice fell back to its transient op
+* (signoff/pending, trim_dac_shunt). The direct Newton pass that
 * precedes source stepping failed at every point tried, so noopiter skips
 * its 100 iterations and leaves every reading as it was.
 * trtol=1 resolves the LO corners in the switching runs, as in the gain deck

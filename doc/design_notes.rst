@@ -482,3 +482,16 @@ The follower ``xdacv_follow`` went to one finger of 20 um in the same
 step, and ``make rules`` then put the farthest N+ active of the bias
 21 um from a substrate tie, past the 20 um of LU.b, although the kit's
 deck passed the cell. It is two fingers of 10 um, and the figure is 17 um.
+
+The trim_dac deck's shunt
+-------------------------
+
+The trim_dac deck is the one deck with ``rshunt`` (1 Tohm on every node).
+Run without it (``signoff sim signoff/huamix.toml trim_dac`` on a copy of
+commit 960d8c1), source stepping failed at all eight slow samples, because
+it starts with every source at zero and every transistor off, and ngspice
+fell back to its transient operating point; the readings agreed within
+0.0041 mV, but a transient operating point can leave a latch or a
+self-biased loop in a state that no bench checks. The shunt stays, and
+``signoff/pending`` lists it (trim_dac_shunt) until the nodes without a DC
+path at that start are traced and given one.
